@@ -1,0 +1,131 @@
+"""Post-processing of the pocketbuffer testbenches"""
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, raw
+
+# full-scale differential input of the wake, powerup and follow benches
+FULL_SCALE = 0.1
+GAIN_ERROR = 0.01
+# systematic offset allowed on top of the gain error when judging a final value
+STATED_OFFSET = 2e-3
+CM_TOLERANCE = 0.02
+WELLS = ["ip", "in", "outp", "outn", "vcm"]
+
+
+def run_dir():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise raw.RawError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def show(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def closed_loop(args):
+    plot = raw.last(run_dir() / "closed_loop.raw", "ac")
+    freq = plot["frequency"].real
+    response = plot["outp"] - plot["outn"]
+    show("gain_lf", abs(response[0]))
+    show("bw_khz", measure.bandwidth(freq, response) / 1e3)
+
+
+def loop(args):
+    plot = raw.last(run_dir() / f"{args.bench}.raw", "ac")
+    freq = plot["frequency"].real
+    sign = -1 if args.bench == "loop_dm" else 1
+    forward = plot["outp"] + sign * plot["outn"]
+    back = plot["fbp"] + sign * plot["fbn"]
+    f_unity, margin = measure.phase_margin(freq, -forward / back)
+    show("ugf_khz", f_unity / 1e3)
+    show("pm_deg", margin)
+
+
+def settle(args):
+    plot = raw.last(run_dir() / f"{args.bench}.raw", "tran")
+    time = plot["time"].real
+    differential = (plot["outp"] - plot["outn"]).real
+    common = 0.5 * (plot["outp"] + plot["outn"]).real - plot["vcm"].real
+
+    # a buffer that never starts also settles, so judge the final value first
+    measure.check_final(differential[-1], FULL_SCALE, FULL_SCALE * GAIN_ERROR + STATED_OFFSET,
+                        "differential output")
+    measure.check_final(common[-1], 0.0, CM_TOLERANCE, "output common mode against vcm")
+    show("final_mv", differential[-1] * 1e3)
+    show("settle_us", measure.settling_time(time, differential, args.start, 1e-3) * 1e6)
+
+    forward = np.max([plot["vsrc"].real - plot[w].real for w in WELLS], axis=0)
+    show("well_fwd_mv", forward.max() * 1e3)
+
+
+def follow(args):
+    plot = raw.last(run_dir() / "follow.raw", "tran")
+    time = plot["time"].real
+    output = (plot["outp"] - plot["outn"]).real
+    source = (plot["sp"] - plot["sn"]).real
+    out_amplitude = measure.harmonics(time, output, args.frequency, count=1)[0]
+    in_amplitude = measure.harmonics(time, source, args.frequency, count=1)[0]
+    show("gain_err_pct", abs(out_amplitude / in_amplitude - 1) * 100)
+    show("thd_db", measure.thd_db(time, output, args.frequency))
+    common = 0.5 * (plot["outp"] + plot["outn"]).real - plot["vcm"].real
+    last = time >= time[-1] - 4 / args.frequency
+    show("ocm_dev_mv", measure.worst(np.abs(common[last]), "max") * 1e3)
+
+
+def input_current(args):
+    plot = raw.last(run_dir() / "input_current.raw")
+    currents = [abs(plot[name][-1].real) for name in ("iinp", "iinn")]
+    show("iinp_na", currents[0] * 1e9)
+    show("iinn_na", currents[1] * 1e9)
+    show("iin_na", measure.worst(currents, "max") * 1e9)
+
+
+def powerdown(args):
+    plot = raw.last(run_dir() / "powerdown.raw", "tran")
+    time = plot["time"].real
+    late = time >= args.start
+    if late.sum() < 2:
+        raise measure.MeasureError("no samples in the averaging window")
+    means = {}
+    for pin in ("vdd", "ibias", "vcm", "inp", "inn"):
+        wave = plot[f"i_{pin}"].real
+        means[pin] = np.trapezoid(wave[late], time[late]) / (time[late][-1] - time[late][0])
+        show(f"i_{pin}_na", means[pin] * 1e9)
+    show("ipd_na", measure.inflow([means["vdd"], means["ibias"], means["vcm"]]) * 1e9)
+
+
+BENCHES = {
+    "closed_loop": closed_loop,
+    "loop_dm": loop,
+    "loop_cm": loop,
+    "wake": settle,
+    "wake_long": settle,
+    "powerup": settle,
+    "follow": follow,
+    "input_current": input_current,
+    "powerdown": powerdown,
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="pbmeas")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--start", type=float, default=0.0, help="event time in s")
+    parser.add_argument("--frequency", type=float, default=1e3, help="test tone in Hz")
+    args = parser.parse_args(argv)
+    try:
+        BENCHES[args.bench](args)
+    except (raw.RawError, measure.MeasureError) as error:
+        print(f"pbmeas {args.bench}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

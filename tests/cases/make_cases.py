@@ -1,0 +1,88 @@
+#!/usr/bin/env python3
+"""Known-answer raw files"""
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+
+# one-pole closed loop: -3 dB at 12 kHz
+BANDWIDTH = 12e3
+# loop gain A0 / ((1 + s/p1)(1 + s/p2)): unity and margin follow in the test
+LOOP = (2000.0, 10.0, 40e3)
+# step: 100 mV with a 10 us time constant, edge at 100 us
+STEP = (0.1, 10e-6, 100e-6)
+# follow tone: 1 kHz, 100 mV, second harmonic 1 % and third 0.1 %
+TONE = (1e3, 0.1, 0.01, 0.001)
+
+
+def write(path, plotname, names, columns, is_complex=False):
+    points = len(columns[0])
+    lines = [f"Title: known-answer case written by tests/cases/make_cases.py",
+             "Date: none",
+             f"Plotname: {plotname}",
+             f"Flags: {'complex' if is_complex else 'real'}",
+             f"No. Variables: {len(names)}",
+             f"No. Points: {points}",
+             "Variables:"]
+    lines += [f"\t{k}\t{name}\t{'voltage' if k else names[0]}" for k, name in enumerate(names)]
+    lines.append("Values:")
+    for row in range(points):
+        for k, column in enumerate(columns):
+            value = column[row]
+            text = f"{value.real:.12e},{value.imag:.12e}" if is_complex else f"{value.real:.12e}"
+            lines.append(f" {row}\t{text}" if k == 0 else f"\t{text}")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    print(f"make_cases: {path.relative_to(HERE)}")
+
+
+def main():
+    # closed loop and loop gains
+    freq = np.logspace(0, 6, 121).astype(complex)
+    response = 1 / (1 + 1j * freq.real / BANDWIDTH)
+    write(HERE / "one_pole" / "closed_loop.raw", "AC Analysis", ["frequency", "outp", "outn"],
+          [freq, response / 2, -response / 2], True)
+    gain, p1, p2 = LOOP
+    loop = gain / ((1 + 1j * freq.real / p1) * (1 + 1j * freq.real / p2))
+    # feedback nodes carry 1 V each way, outputs carry -T / 2 each way
+    write(HERE / "two_pole" / "loop_dm.raw", "AC Analysis", ["frequency", "outp", "outn", "fbp", "fbn"],
+          [freq, -loop / 2, loop / 2, 0.5 + 0 * freq, -0.5 + 0 * freq], True)
+    write(HERE / "two_pole" / "loop_cm.raw", "AC Analysis", ["frequency", "outp", "outn", "fbp", "fbn"],
+          [freq, -loop, -loop, 1 + 0 * freq, 1 + 0 * freq], True)
+
+    # rising and falling steps
+    amplitude, tau, edge = STEP
+    time = np.linspace(0, 400e-6, 1601)
+    rise = np.where(time < edge, 0, amplitude * (1 - np.exp(-(time - edge) / tau)))
+    fall = np.where(time < edge, 2 * amplitude, amplitude * (1 + np.exp(-(time - edge) / tau)))
+    vcm = np.full_like(time, 0.4)
+    vsrc = np.full_like(time, 0.59)
+    names = ["time", "outp", "outn", "vcm", "vsrc", "ip", "in"]
+    write(HERE / "rise" / "wake.raw", "Transient Analysis", names,
+          [time, vcm + rise / 2, vcm - rise / 2, vcm, vsrc, vcm + 0.05, vcm - 0.05])
+    write(HERE / "fall" / "wake.raw", "Transient Analysis", names,
+          [time, vcm + fall / 2, vcm - fall / 2, vcm, vsrc, vcm + 0.05, vcm - 0.05])
+
+    # a buffer that never starts: outputs held at vcm
+    write(HERE / "dead" / "wake.raw", "Transient Analysis", names,
+          [time, vcm, vcm, vcm, vsrc, vcm + 0.05, vcm - 0.05])
+
+    # follow tone with known distortion
+    frequency, level, second, third = TONE
+    time = np.linspace(0, 5e-3, 5001)
+    phase = 2 * np.pi * frequency * time
+    source = level * np.sin(phase)
+    output = 0.99 * level * np.sin(phase) + second * level * np.sin(2 * phase) + third * level * np.sin(3 * phase)
+    write(HERE / "tone" / "follow.raw", "Transient Analysis", ["time", "outp", "outn", "sp", "sn", "vcm"],
+          [time, 0.4 + output / 2, 0.4 - output / 2, 0.4 + source / 2, 0.4 - source / 2, 0.4 + 0 * time])
+
+    # truncated copy of the rising step
+    text = (HERE / "rise" / "wake.raw").read_text()
+    (HERE / "truncated").mkdir(exist_ok=True)
+    (HERE / "truncated" / "wake.raw").write_text(text[: len(text) * 2 // 3])
+    print("make_cases: truncated/wake.raw")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,139 @@
+"""Known-answer tests of the measurement package"""
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from pbmeas import __main__ as post
+from pbmeas import measure, raw
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def run_post(monkeypatch, capsys, case, *argv):
+    monkeypatch.setenv("SIGNOFF_DIR", str(CASES / case))
+    status = post.main(list(argv))
+    out, err = capsys.readouterr()
+    figures = {}
+    for line in out.splitlines():
+        name, _, value = line.partition(" = ")
+        figures[name] = float(value)
+    return status, figures, err
+
+
+def loop_answer():
+    gain, p1, p2 = 2000.0, 10.0, 40e3
+    freq = np.logspace(2, 6, 200001)
+    loop = gain / ((1 + 1j * freq / p1) * (1 + 1j * freq / p2))
+    k = np.argmin(abs(abs(loop) - 1))
+    return freq[k], 180 + math.degrees(np.angle(loop[k]))
+
+
+# bandwidth and loop gain
+def test_one_pole_bandwidth(monkeypatch, capsys):
+    status, figures, _ = run_post(monkeypatch, capsys, "one_pole", "closed_loop")
+    assert status == 0
+    assert figures["bw_khz"] == pytest.approx(12.0, rel=0.01)
+    assert figures["gain_lf"] == pytest.approx(1.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("bench", ["loop_dm", "loop_cm"])
+def test_two_pole_margin(monkeypatch, capsys, bench):
+    f_unity, margin = loop_answer()
+    status, figures, _ = run_post(monkeypatch, capsys, "two_pole", bench)
+    assert status == 0
+    assert figures["ugf_khz"] == pytest.approx(f_unity / 1e3, rel=0.01)
+    assert figures["pm_deg"] == pytest.approx(margin, abs=0.5)
+
+
+def test_one_pole_margin_is_ninety():
+    freq = np.logspace(0, 6, 121)
+    loop = 1000 / (1 + 1j * freq / 10)
+    f_unity, margin = measure.phase_margin(freq, loop)
+    assert f_unity == pytest.approx(10 * math.sqrt(1000 ** 2 - 1), rel=0.01)
+    assert margin == pytest.approx(90.06, abs=0.2)
+
+
+def test_positive_feedback_is_refused():
+    freq = np.logspace(0, 6, 121)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(freq, -1000 / (1 + 1j * freq / 10))
+
+
+# settling
+@pytest.mark.parametrize("case", ["rise", "fall"])
+def test_step_settling(monkeypatch, capsys, case):
+    status, figures, _ = run_post(monkeypatch, capsys, case, "wake", "--start", "100e-6")
+    assert status == 0
+    assert figures["settle_us"] == pytest.approx(10 * math.log(100), rel=0.01)
+    assert figures["final_mv"] == pytest.approx(100, abs=0.01)
+
+
+def test_dead_buffer_fails(monkeypatch, capsys):
+    status, figures, err = run_post(monkeypatch, capsys, "dead", "wake", "--start", "100e-6")
+    assert status != 0
+    assert "settle_us" not in figures
+    assert "differential output ends at 0" in err
+
+
+def test_settling_swapped_edge_matches():
+    time = np.linspace(0, 1, 10001)
+    rise = np.where(time < 0.2, 0.0, 1 - np.exp(-(time - 0.2) / 0.05))
+    fall = 2 - rise
+    expected = 0.05 * math.log(100)
+    assert measure.settling_time(time, rise, 0.2, 0.01) == pytest.approx(expected, rel=0.01)
+    assert measure.settling_time(time, fall, 0.2, 0.01) == pytest.approx(expected, rel=0.01)
+
+
+# distortion and gain
+def test_tone(monkeypatch, capsys):
+    status, figures, _ = run_post(monkeypatch, capsys, "tone", "follow")
+    assert status == 0
+    assert figures["gain_err_pct"] == pytest.approx(1.0, abs=0.02)
+    expected = 20 * math.log10(math.hypot(0.01, 0.001) / 0.99)
+    assert figures["thd_db"] == pytest.approx(expected, abs=0.2)
+
+
+# worst of several values
+@pytest.mark.parametrize("values", [[1.0, 5.0, 3.0], [3.0, 5.0, 1.0], [5.0, 3.0, 1.0]])
+def test_worst_in_any_order(values):
+    assert measure.worst(values, "max") == 5.0
+    assert measure.worst(values, "min") == 1.0
+
+
+def test_worst_refuses_nan():
+    with pytest.raises(measure.MeasureError):
+        measure.worst([1.0, float("nan")], "max")
+
+
+@pytest.mark.parametrize("currents, total", [([24e-9, 0.0, -6e-9], 24e-9), ([-6e-9, 0.0, 24e-9], 24e-9),
+                                             ([10e-9, 2e-9, 3e-9], 15e-9)])
+def test_inflow_counts_outflow_as_zero(currents, total):
+    assert measure.inflow(currents) == pytest.approx(total)
+
+
+# broken inputs
+def test_truncated_raw_fails(monkeypatch, capsys):
+    with pytest.raises(raw.RawError):
+        raw.read(CASES / "truncated" / "wake.raw")
+    status, figures, err = run_post(monkeypatch, capsys, "truncated", "wake", "--start", "100e-6")
+    assert status != 0 and not figures
+
+
+def test_missing_raw_fails(monkeypatch, capsys):
+    status, figures, err = run_post(monkeypatch, capsys, "no_such_case", "closed_loop")
+    assert status != 0 and not figures
+    assert "no such raw file" in err
+
+
+def test_binary_raw_round_trip(tmp_path):
+    data = np.array([[0.0, 1.0], [1.0, 2.0], [2.0, 4.0]])
+    header = ("Title: t\nDate: d\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 2\n"
+              "No. Points: 3\nVariables:\n\t0\ttime\ttime\n\t1\tv(a)\tvoltage\nBinary:\n")
+    path = tmp_path / "b.raw"
+    path.write_bytes(header.encode() + data.astype("<f8").tobytes())
+    assert raw.last(path)["v(a)"].tolist() == [1.0, 2.0, 4.0]
+    path.write_bytes(header.encode() + data.astype("<f8").tobytes()[:-8])
+    with pytest.raises(raw.RawError):
+        raw.read(path)
