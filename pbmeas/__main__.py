@@ -119,6 +119,10 @@ def main(argv=None):
     parser.add_argument("--start", type=float, default=0.0, help="event time in s")
     parser.add_argument("--frequency", type=float, default=1e3, help="test tone in Hz")
     args = parser.parse_args(argv)
+
+    # a run at another power-down length names its edge time
+    if "SIGNOFF_TOFF" in os.environ:
+        args.start = float(os.environ["SIGNOFF_TOFF"])
     try:
         BENCHES[args.bench](args)
     except (raw.RawError, measure.MeasureError) as error:

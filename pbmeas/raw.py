@@ -16,10 +16,10 @@ class Plot:
 
     def __getitem__(self, key):
         lowered = [n.lower() for n in self.names]
-        try:
-            return self.data[:, lowered.index(key.lower())]
-        except ValueError:
-            raise RawError(f"no vector {key} in plot {self.name}; it has {', '.join(self.names)}") from None
+        for name in (key.lower(), f"v({key.lower()})"):
+            if name in lowered:
+                return self.data[:, lowered.index(name)]
+        raise RawError(f"no vector {key} in plot {self.name}; it has {', '.join(self.names)}")
 
 
 def _header(blob, start):

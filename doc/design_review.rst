@@ -1,0 +1,141 @@
+Design review
+=============
+
+The plan was reviewed by hand calculation before any circuit was drawn, and a second reading
+of the plan and the specification added three cases. The tables below give each finding, the
+case that fails, its severity, the fix taken and the bench or run that covers it. Bench names
+refer to ``signoff/pocketbuffer.toml``, make targets to the ``Makefile``.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 24 7 25 18
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Body transconductance is half the planned value
+     - n taken from the short-device slope; gmb/Id is about 5.3 /V, so 40 nA and 3.3 pF give
+       8 to 10 kHz against the 10 kHz bandwidth limit
+     - high
+     - Ib = 80 nA per input device, Cc set from the measured gmb/Id (5.9 /V at tt, 5.7 /V at
+       slow_hot)
+     - ``make gmb`` at tt and slow_hot, then ``closed_loop`` at every corner
+   * - 2
+     - Bench reference follows the corner, or leaks in power-down
+     - a fixed-gate bench PMOS gives 7 nA at slow_cold; an ideal 40 nA source on vdd draws
+       40 nA in power-down
+     - high
+     - host reference is a long-L PMOS mirror whose diode sits on its own supply vhost; the
+       ibias current is counted at vdd
+     - ``quiescent`` (vdd and ibias counted), ``powerdown`` printing each pin's current
+   * - 3
+     - Replica column cannot be saturated at every corner
+     - a cascoded replica needs 8 UT of Vsg, which fast_hot (well at 0.35 V) and slow_cold
+       (well at 0.45 V) cannot both give
+     - high
+     - replica drains tie straight to the control node, the main devices keep their
+       cascodes, each sink is one long stack without cascode
+     - ``make op`` at slow_cold with the inputs at 0.45 V and fast_hot at 0.35 V
+   * - 4
+     - Headroom corner is slow_hot and the x window closes
+     - with a cascoded load only 16 to 40 mV of x placement remains at slow_hot
+     - medium
+     - single long NMOS loads, driver in weak inversion at 200 nA, Rc gated from a driver
+       replica
+     - ``make op`` at slow_hot, fast_hot and slow_cold; ``loop_dm`` and ``loop_cm`` at every
+       corner
+   * - 5
+     - CMRR sinks cannot match as planned
+     - a single legal 200 um2 sink in weak inversion gives sigma(delta) of 1.3 to 1.5 %, so
+       one of 30 samples likely exceeds 3.2 %
+     - medium
+     - each 2Ib sink is a series stack of four l = 10 um devices of 800 um2 in all, near an
+       inversion coefficient of 2
+     - ``cmrr`` over 30 samples, printing delta for each
+   * - 6
+     - Power-up with en high bypasses the clamps
+     - the header turns on during the ramp while the outputs start at 0 V, forward-biasing
+       the output wells by up to 0.6 V
+     - medium
+     - a bias-valid detector gates the header and every late clamp, so power-up and wake
+       share one sequence
+     - ``powerup`` at every corner, printing the largest well forward bias
+   * - 7
+     - Gain depends on the input common mode
+     - input common mode 0.44 V with vcm at 0.40 V gives a gain near 0.976
+     - medium
+     - vcm must be the front end's own common mode; the gain against the common-mode
+       offset is recorded, no limit eased
+     - ``make follow-cm`` (0.36 and 0.44 V), result in ``doc/results/follow_cm.txt``
+   * - 8
+     - Noise floor twice the plan, flicker unbudgeted
+     - at 40 nA the input-referred noise is 1.8 to 2.2 uV/rtHz against the 2 uV/rtHz
+       stretch row
+     - medium
+     - Ib = 80 nA, loads of 200 um2 or more
+     - ``noise`` at tt
+   * - 9
+     - Wake start depends on how long the part was off
+     - unclamped control nodes drift during a long hot power-down
+     - low
+     - gca, gcb and gcc clamped to vdd, vcmfb, x and y to vss, vbn to vss; all released in
+       sequence
+     - ``wake`` at every corner (100 us off) and ``make wake-long`` (10 ms off)
+   * - 10
+     - Power-down paths through zero-gate long NMOS and the vcm pin
+     - clamps put 0.63 V and 0.40 V across long NMOS at zero gate, about 10 nA at fast_hot
+     - low
+     - every NMOS source sits on vssf behind a short foot switch; the powerdown bench
+       counts vdd, ibias and vcm
+     - ``powerdown`` at fast_hot
+   * - 11
+     - CMFB bulk assignment senses the differential signal
+     - one output on a replica moves the output common mode with the differential signal
+     - medium
+     - both sense devices feed the diode, both replicas sit at vcm
+     - ``loop_cm``, and ``follow`` printing the output common-mode deviation
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 26 7 22 15
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - A buffer that never starts passes the settling rows
+     - clamps left on after a supply ramp hold both outputs at vcm, so the differential
+       output never leaves its final value of 0 V
+     - high
+     - ``wake`` and ``powerup`` fail unless the final differential output is within 1 %
+       plus 2 mV of the 100 mV input and the output common mode is within 20 mV of vcm
+     - measurement tests (``dead`` case), ``wake``, ``powerup``
+   * - 13
+     - The whole buffer is never simulated with its extracted core
+     - wiring on x, y and vcmfb reaches no loop, wake or follow run; 1 pF on x would cost
+       about 5 degrees at slow_hot
+     - medium
+     - not built yet: the binding rows are to be rerun with the extracted input stage and
+       the drawn-well diodes in place of the schematic leaf
+     - listed in ``signoff/pending``
+   * - 14
+     - The power-down sum cancels leakage that leaves through vcm
+     - output PMOS leakage from vdd leaves through the output clamps and the vcm pin, so a
+       signed sum subtracts it
+     - medium
+     - only current flowing into each of vdd, ibias and vcm is added; an outflowing pin
+       counts zero
+     - measurement tests (inflow), ``powerdown``
