@@ -22,12 +22,14 @@ vinn sn 0 0.4
 rinp sp ip 1meg
 rinn sn in 1meg
 
-* Open the common-mode loop with equal sources between each output and its sense input.
-* The differential loop stays closed through the feedback inputs, and the sources carry
-* no DC, so the operating point is the closed-loop one.
+* Open the common-mode loop with equal sources between each output and every input it
+* drives: its sense input and its feedback input. Gate leakage of the input devices gives
+* the feedback inputs a weak common-mode path of their own, so a break at the sense inputs
+* alone would miss part of the loop. The differential loop stays closed, and the sources
+* carry no DC, so the operating point is the closed-loop one.
 vinjp fbp outp dc 0 ac 0.5
 vinjn fbn outn dc 0 ac 0.5
-xdut ip outp outn in fbp fbn outp outn vcm en ibias vdd 0 pb_fdda
+xdut ip fbp fbn in fbp fbn outp outn vcm en ibias vdd 0 pb_fdda
 
 * 10 pF sampling capacitors
 xloadp outp pb_load

@@ -12,7 +12,7 @@ XMPN1 vbp vbn pn1 vss sg13_lv_nmos w=2.5u l=10u ng=1 ; 1 unit, 20 nA
 XMPN2 pn1 vbn pn2 vss sg13_lv_nmos w=2.5u l=10u ng=1 ; 1 unit
 XMPN3 pn2 vbn pn3 vss sg13_lv_nmos w=2.5u l=10u ng=1 ; 1 unit
 XMPN4 pn3 vbn vssf vss sg13_lv_nmos w=2.5u l=10u ng=1 ; 1 unit, foot at vssf
-* vbpc wide-swing diode
+* vbpc wide-swing bias
 XMBT1 bt vbpc bt1 vdd sg13_lv_pmos w=0.25u l=10u ng=1 ; strong inversion, sets the 0.15 V main device Vsd
 XMBT2 bt1 vbpc vdd vdd sg13_lv_pmos w=0.25u l=10u ng=1 ; second half of the 20 um long top device
 XMBC1 vbpc vbpc bc1 vdd sg13_lv_pmos w=4u l=2u ng=1 ; cascode copy, four in series give the input cascode density
@@ -25,7 +25,9 @@ XMBN3 bn2 vbn bn3 vss sg13_lv_nmos w=2.5u l=10u ng=1 ; 1 unit
 XMBN4 bn3 vbn vssf vss sg13_lv_nmos w=2.5u l=10u ng=1 ; 1 unit, foot at vssf
 * vrc replica stack
 XMRS vrc vbp vdd vdd sg13_lv_pmos w=4u l=10u ng=1 ; 20 nA from the vbp mirror
-XMRC vrc vrc xr vss sg13_lv_nmos w=9u l=2u ng=1 ; replica of Rc, source at the driver Vgs
+XMRC1 vrc vrc rc1 vss sg13_lv_nmos w=3u l=2u ng=1 ; Rc replica, three in series keep it saturated at fast_hot
+XMRC2 rc1 vrc rc2 vss sg13_lv_nmos w=3u l=2u ng=1 ; Rc replica
+XMRC3 rc2 vrc xr vss sg13_lv_nmos w=3u l=2u ng=1 ; Rc replica, source at the driver Vgs
 XMD1 xr xr d1 vss sg13_lv_nmos w=3u l=10u ng=1 ; driver replica, 20 nA at the driver density
 XMD2 d1 xr d2 vss sg13_lv_nmos w=3u l=10u ng=1 ; driver replica
 XMD3 d2 xr d3 vss sg13_lv_nmos w=3u l=10u ng=1 ; driver replica
