@@ -16,7 +16,7 @@ class Plot:
 
     def __getitem__(self, key):
         lowered = [n.lower() for n in self.names]
-        for name in (key.lower(), f"v({key.lower()})"):
+        for name in (key.lower(), f"v({key.lower()})", f"i({key.lower()})"):
             if name in lowered:
                 return self.data[:, lowered.index(name)]
         raise RawError(f"no vector {key} in plot {self.name}; it has {', '.join(self.names)}")

@@ -36,7 +36,6 @@ XCDC sense vdd cap_cmim w=6u l=6u ; 54 fF, sense tracks vdd during power-up
 * internal enable buffer
 XMIA1 enable sense vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; holds enable low during a slow vdd ramp
 XMIA2 enable sense vdd vdd sg13_lv_pmos w=0.6u l=0.2u ng=1 ; L=0.2u cuts off leakage
-XMIK enable enable_b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; weak keeper, holds enable low at low vdd
 XMIB1 enable_b enable vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; minimum L leaks least
 XMIB2 enable_b enable vdd vdd sg13_lv_pmos w=0.6u l=0.2u ng=1 ; L=0.2u cuts off leakage
 * power-up seeding
