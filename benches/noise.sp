@@ -33,9 +33,9 @@ xloadn outn pb_load
 
 .control
 set num_threads=1
-noise v(outp,outn) vid dec 10 100 10k
-meas noise vn find inoise_spectrum at=1k
-let vn_1k_uv = vn * 1e6
+noise v(outp,outn) vid lin 1 1k 1k 1
+let vn_1k_uv = inoise_spectrum * 1e6
 echo "vn_1k_uv = $&vn_1k_uv"
+write noise.raw
 .endc
 .end

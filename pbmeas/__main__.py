@@ -100,6 +100,21 @@ def powerdown(args):
     show("ipd_na", measure.inflow([means["vdd"], means["ibias"], means["vcm"]]) * 1e9)
 
 
+def noise(args):
+    plot = raw.last(run_dir() / "noise.raw", "noise")
+    names = [n for n in plot.names if n.lower().startswith("onoise_") and n.lower() != "onoise_spectrum"]
+    if not names:
+        raise raw.RawError("noise plot holds no device contributions")
+    total = abs(plot["onoise_spectrum"][0])
+
+    # a device's total is the vector that its noise sources extend
+    devices = sorted({n for n in names if any(other.startswith(n + "_") for other in names)})
+    shares = sorted(((abs(plot[n][0]) / total) ** 2 * 100, n) for n in devices)
+    for share, name in shares[::-1][:args.top]:
+        label = name.split(".", 1)[1].replace("xdut.xfdda.", "").split(".n")[0].replace(".", "_")
+        show(f"share_pct_{label}", share)
+
+
 BENCHES = {
     "closed_loop": closed_loop,
     "loop_dm": loop,
@@ -110,6 +125,7 @@ BENCHES = {
     "follow": follow,
     "input_current": input_current,
     "powerdown": powerdown,
+    "noise": noise,
 }
 
 
@@ -117,6 +133,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="pbmeas")
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--start", type=float, default=0.0, help="event time in s")
+    parser.add_argument("--top", type=int, default=10, help="devices listed by noise share")
     parser.add_argument("--frequency", type=float, default=1e3, help="test tone in Hz")
     args = parser.parse_args(argv)
 
