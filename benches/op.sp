@@ -27,6 +27,9 @@ rinn sn in 1meg
 
 xdut ip in outp outn vcm en ibias vdd 0 pocketbuffer
 
+* temperature as a node voltage, for the thermal voltage
+btemp celsius 0 v=temper
+
 * 10 pF sampling capacitors
 xloadp outp pb_load
 xloadn outn pb_load
@@ -37,7 +40,7 @@ op
 
 * Each margin is Vds over 4 UT, the saturation voltage of a device in weak inversion,
 * so a value below 1 marks a device out of saturation.
-let ut = 8.617e-5 * (temper + 273.15)
+let ut = 8.617e-5 * (v(celsius) + 273.15)
 let vsrc = v(xdut.xfdda.vsrc)
 let vssf = v(xdut.xfdda.vssf)
 let x = v(xdut.xfdda.x)

@@ -38,6 +38,8 @@ XMIA1 enable sense vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; holds enable low dur
 XMIA2 enable sense vdd vdd sg13_lv_pmos w=0.6u l=0.2u ng=1 ; L=0.2u cuts off leakage
 XMIB1 enable_b enable vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; minimum L leaks least
 XMIB2 enable_b enable vdd vdd sg13_lv_pmos w=0.6u l=0.2u ng=1 ; L=0.2u cuts off leakage
+XMIC1 release enable_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; own driver keeps vcm leakage off enable
+XMIC2 release enable_b vdd vdd sg13_lv_pmos w=0.6u l=0.2u ng=1 ; drives the output clamp gates
 * power-up seeding
 XCEN enable vss cap_cmim w=8u l=8u ; 96 fF, enable starts low during a vdd ramp
 XCENB enable_b vdd cap_cmim w=8u l=8u ; 96 fF, header gate follows vdd during a ramp
@@ -53,6 +55,6 @@ XMKX x enable_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; holds x at vss until 
 XMKY y enable_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; holds y at vss until enable
 XMKVCMFB vcmfb enable_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; holds vcmfb at vss until enable
 * output clamps to vcm
-XMKOUTP outp enable vcm vdd sg13_lv_pmos w=20u l=0.5u ng=2 ; gate at 0 V, holds 200 nA within 7 mV at slow_cold
-XMKOUTN outn enable vcm vdd sg13_lv_pmos w=20u l=0.5u ng=2 ; gate at 0 V, holds 200 nA within 7 mV at slow_cold
+XMKOUTP outp release vcm vdd sg13_lv_pmos w=20u l=0.5u ng=2 ; gate at 0 V, holds 200 nA within 7 mV at slow_cold
+XMKOUTN outn release vcm vdd sg13_lv_pmos w=20u l=0.5u ng=2 ; gate at 0 V, holds 200 nA within 7 mV at slow_cold
 .ends
