@@ -31,7 +31,7 @@ xloadn outn pb_load
 .control
 set num_threads=1
 save outp outn vcm ip in xdut.xfdda.vsrc
-tran 0.5u 400u
+tran 0.5u 400u uic
 let vsrc = v(xdut.xfdda.vsrc)
 write powerup.raw outp outn vcm ip in vsrc
 .endc

@@ -62,7 +62,7 @@ def settling_time(time, wave, start, tolerance):
     time = np.asarray(time, dtype=float)
     wave = np.asarray(wave, dtype=float)
     _finite(time, wave)
-    if not time[0] <= start < time[-1]:
+    if not 0 <= start < time[-1]:
         raise MeasureError(f"start {start} lies outside the run")
     final = wave[-1]
     after = time >= start

@@ -77,63 +77,63 @@ T {triode pass, keeps vbn fan-out kickback off the diode} 1660 170 0 0 0.2 0.2 {
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 120 0 0 {name=MP
 model=sg13_lv_pmos
 spiceprefix=X
-w=4u
-l=10u
-ng=1
+w=2u
+l=2.5u
+ng=2
 m=1}
 C {lab_pin.sym} 2120 150 0 1 {name=l79228373 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2080 120 0 0 {name=l95954739 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2120 90 0 1 {name=l56812283 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2120 120 0 1 {name=l68020328 sig_type=std_logic lab=vdd}
-T {20 nA, one finger of the ten in each output source} 2080 170 0 0 0.2 0.2 {}
+T {40 nA, two fingers of the ten in each output source} 2080 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 380 0 0 {name=MPN1
 model=sg13_lv_nmos
 spiceprefix=X
-w=2.5u
+w=5u
 l=10u
-ng=1
+ng=2
 m=1}
 C {lab_pin.sym} 20 350 0 1 {name=l22012173 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} -20 380 0 0 {name=l85565273 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 20 410 0 1 {name=l30266528 sig_type=std_logic lab=pn1}
 C {lab_pin.sym} 20 380 0 1 {name=l41474573 sig_type=std_logic lab=vss}
-T {1 unit, 20 nA} -20 430 0 0 0.2 0.2 {}
+T {2 units, 40 nA} -20 430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 380 0 0 {name=MPN2
 model=sg13_lv_nmos
 spiceprefix=X
-w=2.5u
+w=5u
 l=10u
-ng=1
+ng=2
 m=1}
 C {lab_pin.sym} 440 350 0 1 {name=l69648528 sig_type=std_logic lab=pn1}
 C {lab_pin.sym} 400 380 0 0 {name=l87136066 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 440 410 0 1 {name=l52767562 sig_type=std_logic lab=pn2}
 C {lab_pin.sym} 440 380 0 1 {name=l58440483 sig_type=std_logic lab=vss}
-T {1 unit} 400 430 0 0 0.2 0.2 {}
+T {2 units} 400 430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 380 0 0 {name=MPN3
 model=sg13_lv_nmos
 spiceprefix=X
-w=2.5u
+w=5u
 l=10u
-ng=1
+ng=2
 m=1}
 C {lab_pin.sym} 860 350 0 1 {name=l31922265 sig_type=std_logic lab=pn2}
 C {lab_pin.sym} 820 380 0 0 {name=l9442506 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 860 410 0 1 {name=l20356436 sig_type=std_logic lab=pn3}
 C {lab_pin.sym} 860 380 0 1 {name=l31564481 sig_type=std_logic lab=vss}
-T {1 unit} 820 430 0 0 0.2 0.2 {}
+T {2 units} 820 430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 380 0 0 {name=MPN4
 model=sg13_lv_nmos
 spiceprefix=X
-w=2.5u
+w=5u
 l=10u
-ng=1
+ng=2
 m=1}
 C {lab_pin.sym} 1280 350 0 1 {name=l60527181 sig_type=std_logic lab=pn3}
 C {lab_pin.sym} 1240 380 0 0 {name=l92128287 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1280 410 0 1 {name=l42240217 sig_type=std_logic lab=vssf}
 C {lab_pin.sym} 1280 380 0 1 {name=l53448262 sig_type=std_logic lab=vss}
-T {1 unit, foot at vssf} 1240 430 0 0 0.2 0.2 {}
+T {2 units, foot at vssf} 1240 430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1680 380 0 0 {name=MBT1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -257,176 +257,200 @@ T {1 unit, foot at vssf} 400 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 900 0 0 {name=MRS
 model=sg13_lv_pmos
 spiceprefix=X
-w=4u
-l=10u
+w=1u
+l=2.5u
 ng=1
 m=1}
 C {lab_pin.sym} 860 930 0 1 {name=l8738328 sig_type=std_logic lab=vrc}
 C {lab_pin.sym} 820 900 0 0 {name=l82192526 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 860 870 0 1 {name=l31154418 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 860 900 0 1 {name=l19946373 sig_type=std_logic lab=vdd}
-T {20 nA from the vbp mirror} 820 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 900 0 0 {name=MRC
+T {20 nA, one finger of the vbp diode} 820 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 900 0 0 {name=MRC1
 model=sg13_lv_nmos
 spiceprefix=X
-w=9u
+w=3u
 l=2u
 ng=1
 m=1}
 C {lab_pin.sym} 1280 870 0 1 {name=l37406327 sig_type=std_logic lab=vrc}
 C {lab_pin.sym} 1240 900 0 0 {name=l54235092 sig_type=std_logic lab=vrc}
-C {lab_pin.sym} 1280 930 0 1 {name=l19866588 sig_type=std_logic lab=xr}
+C {lab_pin.sym} 1280 930 0 1 {name=l19866588 sig_type=std_logic lab=rc1}
 C {lab_pin.sym} 1280 900 0 1 {name=l8658543 sig_type=std_logic lab=vss}
-T {replica of Rc, source at the driver Vgs} 1240 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 900 0 0 {name=MD1
+T {Rc replica, three in series keep it saturated at fast_hot} 1240 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 900 0 0 {name=MRC2
 model=sg13_lv_nmos
 spiceprefix=X
 w=3u
-l=10u
+l=2u
 ng=1
 m=1}
-C {lab_pin.sym} 1700 870 0 1 {name=l21244326 sig_type=std_logic lab=xr}
-C {lab_pin.sym} 1660 900 0 0 {name=l72282434 sig_type=std_logic lab=xr}
-C {lab_pin.sym} 1700 930 0 1 {name=l36028589 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 1700 870 0 1 {name=l21244326 sig_type=std_logic lab=rc1}
+C {lab_pin.sym} 1660 900 0 0 {name=l72282434 sig_type=std_logic lab=vrc}
+C {lab_pin.sym} 1700 930 0 1 {name=l36028589 sig_type=std_logic lab=rc2}
 C {lab_pin.sym} 1700 900 0 1 {name=l10036281 sig_type=std_logic lab=vss}
-T {driver replica, 20 nA at the driver density} 1660 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 900 0 0 {name=MD2
+T {Rc replica} 1660 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 900 0 0 {name=MRC3
 model=sg13_lv_nmos
 spiceprefix=X
 w=3u
-l=10u
+l=2u
 ng=1
 m=1}
-C {lab_pin.sym} 2120 870 0 1 {name=l27496235 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 2080 900 0 0 {name=l64145184 sig_type=std_logic lab=xr}
-C {lab_pin.sym} 2120 930 0 1 {name=l29776680 sig_type=std_logic lab=d2}
+C {lab_pin.sym} 2120 870 0 1 {name=l27496235 sig_type=std_logic lab=rc2}
+C {lab_pin.sym} 2080 900 0 0 {name=l64145184 sig_type=std_logic lab=vrc}
+C {lab_pin.sym} 2120 930 0 1 {name=l29776680 sig_type=std_logic lab=xr}
 C {lab_pin.sym} 2120 900 0 1 {name=l18568635 sig_type=std_logic lab=vss}
-T {driver replica} 2080 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1160 0 0 {name=MD3
+T {Rc replica, source at the driver Vgs} 2080 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1160 0 0 {name=MD1
 model=sg13_lv_nmos
 spiceprefix=X
 w=3u
 l=10u
 ng=1
 m=1}
-C {lab_pin.sym} 20 1130 0 1 {name=l27439520 sig_type=std_logic lab=d2}
+C {lab_pin.sym} 20 1130 0 1 {name=l27439520 sig_type=std_logic lab=xr}
 C {lab_pin.sym} -20 1160 0 0 {name=l98743245 sig_type=std_logic lab=xr}
-C {lab_pin.sym} 20 1190 0 1 {name=l29833395 sig_type=std_logic lab=d3}
+C {lab_pin.sym} 20 1190 0 1 {name=l29833395 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 20 1160 0 1 {name=l16231475 sig_type=std_logic lab=vss}
-T {driver replica} -20 1210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 1160 0 0 {name=MD4
+T {driver replica, 20 nA at the driver density} -20 1210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 1160 0 0 {name=MD2
 model=sg13_lv_nmos
 spiceprefix=X
 w=3u
 l=10u
 ng=1
 m=1}
-C {lab_pin.sym} 440 1130 0 1 {name=l55594570 sig_type=std_logic lab=d3}
+C {lab_pin.sym} 440 1130 0 1 {name=l55594570 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 400 1160 0 0 {name=l37684373 sig_type=std_logic lab=xr}
-C {lab_pin.sym} 440 1190 0 1 {name=l96684131 sig_type=std_logic lab=d4}
+C {lab_pin.sym} 440 1190 0 1 {name=l96684131 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 440 1160 0 1 {name=l7892176 sig_type=std_logic lab=vss}
 T {driver replica} 400 1210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 1160 0 0 {name=MD5
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 1160 0 0 {name=MD3
 model=sg13_lv_nmos
 spiceprefix=X
 w=3u
 l=10u
 ng=1
 m=1}
-C {lab_pin.sym} 860 1130 0 1 {name=l17529428 sig_type=std_logic lab=d4}
+C {lab_pin.sym} 860 1130 0 1 {name=l17529428 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 820 1160 0 0 {name=l68567536 sig_type=std_logic lab=xr}
-C {lab_pin.sym} 860 1190 0 1 {name=l39743487 sig_type=std_logic lab=d5}
+C {lab_pin.sym} 860 1190 0 1 {name=l39743487 sig_type=std_logic lab=d3}
 C {lab_pin.sym} 860 1160 0 1 {name=l6321383 sig_type=std_logic lab=vss}
 T {driver replica} 820 1210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1160 0 0 {name=MD6
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1160 0 0 {name=MD4
 model=sg13_lv_nmos
 spiceprefix=X
 w=3u
 l=10u
 ng=1
 m=1}
-C {lab_pin.sym} 1280 1130 0 1 {name=l23781337 sig_type=std_logic lab=d5}
+C {lab_pin.sym} 1280 1130 0 1 {name=l23781337 sig_type=std_logic lab=d3}
 C {lab_pin.sym} 1240 1160 0 0 {name=l57323406 sig_type=std_logic lab=xr}
-C {lab_pin.sym} 1280 1190 0 1 {name=l33491578 sig_type=std_logic lab=d6}
+C {lab_pin.sym} 1280 1190 0 1 {name=l33491578 sig_type=std_logic lab=d4}
 C {lab_pin.sym} 1280 1160 0 1 {name=l22283533 sig_type=std_logic lab=vss}
 T {driver replica} 1240 1210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1160 0 0 {name=MD7
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1160 0 0 {name=MD5
 model=sg13_lv_nmos
 spiceprefix=X
 w=3u
 l=10u
 ng=1
 m=1}
-C {lab_pin.sym} 1700 1130 0 1 {name=l7619336 sig_type=std_logic lab=d6}
+C {lab_pin.sym} 1700 1130 0 1 {name=l7619336 sig_type=std_logic lab=d4}
 C {lab_pin.sym} 1660 1160 0 0 {name=l76199381 sig_type=std_logic lab=xr}
-C {lab_pin.sym} 1700 1190 0 1 {name=l49653579 sig_type=std_logic lab=d7}
+C {lab_pin.sym} 1700 1190 0 1 {name=l49653579 sig_type=std_logic lab=d5}
 C {lab_pin.sym} 1700 1160 0 1 {name=l38445534 sig_type=std_logic lab=vss}
 T {driver replica} 1660 1210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1160 0 0 {name=MD8
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1160 0 0 {name=MD6
 model=sg13_lv_nmos
 spiceprefix=X
 w=3u
 l=10u
 ng=1
 m=1}
-C {lab_pin.sym} 2120 1130 0 1 {name=l20985580 sig_type=std_logic lab=d7}
+C {lab_pin.sym} 2120 1130 0 1 {name=l20985580 sig_type=std_logic lab=d5}
 C {lab_pin.sym} 2080 1160 0 0 {name=l31781442 sig_type=std_logic lab=xr}
-C {lab_pin.sym} 2120 1190 0 1 {name=l43401670 sig_type=std_logic lab=d8}
+C {lab_pin.sym} 2120 1190 0 1 {name=l43401670 sig_type=std_logic lab=d6}
 C {lab_pin.sym} 2120 1160 0 1 {name=l32193625 sig_type=std_logic lab=vss}
 T {driver replica} 2080 1210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1420 0 0 {name=MD9
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1420 0 0 {name=MD7
 model=sg13_lv_nmos
 spiceprefix=X
 w=3u
 l=10u
 ng=1
 m=1}
-C {lab_pin.sym} 20 1390 0 1 {name=l13814530 sig_type=std_logic lab=d8}
+C {lab_pin.sym} 20 1390 0 1 {name=l13814530 sig_type=std_logic lab=d6}
 C {lab_pin.sym} -20 1420 0 0 {name=l50261430 sig_type=std_logic lab=xr}
-C {lab_pin.sym} 20 1450 0 1 {name=l43458385 sig_type=std_logic lab=d9}
+C {lab_pin.sym} 20 1450 0 1 {name=l43458385 sig_type=std_logic lab=d7}
 C {lab_pin.sym} 20 1420 0 1 {name=l2606485 sig_type=std_logic lab=vss}
 T {driver replica} -20 1470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 1420 0 0 {name=MD10
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 1420 0 0 {name=MD8
 model=sg13_lv_nmos
 spiceprefix=X
 w=3u
 l=10u
 ng=1
 m=1}
-C {lab_pin.sym} 440 1390 0 1 {name=l5475231 sig_type=std_logic lab=d9}
+C {lab_pin.sym} 440 1390 0 1 {name=l5475231 sig_type=std_logic lab=d7}
 C {lab_pin.sym} 400 1420 0 0 {name=l51309363 sig_type=std_logic lab=xr}
-C {lab_pin.sym} 440 1450 0 1 {name=l83059141 sig_type=std_logic lab=vssf}
+C {lab_pin.sym} 440 1450 0 1 {name=l83059141 sig_type=std_logic lab=d8}
 C {lab_pin.sym} 440 1420 0 1 {name=l94267186 sig_type=std_logic lab=vss}
-T {driver replica, foot at vssf} 400 1470 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 840 1420 0 0 {name=PN
+T {driver replica} 400 1470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 1420 0 0 {name=MD9
+model=sg13_lv_nmos
+spiceprefix=X
+w=3u
+l=10u
+ng=1
+m=1}
+C {lab_pin.sym} 860 1390 0 1 {name=l3904438 sig_type=std_logic lab=d8}
+C {lab_pin.sym} 820 1420 0 0 {name=l45269209 sig_type=std_logic lab=xr}
+C {lab_pin.sym} 860 1450 0 1 {name=l53368477 sig_type=std_logic lab=d9}
+C {lab_pin.sym} 860 1420 0 1 {name=l42160432 sig_type=std_logic lab=vss}
+T {driver replica} 820 1470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1420 0 0 {name=MD10
+model=sg13_lv_nmos
+spiceprefix=X
+w=3u
+l=10u
+ng=1
+m=1}
+C {lab_pin.sym} 1280 1390 0 1 {name=l24700478 sig_type=std_logic lab=d9}
+C {lab_pin.sym} 1240 1420 0 0 {name=l43698416 sig_type=std_logic lab=xr}
+C {lab_pin.sym} 1280 1450 0 1 {name=l78066920 sig_type=std_logic lab=vssf}
+C {lab_pin.sym} 1280 1420 0 1 {name=l20276651 sig_type=std_logic lab=vss}
+T {driver replica, foot at vssf} 1240 1470 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1680 1420 0 0 {name=PN
 model=cparasitic
 spiceprefix=X
 C=30f
 m=1}
-C {lab_pin.sym} 840 1390 0 0 {name=l61167955 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 840 1450 0 0 {name=l38751865 sig_type=std_logic lab=vss}
-T {vbn, about 300 um of Metal2 to every mirror} 820 1470 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1260 1420 0 0 {name=PP
-model=cparasitic
-spiceprefix=X
-C=20f
-m=1}
-C {lab_pin.sym} 1260 1390 0 0 {name=l67419864 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1260 1450 0 0 {name=l74221179 sig_type=std_logic lab=vss}
-T {vbp, about 200 um of Metal2 to both output stages} 1240 1470 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1680 1420 0 0 {name=PC
-model=cparasitic
-spiceprefix=X
-C=20f
-m=1}
-C {lab_pin.sym} 1680 1390 0 0 {name=l89303645 sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} 1680 1390 0 0 {name=l89303645 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1680 1450 0 0 {name=l67969270 sig_type=std_logic lab=vss}
-T {vbpc, about 200 um of Metal2 to the input and CMFB cascodes} 1660 1470 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2100 1420 0 0 {name=PR
+T {vbn, about 300 um of Metal2 to every mirror} 1660 1470 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2100 1420 0 0 {name=PP
 model=cparasitic
 spiceprefix=X
 C=20f
 m=1}
-C {lab_pin.sym} 2100 1390 0 0 {name=l57509772 sig_type=std_logic lab=vrc}
+C {lab_pin.sym} 2100 1390 0 0 {name=l57509772 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2100 1450 0 0 {name=l84131271 sig_type=std_logic lab=vss}
-T {vrc, about 200 um of Metal2 to both output stages} 2080 1470 0 0 0.2 0.2 {}
+T {vbp, about 200 um of Metal2 to both output stages} 2080 1470 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 1680 0 0 {name=PC
+model=cparasitic
+spiceprefix=X
+C=20f
+m=1}
+C {lab_pin.sym} 0 1650 0 0 {name=l57453057 sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} 0 1710 0 0 {name=l49331161 sig_type=std_logic lab=vss}
+T {vbpc, about 200 um of Metal2 to the input and CMFB cascodes} -20 1730 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 420 1680 0 0 {name=PR
+model=cparasitic
+spiceprefix=X
+C=20f
+m=1}
+C {lab_pin.sym} 420 1650 0 0 {name=l79336838 sig_type=std_logic lab=vrc}
+C {lab_pin.sym} 420 1710 0 0 {name=l77936077 sig_type=std_logic lab=vss}
+T {vrc, about 200 um of Metal2 to both output stages} 400 1730 0 0 0.2 0.2 {}

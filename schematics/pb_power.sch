@@ -11,19 +11,20 @@ C {iopin.sym} 160 -40 0 0 {name=p2 lab=ibias}
 C {iopin.sym} 320 -40 0 0 {name=p3 lab=ibias_int}
 C {iopin.sym} 480 -40 0 0 {name=p4 lab=vbn}
 C {iopin.sym} 640 -40 0 0 {name=p5 lab=vbp}
-C {iopin.sym} 800 -40 0 0 {name=p6 lab=vsrc}
-C {iopin.sym} 960 -40 0 0 {name=p7 lab=vssf}
-C {iopin.sym} 1120 -40 0 0 {name=p8 lab=gca}
-C {iopin.sym} 1280 -40 0 0 {name=p9 lab=gcb}
-C {iopin.sym} 1440 -40 0 0 {name=p10 lab=gcc}
-C {iopin.sym} 1600 -40 0 0 {name=p11 lab=x}
-C {iopin.sym} 1760 -40 0 0 {name=p12 lab=y}
-C {iopin.sym} 1920 -40 0 0 {name=p13 lab=vcmfb}
-C {iopin.sym} 2080 -40 0 0 {name=p14 lab=outp}
-C {iopin.sym} 2240 -40 0 0 {name=p15 lab=outn}
-C {iopin.sym} 2400 -40 0 0 {name=p16 lab=vcm}
-C {iopin.sym} 2560 -40 0 0 {name=p17 lab=vdd}
-C {iopin.sym} 2720 -40 0 0 {name=p18 lab=vss}
+C {iopin.sym} 800 -40 0 0 {name=p6 lab=vrc}
+C {iopin.sym} 960 -40 0 0 {name=p7 lab=vsrc}
+C {iopin.sym} 1120 -40 0 0 {name=p8 lab=vssf}
+C {iopin.sym} 1280 -40 0 0 {name=p9 lab=gca}
+C {iopin.sym} 1440 -40 0 0 {name=p10 lab=gcb}
+C {iopin.sym} 1600 -40 0 0 {name=p11 lab=gcc}
+C {iopin.sym} 1760 -40 0 0 {name=p12 lab=x}
+C {iopin.sym} 1920 -40 0 0 {name=p13 lab=y}
+C {iopin.sym} 2080 -40 0 0 {name=p14 lab=vcmfb}
+C {iopin.sym} 2240 -40 0 0 {name=p15 lab=outp}
+C {iopin.sym} 2400 -40 0 0 {name=p16 lab=outn}
+C {iopin.sym} 2560 -40 0 0 {name=p17 lab=vcm}
+C {iopin.sym} 2720 -40 0 0 {name=p18 lab=vdd}
+C {iopin.sym} 2880 -40 0 0 {name=p19 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 120 0 0 {name=MEA1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -179,7 +180,7 @@ C {lab_pin.sym} 20 670 0 1 {name=l32273410 sig_type=std_logic lab=pull1}
 C {lab_pin.sym} -20 640 0 0 {name=l83558391 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 610 0 1 {name=l35637163 sig_type=std_logic lab=pull0}
 C {lab_pin.sym} 20 640 0 1 {name=l27849583 sig_type=std_logic lab=vdd}
-T {gates at vss keep vdd ramp coupling off early_b} -20 690 0 0 0.2 0.2 {}
+T {14 in series, about 4 nA at tt, gates at vss} -20 690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 640 0 0 {name=MDP2
 model=sg13_lv_pmos
 spiceprefix=X
@@ -335,7 +336,7 @@ C {lab_pin.sym} 440 1190 0 1 {name=l96684131 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 400 1160 0 0 {name=l37684373 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 440 1130 0 1 {name=l55594570 sig_type=std_logic lab=pull13}
 C {lab_pin.sym} 440 1160 0 1 {name=l7892176 sig_type=std_logic lab=vdd}
-T {top of pull-up stack} 400 1210 0 0 0.2 0.2 {}
+T {last of pull-up stack} 400 1210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 1160 0 0 {name=MDR
 model=sg13_lv_pmos
 spiceprefix=X
@@ -405,123 +406,177 @@ C {lab_pin.sym} 400 1420 0 0 {name=l51309363 sig_type=std_logic lab=enable}
 C {lab_pin.sym} 440 1390 0 1 {name=l5475231 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 440 1420 0 1 {name=l94267186 sig_type=std_logic lab=vdd}
 T {L=0.2u cuts off leakage} 400 1470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 1420 0 0 {name=MHD
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 1420 0 0 {name=MIC1
+model=sg13_lv_nmos
+spiceprefix=X
+w=0.3u
+l=0.13u
+ng=1
+m=1}
+C {lab_pin.sym} 860 1390 0 1 {name=l3904438 sig_type=std_logic lab=release}
+C {lab_pin.sym} 820 1420 0 0 {name=l45269209 sig_type=std_logic lab=enable_b}
+C {lab_pin.sym} 860 1450 0 1 {name=l53368477 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 860 1420 0 1 {name=l42160432 sig_type=std_logic lab=vss}
+T {own driver keeps vcm leakage off enable} 820 1470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1420 0 0 {name=MIC2
+model=sg13_lv_pmos
+spiceprefix=X
+w=0.6u
+l=0.2u
+ng=1
+m=1}
+C {lab_pin.sym} 1280 1450 0 1 {name=l78066920 sig_type=std_logic lab=release}
+C {lab_pin.sym} 1240 1420 0 0 {name=l43698416 sig_type=std_logic lab=enable_b}
+C {lab_pin.sym} 1280 1390 0 1 {name=l24700478 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1280 1420 0 1 {name=l20276651 sig_type=std_logic lab=vdd}
+T {drives the output clamp gates} 1240 1470 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1680 1420 0 0 {name=CEN
+model=cap_cmim
+spiceprefix=X
+w=8u
+l=8u
+m=1}
+C {lab_pin.sym} 1680 1390 0 0 {name=l89303645 sig_type=std_logic lab=enable}
+C {lab_pin.sym} 1680 1450 0 0 {name=l67969270 sig_type=std_logic lab=vss}
+T {96 fF, enable starts low during a vdd ramp} 1660 1470 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2100 1420 0 0 {name=CENB
+model=cap_cmim
+spiceprefix=X
+w=8u
+l=8u
+m=1}
+C {lab_pin.sym} 2100 1390 0 0 {name=l57509772 sig_type=std_logic lab=enable_b}
+C {lab_pin.sym} 2100 1450 0 0 {name=l84131271 sig_type=std_logic lab=vdd}
+T {96 fF, header gate follows vdd during a ramp} 2080 1470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1680 0 0 {name=MHD
 model=sg13_lv_pmos
 spiceprefix=X
 w=4u
 l=0.2u
 ng=1
 m=1}
-C {lab_pin.sym} 860 1450 0 1 {name=l53368477 sig_type=std_logic lab=vsrc}
-C {lab_pin.sym} 820 1420 0 0 {name=l45269209 sig_type=std_logic lab=enable_b}
-C {lab_pin.sym} 860 1390 0 1 {name=l3904438 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 860 1420 0 1 {name=l42160432 sig_type=std_logic lab=vdd}
-T {0.75 uA, under 10 mV at slow_cold} 820 1470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1420 0 0 {name=MKGCA
-model=sg13_lv_pmos
-spiceprefix=X
-w=0.3u
-l=0.2u
-ng=1
-m=1}
-C {lab_pin.sym} 1280 1450 0 1 {name=l78066920 sig_type=std_logic lab=gca}
-C {lab_pin.sym} 1240 1420 0 0 {name=l43698416 sig_type=std_logic lab=enable}
-C {lab_pin.sym} 1280 1390 0 1 {name=l24700478 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1280 1420 0 1 {name=l20276651 sig_type=std_logic lab=vdd}
-T {holds gca at vdd until enable} 1240 1470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1420 0 0 {name=MKGCB
-model=sg13_lv_pmos
-spiceprefix=X
-w=0.3u
-l=0.2u
-ng=1
-m=1}
-C {lab_pin.sym} 1700 1450 0 1 {name=l63278569 sig_type=std_logic lab=gcb}
-C {lab_pin.sym} 1660 1420 0 0 {name=l35359117 sig_type=std_logic lab=enable}
-C {lab_pin.sym} 1700 1390 0 1 {name=l93994346 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1700 1420 0 1 {name=l52070524 sig_type=std_logic lab=vdd}
-T {holds gcb at vdd until enable} 1660 1470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1420 0 0 {name=MKGCC
-model=sg13_lv_pmos
-spiceprefix=X
-w=0.3u
-l=0.2u
-ng=1
-m=1}
-C {lab_pin.sym} 2120 1450 0 1 {name=l68156828 sig_type=std_logic lab=gcc}
-C {lab_pin.sym} 2080 1420 0 0 {name=l33788324 sig_type=std_logic lab=enable}
-C {lab_pin.sym} 2120 1390 0 1 {name=l34610570 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2120 1420 0 1 {name=l30186743 sig_type=std_logic lab=vdd}
-T {holds gcc at vdd until enable} 2080 1470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1680 0 0 {name=MKVBP
-model=sg13_lv_pmos
-spiceprefix=X
-w=0.3u
-l=0.2u
-ng=1
-m=1}
-C {lab_pin.sym} 20 1710 0 1 {name=l68100113 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} -20 1680 0 0 {name=l47731688 sig_type=std_logic lab=enable}
+C {lab_pin.sym} 20 1710 0 1 {name=l68100113 sig_type=std_logic lab=vsrc}
+C {lab_pin.sym} -20 1680 0 0 {name=l47731688 sig_type=std_logic lab=enable_b}
 C {lab_pin.sym} 20 1650 0 1 {name=l189540 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 1680 0 1 {name=l79308158 sig_type=std_logic lab=vdd}
-T {holds vbp at vdd until enable} -20 1730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 1680 0 0 {name=MKX
-model=sg13_lv_nmos
-spiceprefix=X
-w=0.3u
-l=0.13u
-ng=1
-m=1}
-C {lab_pin.sym} 440 1650 0 1 {name=l91850241 sig_type=std_logic lab=x}
-C {lab_pin.sym} 400 1680 0 0 {name=l49302481 sig_type=std_logic lab=enable_b}
-C {lab_pin.sym} 440 1710 0 1 {name=l59760814 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 440 1680 0 1 {name=l80642196 sig_type=std_logic lab=vss}
-T {holds x at vss until enable} 400 1730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 1680 0 0 {name=MKY
-model=sg13_lv_nmos
-spiceprefix=X
-w=0.3u
-l=0.13u
-ng=1
-m=1}
-C {lab_pin.sym} 860 1650 0 1 {name=l44577377 sig_type=std_logic lab=y}
-C {lab_pin.sym} 820 1680 0 0 {name=l31644219 sig_type=std_logic lab=enable_b}
-C {lab_pin.sym} 860 1710 0 1 {name=l58190021 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 860 1680 0 1 {name=l55785422 sig_type=std_logic lab=vss}
-T {holds y at vss until enable} 820 1730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1680 0 0 {name=MKVCMFB
-model=sg13_lv_nmos
-spiceprefix=X
-w=0.3u
-l=0.13u
-ng=1
-m=1}
-C {lab_pin.sym} 1280 1650 0 1 {name=l22693596 sig_type=std_logic lab=vcmfb}
-C {lab_pin.sym} 1240 1680 0 0 {name=l30073426 sig_type=std_logic lab=enable_b}
-C {lab_pin.sym} 1280 1710 0 1 {name=l29585105 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1280 1680 0 1 {name=l33901641 sig_type=std_logic lab=vss}
-T {holds vcmfb at vss until enable} 1240 1730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1680 0 0 {name=MKOUTP
+T {0.75 uA, under 10 mV at slow_cold} -20 1730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 1680 0 0 {name=MKGCA
 model=sg13_lv_pmos
 spiceprefix=X
-w=10u
-l=0.5u
-ng=2
+w=0.3u
+l=0.2u
+ng=1
 m=1}
-C {lab_pin.sym} 1700 1710 0 1 {name=l48279929 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 440 1710 0 1 {name=l59760814 sig_type=std_logic lab=gca}
+C {lab_pin.sym} 400 1680 0 0 {name=l49302481 sig_type=std_logic lab=enable}
+C {lab_pin.sym} 440 1650 0 1 {name=l91850241 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 440 1680 0 1 {name=l80642196 sig_type=std_logic lab=vdd}
+T {holds gca at vdd until enable} 400 1730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 1680 0 0 {name=MKGCB
+model=sg13_lv_pmos
+spiceprefix=X
+w=0.3u
+l=0.2u
+ng=1
+m=1}
+C {lab_pin.sym} 860 1710 0 1 {name=l58190021 sig_type=std_logic lab=gcb}
+C {lab_pin.sym} 820 1680 0 0 {name=l31644219 sig_type=std_logic lab=enable}
+C {lab_pin.sym} 860 1650 0 1 {name=l44577377 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 860 1680 0 1 {name=l55785422 sig_type=std_logic lab=vdd}
+T {holds gcb at vdd until enable} 820 1730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1680 0 0 {name=MKGCC
+model=sg13_lv_pmos
+spiceprefix=X
+w=0.3u
+l=0.2u
+ng=1
+m=1}
+C {lab_pin.sym} 1280 1710 0 1 {name=l29585105 sig_type=std_logic lab=gcc}
+C {lab_pin.sym} 1240 1680 0 0 {name=l30073426 sig_type=std_logic lab=enable}
+C {lab_pin.sym} 1280 1650 0 1 {name=l22693596 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1280 1680 0 1 {name=l33901641 sig_type=std_logic lab=vdd}
+T {holds gcc at vdd until enable} 1240 1730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1680 0 0 {name=MKVRC
+model=sg13_lv_pmos
+spiceprefix=X
+w=0.3u
+l=0.2u
+ng=1
+m=1}
+C {lab_pin.sym} 1700 1710 0 1 {name=l48279929 sig_type=std_logic lab=vrc}
 C {lab_pin.sym} 1660 1680 0 0 {name=l21734127 sig_type=std_logic lab=enable}
-C {lab_pin.sym} 1700 1650 0 1 {name=l54487469 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 1700 1650 0 1 {name=l54487469 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1700 1680 0 1 {name=l65695514 sig_type=std_logic lab=vdd}
-T {gate at 0 V, few mV against 200 nA} 1660 1730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1680 0 0 {name=MKOUTN
+T {holds Rc fully on until enable, so Cc slows x from the first moment} 1660 1730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1680 0 0 {name=MKVBP
 model=sg13_lv_pmos
 spiceprefix=X
-w=10u
+w=0.3u
+l=0.2u
+ng=1
+m=1}
+C {lab_pin.sym} 2120 1710 0 1 {name=l19675013 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 2080 1680 0 0 {name=l14693491 sig_type=std_logic lab=early}
+C {lab_pin.sym} 2120 1650 0 1 {name=l32603688 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2120 1680 0 1 {name=l43811733 sig_type=std_logic lab=vdd}
+T {holds vbp at vdd while en is low} 2080 1730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1940 0 0 {name=MKX
+model=sg13_lv_nmos
+spiceprefix=X
+w=0.3u
+l=0.13u
+ng=1
+m=1}
+C {lab_pin.sym} 20 1910 0 1 {name=l76891213 sig_type=std_logic lab=x}
+C {lab_pin.sym} -20 1940 0 0 {name=l61356678 sig_type=std_logic lab=enable_b}
+C {lab_pin.sym} 20 1970 0 1 {name=l54475123 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 1940 0 1 {name=l65683168 sig_type=std_logic lab=vss}
+T {holds x at vss until enable} -20 1990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 1940 0 0 {name=MKY
+model=sg13_lv_nmos
+spiceprefix=X
+w=0.3u
+l=0.13u
+ng=1
+m=1}
+C {lab_pin.sym} 440 1910 0 1 {name=l93857123 sig_type=std_logic lab=y}
+C {lab_pin.sym} 400 1940 0 0 {name=l11767320 sig_type=std_logic lab=enable_b}
+C {lab_pin.sym} 440 1970 0 1 {name=l46135824 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 440 1940 0 1 {name=l17350922 sig_type=std_logic lab=vss}
+T {holds y at vss until enable} 400 1990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 1940 0 0 {name=MKVCMFB
+model=sg13_lv_nmos
+spiceprefix=X
+w=1u
+l=1u
+ng=1
+m=1}
+C {lab_pin.sym} 860 1910 0 1 {name=l66981121 sig_type=std_logic lab=vcmfb}
+C {lab_pin.sym} 820 1940 0 0 {name=l18019229 sig_type=std_logic lab=enable_b}
+C {lab_pin.sym} 860 1970 0 1 {name=l44565031 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 860 1940 0 1 {name=l55773076 sig_type=std_logic lab=vss}
+T {holds vcmfb at vbn until enable, so the steered loads wake at their share; long L for a 0.2 V threshold} 820 1990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1940 0 0 {name=MKOUTP
+model=sg13_lv_pmos
+spiceprefix=X
+w=20u
 l=0.5u
 ng=2
 m=1}
-C {lab_pin.sym} 2120 1710 0 1 {name=l19675013 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 2080 1680 0 0 {name=l14693491 sig_type=std_logic lab=enable}
-C {lab_pin.sym} 2120 1650 0 1 {name=l32603688 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 2120 1680 0 1 {name=l43811733 sig_type=std_logic lab=vdd}
-T {gate at 0 V, few mV against 200 nA} 2080 1730 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1280 1970 0 1 {name=l84039885 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 1240 1940 0 0 {name=l18408389 sig_type=std_logic lab=release}
+C {lab_pin.sym} 1280 1910 0 1 {name=l36318586 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 1280 1940 0 1 {name=l62024985 sig_type=std_logic lab=vdd}
+T {gate at 0 V, holds 200 nA within 8 mV at slow_cold} 1240 1990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1940 0 0 {name=MKOUTN
+model=sg13_lv_pmos
+spiceprefix=X
+w=20u
+l=0.5u
+ng=2
+m=1}
+C {lab_pin.sym} 1700 1970 0 1 {name=l201886 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 1660 1940 0 0 {name=l8109137 sig_type=std_logic lab=release}
+C {lab_pin.sym} 1700 1910 0 1 {name=l57071029 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 1700 1940 0 1 {name=l45862984 sig_type=std_logic lab=vdd}
+T {gate at 0 V, holds 200 nA within 8 mV at slow_cold} 1660 1990 0 0 0.2 0.2 {}

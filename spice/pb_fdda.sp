@@ -5,13 +5,13 @@
 * the figures below are estimates for an n-well in a lightly doped p-substrate:
 * 0.09 fF/um2 bottom, 0.35 fF/um sidewall, 1e-17 A/um2 saturation current.
 * Instances scale them by the planned well: area in um2, pj in um.
-.model pb_nwell d (is=1e-17 jsw=1e-18 cjo=0.09f cjp=0.35f vj=0.6 m=0.4 php=0.6 mjsw=0.3 n=1.0 eg=1.12 xti=3)
+.model pb_nwell d (is=1e-17 jsw=1e-18 cjo=0.09f cjp=0.35f vj=0.6 m=0.4 php=0.6 mjsw=0.3 n=1.0 eg=1.12 xti=3 rs=300k)
 
 .subckt pb_fdda in1p in1n in2p in2n sensep sensen outp outn vcm en ibias vdd vss
 
 * bias, power-down and sequencing
 xbias ibias_int vbn vbp vbpc vrc vdd vssf vss pb_bias
-xpower en ibias ibias_int vbn vbp vsrc vssf gca gcb gcc x y vcmfb outp outn vcm vdd vss pb_power
+xpower en ibias ibias_int vbn vbp vrc vsrc vssf gca gcb gcc x y vcmfb outp outn vcm vdd vss pb_power
 
 * first stage and common-mode feedback
 xinput in1p in1n in2p in2n x y gca gcb vcmfb vbn vbpc vsrc vssf vss pb_input

@@ -7,11 +7,11 @@ XMR3 r2 ibias_int r3 vss sg13_lv_nmos w=5u l=10u ng=2 ; 2 units
 XMR4 r3 ibias_int vssf vss sg13_lv_nmos w=5u l=10u ng=2 ; 2 units, foot at vssf
 XMF vbn vdd ibias_int vss sg13_lv_nmos w=1u l=10u ng=1 ; triode pass, keeps vbn fan-out kickback off the diode
 * vbp diode
-XMP vbp vbp vdd vdd sg13_lv_pmos w=4u l=10u ng=1 ; 20 nA, one finger of the ten in each output source
-XMPN1 vbp vbn pn1 vss sg13_lv_nmos w=2.5u l=10u ng=1 ; 1 unit, 20 nA
-XMPN2 pn1 vbn pn2 vss sg13_lv_nmos w=2.5u l=10u ng=1 ; 1 unit
-XMPN3 pn2 vbn pn3 vss sg13_lv_nmos w=2.5u l=10u ng=1 ; 1 unit
-XMPN4 pn3 vbn vssf vss sg13_lv_nmos w=2.5u l=10u ng=1 ; 1 unit, foot at vssf
+XMP vbp vbp vdd vdd sg13_lv_pmos w=2u l=2.5u ng=2 ; 40 nA, two fingers of the ten in each output source
+XMPN1 vbp vbn pn1 vss sg13_lv_nmos w=5u l=10u ng=2 ; 2 units, 40 nA
+XMPN2 pn1 vbn pn2 vss sg13_lv_nmos w=5u l=10u ng=2 ; 2 units
+XMPN3 pn2 vbn pn3 vss sg13_lv_nmos w=5u l=10u ng=2 ; 2 units
+XMPN4 pn3 vbn vssf vss sg13_lv_nmos w=5u l=10u ng=2 ; 2 units, foot at vssf
 * vbpc wide-swing bias
 XMBT1 bt vbpc bt1 vdd sg13_lv_pmos w=0.25u l=10u ng=1 ; strong inversion, sets the 0.15 V main device Vsd
 XMBT2 bt1 vbpc vdd vdd sg13_lv_pmos w=0.25u l=10u ng=1 ; second half of the 20 um long top device
@@ -24,7 +24,7 @@ XMBN2 bn1 vbn bn2 vss sg13_lv_nmos w=2.5u l=10u ng=1 ; 1 unit
 XMBN3 bn2 vbn bn3 vss sg13_lv_nmos w=2.5u l=10u ng=1 ; 1 unit
 XMBN4 bn3 vbn vssf vss sg13_lv_nmos w=2.5u l=10u ng=1 ; 1 unit, foot at vssf
 * vrc replica stack
-XMRS vrc vbp vdd vdd sg13_lv_pmos w=4u l=10u ng=1 ; 20 nA from the vbp mirror
+XMRS vrc vbp vdd vdd sg13_lv_pmos w=1u l=2.5u ng=1 ; 20 nA, one finger of the vbp diode
 XMRC1 vrc vrc rc1 vss sg13_lv_nmos w=3u l=2u ng=1 ; Rc replica, three in series keep it saturated at fast_hot
 XMRC2 rc1 vrc rc2 vss sg13_lv_nmos w=3u l=2u ng=1 ; Rc replica
 XMRC3 rc2 vrc xr vss sg13_lv_nmos w=3u l=2u ng=1 ; Rc replica, source at the driver Vgs

@@ -2,7 +2,7 @@
 .subckt pb_output in out vbp vrc vdd vssf vss
 * driver and source
 XMD out in vssf vss sg13_lv_nmos w=3u l=10u ng=1 ; 200 nA, in 0.165 V fast_hot to 0.27 V slow_cold, 0.44 pF on in
-XMS out vbp vdd vdd sg13_lv_pmos w=40u l=10u ng=10 ; 200 nA, ten fingers of the vbp diode
+XMS out vbp vdd vdd sg13_lv_pmos w=10u l=2.5u ng=10 ; 200 nA, ten fingers of the vbp diode; short L keeps vbp quick to settle at wake
 * Miller compensation
 XMRC1 in vrc rc1 vss sg13_lv_nmos w=6u l=2u ng=2 ; triode Rc, twice the replica width over its length
 XMRC2 rc1 vrc rc2 vss sg13_lv_nmos w=6u l=2u ng=2 ; triode Rc

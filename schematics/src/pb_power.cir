@@ -1,5 +1,5 @@
 * Power sequencing and clamps
-.subckt pb_power en ibias ibias_int vbn vbp vsrc vssf gca gcb gcc x y vcmfb outp outn vcm vdd vss
+.subckt pb_power en ibias ibias_int vbn vbp vrc vsrc vssf gca gcb gcc x y vcmfb outp outn vcm vdd vss
 * early enable buffer
 XMEA1 early_b en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; holds early_b low during a slow vdd ramp
 XMEA2 early_b en vdd vdd sg13_lv_pmos w=0.6u l=0.2u ng=1 ; L=0.2u cuts off leakage 3x
@@ -49,12 +49,13 @@ XMHD vsrc enable_b vdd vdd sg13_lv_pmos w=4u l=0.2u ng=1 ; 0.75 uA, under 10 mV 
 XMKGCA gca enable vdd vdd sg13_lv_pmos w=0.3u l=0.2u ng=1 ; holds gca at vdd until enable
 XMKGCB gcb enable vdd vdd sg13_lv_pmos w=0.3u l=0.2u ng=1 ; holds gcb at vdd until enable
 XMKGCC gcc enable vdd vdd sg13_lv_pmos w=0.3u l=0.2u ng=1 ; holds gcc at vdd until enable
-XMKVBP vbp enable vdd vdd sg13_lv_pmos w=0.3u l=0.2u ng=1 ; holds vbp at vdd until enable
+XMKVRC vrc enable vdd vdd sg13_lv_pmos w=0.3u l=0.2u ng=1 ; holds Rc fully on until enable, so Cc slows x from the first moment
+XMKVBP vbp early vdd vdd sg13_lv_pmos w=0.3u l=0.2u ng=1 ; holds vbp at vdd while en is low
 * clamps to vss
 XMKX x enable_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; holds x at vss until enable
 XMKY y enable_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; holds y at vss until enable
-XMKVCMFB vcmfb enable_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; holds vcmfb at vss until enable
+XMKVCMFB vcmfb enable_b vbn vss sg13_lv_nmos w=1u l=1u ng=1 ; holds vcmfb at vbn until enable, so the steered loads wake at their share; long L for a 0.2 V threshold
 * output clamps to vcm
-XMKOUTP outp release vcm vdd sg13_lv_pmos w=20u l=0.5u ng=2 ; gate at 0 V, holds 200 nA within 7 mV at slow_cold
-XMKOUTN outn release vcm vdd sg13_lv_pmos w=20u l=0.5u ng=2 ; gate at 0 V, holds 200 nA within 7 mV at slow_cold
+XMKOUTP outp release vcm vdd sg13_lv_pmos w=20u l=0.5u ng=2 ; gate at 0 V, holds 200 nA within 8 mV at slow_cold
+XMKOUTN outn release vcm vdd sg13_lv_pmos w=20u l=0.5u ng=2 ; gate at 0 V, holds 200 nA within 8 mV at slow_cold
 .ends
