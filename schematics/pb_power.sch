@@ -505,9 +505,9 @@ ng=1
 m=1}
 C {lab_pin.sym} 1700 1710 0 1 {name=l48279929 sig_type=std_logic lab=vrc}
 C {lab_pin.sym} 1660 1680 0 0 {name=l21734127 sig_type=std_logic lab=enable}
-C {lab_pin.sym} 1700 1650 0 1 {name=l54487469 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1700 1650 0 1 {name=l54487469 sig_type=std_logic lab=early}
 C {lab_pin.sym} 1700 1680 0 1 {name=l65695514 sig_type=std_logic lab=vdd}
-T {holds Rc fully on until enable, so Cc slows x from the first moment} 1660 1730 0 0 0.2 0.2 {}
+T {fed from early: holds Rc on from en to enable, so Cc slows x from the first moment, and lets the Rc replica go dark while en is low} 1660 1730 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1680 0 0 {name=MKVBP
 model=sg13_lv_pmos
 spiceprefix=X

@@ -49,7 +49,7 @@ XMHD vsrc enable_b vdd vdd sg13_lv_pmos w=4u l=0.2u ng=1 ; 0.75 uA, under 10 mV 
 XMKGCA gca enable vdd vdd sg13_lv_pmos w=0.3u l=0.2u ng=1 ; holds gca at vdd until enable
 XMKGCB gcb enable vdd vdd sg13_lv_pmos w=0.3u l=0.2u ng=1 ; holds gcb at vdd until enable
 XMKGCC gcc enable vdd vdd sg13_lv_pmos w=0.3u l=0.2u ng=1 ; holds gcc at vdd until enable
-XMKVRC vrc enable vdd vdd sg13_lv_pmos w=0.3u l=0.2u ng=1 ; holds Rc fully on until enable, so Cc slows x from the first moment
+XMKVRC vrc enable early vdd sg13_lv_pmos w=0.3u l=0.2u ng=1 ; fed from early: holds Rc on from en to enable, so Cc slows x from the first moment, and lets the Rc replica go dark while en is low
 XMKVBP vbp early vdd vdd sg13_lv_pmos w=0.3u l=0.2u ng=1 ; holds vbp at vdd while en is low
 * clamps to vss
 XMKX x enable_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; holds x at vss until enable
