@@ -139,88 +139,64 @@ T {2 unit fingers, 40 nA, foot at vssf} 1240 430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1680 380 0 0 {name=MD1
 model=sg13_lv_nmos
 spiceprefix=X
-w=5u
+w=2.5u
 l=10u
-ng=2
+ng=1
 m=1}
 C {lab_pin.sym} 1700 350 0 1 {name=l76689182 sig_type=std_logic lab=vcmfb}
 C {lab_pin.sym} 1660 380 0 0 {name=l99532414 sig_type=std_logic lab=vcmfb}
 C {lab_pin.sym} 1700 410 0 1 {name=l10446344 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 1700 380 0 1 {name=l21654389 sig_type=std_logic lab=vss}
-T {2 unit fingers, 40 nA, vcmfb equals vbn at balance} 1660 430 0 0 0.2 0.2 {}
+T {two-high stack of 1 finger, 40 nA, same stack as the steered loads so they take twice its current} 1660 430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 380 0 0 {name=MD2
 model=sg13_lv_nmos
 spiceprefix=X
-w=5u
+w=2.5u
 l=10u
-ng=2
+ng=1
 m=1}
 C {lab_pin.sym} 2120 350 0 1 {name=l70437273 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 2080 380 0 0 {name=l2038379 sig_type=std_logic lab=vcmfb}
-C {lab_pin.sym} 2120 410 0 1 {name=l2526700 sig_type=std_logic lab=d2}
+C {lab_pin.sym} 2120 410 0 1 {name=l2526700 sig_type=std_logic lab=vssf}
 C {lab_pin.sym} 2120 380 0 1 {name=l81645318 sig_type=std_logic lab=vss}
-T {2 unit fingers, 40 nA} 2080 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 640 0 0 {name=MD3
-model=sg13_lv_nmos
-spiceprefix=X
-w=5u
-l=10u
-ng=2
-m=1}
-C {lab_pin.sym} 20 610 0 1 {name=l35637163 sig_type=std_logic lab=d2}
-C {lab_pin.sym} -20 640 0 0 {name=l83558391 sig_type=std_logic lab=vcmfb}
-C {lab_pin.sym} 20 670 0 1 {name=l32273410 sig_type=std_logic lab=d3}
-C {lab_pin.sym} 20 640 0 1 {name=l27849583 sig_type=std_logic lab=vss}
-T {2 unit fingers, 40 nA} -20 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 640 0 0 {name=MD4
-model=sg13_lv_nmos
-spiceprefix=X
-w=5u
-l=10u
-ng=2
-m=1}
-C {lab_pin.sym} 440 610 0 1 {name=l56023538 sig_type=std_logic lab=d3}
-C {lab_pin.sym} 400 640 0 0 {name=l10434393 sig_type=std_logic lab=vcmfb}
-C {lab_pin.sym} 440 670 0 1 {name=l23934111 sig_type=std_logic lab=vssf}
-C {lab_pin.sym} 440 640 0 1 {name=l44815493 sig_type=std_logic lab=vss}
-T {2 unit fingers, 40 nA, foot at vssf} 400 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 840 640 0 0 {name=PF
+T {two-high stack of 1 finger, 40 nA, foot at vssf} 2080 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 640 0 0 {name=PF
 model=cparasitic
 spiceprefix=X
 C=20f
 m=1}
-C {lab_pin.sym} 840 610 0 0 {name=l11716262 sig_type=std_logic lab=vcmfb}
-C {lab_pin.sym} 840 670 0 0 {name=l95067956 sig_type=std_logic lab=vss}
-T {vcmfb, about 200 um of Metal2 to both load pairs} 820 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1260 640 0 0 {name=PG
+C {lab_pin.sym} 0 610 0 0 {name=l21626354 sig_type=std_logic lab=vcmfb}
+C {lab_pin.sym} 0 670 0 0 {name=l85157864 sig_type=std_logic lab=vss}
+T {vcmfb, about 200 um of Metal2 to both load pairs} -20 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 420 640 0 0 {name=PG
 model=cparasitic
 spiceprefix=X
 C=5f
 m=1}
-C {lab_pin.sym} 1260 610 0 0 {name=l66399957 sig_type=std_logic lab=gcc}
+C {lab_pin.sym} 420 610 0 0 {name=l56489865 sig_type=std_logic lab=gcc}
+C {lab_pin.sym} 420 670 0 0 {name=l95788836 sig_type=std_logic lab=vss}
+T {gcc, local} 400 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 840 640 0 0 {name=PSP
+model=cparasitic
+spiceprefix=X
+C=10f
+m=1}
+C {lab_pin.sym} 840 610 0 0 {name=l11716262 sig_type=std_logic lab=sensep}
+C {lab_pin.sym} 840 670 0 0 {name=l95067956 sig_type=std_logic lab=vss}
+T {sensep, two wells plus 100 um of Metal2} 820 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1260 640 0 0 {name=PSN
+model=cparasitic
+spiceprefix=X
+C=10f
+m=1}
+C {lab_pin.sym} 1260 610 0 0 {name=l66399957 sig_type=std_logic lab=sensen}
 C {lab_pin.sym} 1260 670 0 0 {name=l85878744 sig_type=std_logic lab=vss}
-T {gcc, local} 1240 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1680 640 0 0 {name=PSP
+T {sensen, two wells plus 100 um of Metal2} 1240 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1680 640 0 0 {name=PV
 model=cparasitic
 spiceprefix=X
 C=10f
 m=1}
-C {lab_pin.sym} 1680 610 0 0 {name=l95004873 sig_type=std_logic lab=sensep}
+C {lab_pin.sym} 1680 610 0 0 {name=l95004873 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1680 670 0 0 {name=l92130653 sig_type=std_logic lab=vss}
-T {sensep, two wells plus 100 um of Metal2} 1660 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2100 640 0 0 {name=PSN
-model=cparasitic
-spiceprefix=X
-C=10f
-m=1}
-C {lab_pin.sym} 2100 610 0 0 {name=l8058079 sig_type=std_logic lab=sensen}
-C {lab_pin.sym} 2100 670 0 0 {name=l75968652 sig_type=std_logic lab=vss}
-T {sensen, two wells plus 100 um of Metal2} 2080 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 900 0 0 {name=PV
-model=cparasitic
-spiceprefix=X
-C=10f
-m=1}
-C {lab_pin.sym} 0 870 0 0 {name=l8001364 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 0 930 0 0 {name=l75911937 sig_type=std_logic lab=vss}
-T {vcm, two wells plus 100 um of Metal2} -20 950 0 0 0.2 0.2 {}
+T {vcm, two wells plus 100 um of Metal2} 1660 690 0 0 0.2 0.2 {}

@@ -263,51 +263,51 @@ T {8 unit fingers, 160 nA, foot at vssf} 400 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 900 0 0 {name=MLX1
 model=sg13_lv_nmos
 spiceprefix=X
-w=15u
+w=10u
 l=10u
-ng=6
+ng=4
 m=1}
 C {lab_pin.sym} 860 870 0 1 {name=l31154418 sig_type=std_logic lab=x}
 C {lab_pin.sym} 820 900 0 0 {name=l82192526 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 860 930 0 1 {name=l8738328 sig_type=std_logic lab=lx1}
 C {lab_pin.sym} 860 900 0 1 {name=l19946373 sig_type=std_logic lab=vss}
-T {6 unit fingers, 120 nA, top of stack} 820 950 0 0 0.2 0.2 {}
+T {4 unit fingers, 80 nA, top of stack} 820 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 900 0 0 {name=MLX2
 model=sg13_lv_nmos
 spiceprefix=X
-w=15u
+w=10u
 l=10u
-ng=6
+ng=4
 m=1}
 C {lab_pin.sym} 1280 870 0 1 {name=l37406327 sig_type=std_logic lab=lx1}
 C {lab_pin.sym} 1240 900 0 0 {name=l54235092 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1280 930 0 1 {name=l19866588 sig_type=std_logic lab=lx2}
 C {lab_pin.sym} 1280 900 0 1 {name=l8658543 sig_type=std_logic lab=vss}
-T {6 unit fingers, 120 nA} 1240 950 0 0 0.2 0.2 {}
+T {4 unit fingers, 80 nA} 1240 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1680 900 0 0 {name=MLX3
 model=sg13_lv_nmos
 spiceprefix=X
-w=15u
+w=10u
 l=10u
-ng=6
+ng=4
 m=1}
 C {lab_pin.sym} 1700 870 0 1 {name=l21244326 sig_type=std_logic lab=lx2}
 C {lab_pin.sym} 1660 900 0 0 {name=l72282434 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1700 930 0 1 {name=l36028589 sig_type=std_logic lab=lx3}
 C {lab_pin.sym} 1700 900 0 1 {name=l10036281 sig_type=std_logic lab=vss}
-T {6 unit fingers, 120 nA} 1660 950 0 0 0.2 0.2 {}
+T {4 unit fingers, 80 nA} 1660 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 900 0 0 {name=MLX4
 model=sg13_lv_nmos
 spiceprefix=X
-w=15u
+w=10u
 l=10u
-ng=6
+ng=4
 m=1}
 C {lab_pin.sym} 2120 870 0 1 {name=l27496235 sig_type=std_logic lab=lx3}
 C {lab_pin.sym} 2080 900 0 0 {name=l64145184 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 2120 930 0 1 {name=l29776680 sig_type=std_logic lab=vssf}
 C {lab_pin.sym} 2120 900 0 1 {name=l18568635 sig_type=std_logic lab=vss}
-T {6 unit fingers, 120 nA, foot at vssf} 2080 950 0 0 0.2 0.2 {}
+T {4 unit fingers, 80 nA, foot at vssf} 2080 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1160 0 0 {name=MFX1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -319,7 +319,7 @@ C {lab_pin.sym} 20 1130 0 1 {name=l27439520 sig_type=std_logic lab=x}
 C {lab_pin.sym} -20 1160 0 0 {name=l98743245 sig_type=std_logic lab=vcmfb}
 C {lab_pin.sym} 20 1190 0 1 {name=l29833395 sig_type=std_logic lab=fx1}
 C {lab_pin.sym} 20 1160 0 1 {name=l16231475 sig_type=std_logic lab=vss}
-T {2 unit fingers, 40 nA at balance, CMFB control} -20 1210 0 0 0.2 0.2 {}
+T {two-high stack of 2 fingers, 80 nA at balance from 40 nA in the CMFB diode, CMFB control; half the stack keeps the vcmfb pole above the CM crossover} -20 1210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 1160 0 0 {name=MFX2
 model=sg13_lv_nmos
 spiceprefix=X
@@ -329,190 +329,142 @@ ng=2
 m=1}
 C {lab_pin.sym} 440 1130 0 1 {name=l55594570 sig_type=std_logic lab=fx1}
 C {lab_pin.sym} 400 1160 0 0 {name=l37684373 sig_type=std_logic lab=vcmfb}
-C {lab_pin.sym} 440 1190 0 1 {name=l96684131 sig_type=std_logic lab=fx2}
+C {lab_pin.sym} 440 1190 0 1 {name=l96684131 sig_type=std_logic lab=vssf}
 C {lab_pin.sym} 440 1160 0 1 {name=l7892176 sig_type=std_logic lab=vss}
-T {2 unit fingers, 40 nA at balance} 400 1210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 1160 0 0 {name=MFX3
+T {two-high stack of 2 fingers, 80 nA at balance, foot at vssf} 400 1210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 1160 0 0 {name=MLY1
 model=sg13_lv_nmos
 spiceprefix=X
-w=5u
+w=10u
 l=10u
-ng=2
+ng=4
 m=1}
-C {lab_pin.sym} 860 1130 0 1 {name=l17529428 sig_type=std_logic lab=fx2}
-C {lab_pin.sym} 820 1160 0 0 {name=l68567536 sig_type=std_logic lab=vcmfb}
-C {lab_pin.sym} 860 1190 0 1 {name=l39743487 sig_type=std_logic lab=fx3}
+C {lab_pin.sym} 860 1130 0 1 {name=l17529428 sig_type=std_logic lab=y}
+C {lab_pin.sym} 820 1160 0 0 {name=l68567536 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 860 1190 0 1 {name=l39743487 sig_type=std_logic lab=ly1}
 C {lab_pin.sym} 860 1160 0 1 {name=l6321383 sig_type=std_logic lab=vss}
-T {2 unit fingers, 40 nA at balance} 820 1210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1160 0 0 {name=MFX4
+T {4 unit fingers, 80 nA, top of stack} 820 1210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1160 0 0 {name=MLY2
+model=sg13_lv_nmos
+spiceprefix=X
+w=10u
+l=10u
+ng=4
+m=1}
+C {lab_pin.sym} 1280 1130 0 1 {name=l23781337 sig_type=std_logic lab=ly1}
+C {lab_pin.sym} 1240 1160 0 0 {name=l57323406 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1280 1190 0 1 {name=l33491578 sig_type=std_logic lab=ly2}
+C {lab_pin.sym} 1280 1160 0 1 {name=l22283533 sig_type=std_logic lab=vss}
+T {4 unit fingers, 80 nA} 1240 1210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1160 0 0 {name=MLY3
+model=sg13_lv_nmos
+spiceprefix=X
+w=10u
+l=10u
+ng=4
+m=1}
+C {lab_pin.sym} 1700 1130 0 1 {name=l7619336 sig_type=std_logic lab=ly2}
+C {lab_pin.sym} 1660 1160 0 0 {name=l76199381 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1700 1190 0 1 {name=l49653579 sig_type=std_logic lab=ly3}
+C {lab_pin.sym} 1700 1160 0 1 {name=l38445534 sig_type=std_logic lab=vss}
+T {4 unit fingers, 80 nA} 1660 1210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1160 0 0 {name=MLY4
+model=sg13_lv_nmos
+spiceprefix=X
+w=10u
+l=10u
+ng=4
+m=1}
+C {lab_pin.sym} 2120 1130 0 1 {name=l20985580 sig_type=std_logic lab=ly3}
+C {lab_pin.sym} 2080 1160 0 0 {name=l31781442 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 2120 1190 0 1 {name=l43401670 sig_type=std_logic lab=vssf}
+C {lab_pin.sym} 2120 1160 0 1 {name=l32193625 sig_type=std_logic lab=vss}
+T {4 unit fingers, 80 nA, foot at vssf} 2080 1210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1420 0 0 {name=MFY1
 model=sg13_lv_nmos
 spiceprefix=X
 w=5u
 l=10u
 ng=2
 m=1}
-C {lab_pin.sym} 1280 1130 0 1 {name=l23781337 sig_type=std_logic lab=fx3}
-C {lab_pin.sym} 1240 1160 0 0 {name=l57323406 sig_type=std_logic lab=vcmfb}
-C {lab_pin.sym} 1280 1190 0 1 {name=l33491578 sig_type=std_logic lab=vssf}
-C {lab_pin.sym} 1280 1160 0 1 {name=l22283533 sig_type=std_logic lab=vss}
-T {2 unit fingers, 40 nA at balance, foot at vssf} 1240 1210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1160 0 0 {name=MLY1
-model=sg13_lv_nmos
-spiceprefix=X
-w=15u
-l=10u
-ng=6
-m=1}
-C {lab_pin.sym} 1700 1130 0 1 {name=l7619336 sig_type=std_logic lab=y}
-C {lab_pin.sym} 1660 1160 0 0 {name=l76199381 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1700 1190 0 1 {name=l49653579 sig_type=std_logic lab=ly1}
-C {lab_pin.sym} 1700 1160 0 1 {name=l38445534 sig_type=std_logic lab=vss}
-T {6 unit fingers, 120 nA, top of stack} 1660 1210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1160 0 0 {name=MLY2
-model=sg13_lv_nmos
-spiceprefix=X
-w=15u
-l=10u
-ng=6
-m=1}
-C {lab_pin.sym} 2120 1130 0 1 {name=l20985580 sig_type=std_logic lab=ly1}
-C {lab_pin.sym} 2080 1160 0 0 {name=l31781442 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 2120 1190 0 1 {name=l43401670 sig_type=std_logic lab=ly2}
-C {lab_pin.sym} 2120 1160 0 1 {name=l32193625 sig_type=std_logic lab=vss}
-T {6 unit fingers, 120 nA} 2080 1210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1420 0 0 {name=MLY3
-model=sg13_lv_nmos
-spiceprefix=X
-w=15u
-l=10u
-ng=6
-m=1}
-C {lab_pin.sym} 20 1390 0 1 {name=l13814530 sig_type=std_logic lab=ly2}
-C {lab_pin.sym} -20 1420 0 0 {name=l50261430 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 20 1450 0 1 {name=l43458385 sig_type=std_logic lab=ly3}
+C {lab_pin.sym} 20 1390 0 1 {name=l13814530 sig_type=std_logic lab=y}
+C {lab_pin.sym} -20 1420 0 0 {name=l50261430 sig_type=std_logic lab=vcmfb}
+C {lab_pin.sym} 20 1450 0 1 {name=l43458385 sig_type=std_logic lab=fy1}
 C {lab_pin.sym} 20 1420 0 1 {name=l2606485 sig_type=std_logic lab=vss}
-T {6 unit fingers, 120 nA} -20 1470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 1420 0 0 {name=MLY4
+T {two-high stack of 2 fingers, 80 nA at balance from 40 nA in the CMFB diode, CMFB control; half the stack keeps the vcmfb pole above the CM crossover} -20 1470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 1420 0 0 {name=MFY2
 model=sg13_lv_nmos
 spiceprefix=X
-w=15u
+w=5u
 l=10u
-ng=6
+ng=2
 m=1}
-C {lab_pin.sym} 440 1390 0 1 {name=l5475231 sig_type=std_logic lab=ly3}
-C {lab_pin.sym} 400 1420 0 0 {name=l51309363 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 440 1390 0 1 {name=l5475231 sig_type=std_logic lab=fy1}
+C {lab_pin.sym} 400 1420 0 0 {name=l51309363 sig_type=std_logic lab=vcmfb}
 C {lab_pin.sym} 440 1450 0 1 {name=l83059141 sig_type=std_logic lab=vssf}
 C {lab_pin.sym} 440 1420 0 1 {name=l94267186 sig_type=std_logic lab=vss}
-T {6 unit fingers, 120 nA, foot at vssf} 400 1470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 1420 0 0 {name=MFY1
-model=sg13_lv_nmos
-spiceprefix=X
-w=5u
-l=10u
-ng=2
-m=1}
-C {lab_pin.sym} 860 1390 0 1 {name=l3904438 sig_type=std_logic lab=y}
-C {lab_pin.sym} 820 1420 0 0 {name=l45269209 sig_type=std_logic lab=vcmfb}
-C {lab_pin.sym} 860 1450 0 1 {name=l53368477 sig_type=std_logic lab=fy1}
-C {lab_pin.sym} 860 1420 0 1 {name=l42160432 sig_type=std_logic lab=vss}
-T {2 unit fingers, 40 nA at balance, CMFB control} 820 1470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1420 0 0 {name=MFY2
-model=sg13_lv_nmos
-spiceprefix=X
-w=5u
-l=10u
-ng=2
-m=1}
-C {lab_pin.sym} 1280 1390 0 1 {name=l24700478 sig_type=std_logic lab=fy1}
-C {lab_pin.sym} 1240 1420 0 0 {name=l43698416 sig_type=std_logic lab=vcmfb}
-C {lab_pin.sym} 1280 1450 0 1 {name=l78066920 sig_type=std_logic lab=fy2}
-C {lab_pin.sym} 1280 1420 0 1 {name=l20276651 sig_type=std_logic lab=vss}
-T {2 unit fingers, 40 nA at balance} 1240 1470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1420 0 0 {name=MFY3
-model=sg13_lv_nmos
-spiceprefix=X
-w=5u
-l=10u
-ng=2
-m=1}
-C {lab_pin.sym} 1700 1390 0 1 {name=l93994346 sig_type=std_logic lab=fy2}
-C {lab_pin.sym} 1660 1420 0 0 {name=l35359117 sig_type=std_logic lab=vcmfb}
-C {lab_pin.sym} 1700 1450 0 1 {name=l63278569 sig_type=std_logic lab=fy3}
-C {lab_pin.sym} 1700 1420 0 1 {name=l52070524 sig_type=std_logic lab=vss}
-T {2 unit fingers, 40 nA at balance} 1660 1470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1420 0 0 {name=MFY4
-model=sg13_lv_nmos
-spiceprefix=X
-w=5u
-l=10u
-ng=2
-m=1}
-C {lab_pin.sym} 2120 1390 0 1 {name=l34610570 sig_type=std_logic lab=fy3}
-C {lab_pin.sym} 2080 1420 0 0 {name=l33788324 sig_type=std_logic lab=vcmfb}
-C {lab_pin.sym} 2120 1450 0 1 {name=l68156828 sig_type=std_logic lab=vssf}
-C {lab_pin.sym} 2120 1420 0 1 {name=l30186743 sig_type=std_logic lab=vss}
-T {2 unit fingers, 40 nA at balance, foot at vssf} 2080 1470 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1680 0 0 {name=PX
+T {two-high stack of 2 fingers, 80 nA at balance, foot at vssf} 400 1470 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 840 1420 0 0 {name=PX
 model=cparasitic
 spiceprefix=X
 C=15f
 m=1}
-C {lab_pin.sym} 0 1650 0 0 {name=l57453057 sig_type=std_logic lab=x}
+C {lab_pin.sym} 840 1390 0 0 {name=l61167955 sig_type=std_logic lab=x}
+C {lab_pin.sym} 840 1450 0 0 {name=l38751865 sig_type=std_logic lab=vss}
+T {x, about 150 um of Metal2 to the output stage} 820 1470 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1260 1420 0 0 {name=PY
+model=cparasitic
+spiceprefix=X
+C=15f
+m=1}
+C {lab_pin.sym} 1260 1390 0 0 {name=l67419864 sig_type=std_logic lab=y}
+C {lab_pin.sym} 1260 1450 0 0 {name=l74221179 sig_type=std_logic lab=vss}
+T {y, about 150 um of Metal2 to the output stage} 1240 1470 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1680 1420 0 0 {name=PGA
+model=cparasitic
+spiceprefix=X
+C=5f
+m=1}
+C {lab_pin.sym} 1680 1390 0 0 {name=l89303645 sig_type=std_logic lab=gca}
+C {lab_pin.sym} 1680 1450 0 0 {name=l67969270 sig_type=std_logic lab=vss}
+T {gca, local to cell A} 1660 1470 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2100 1420 0 0 {name=PGB
+model=cparasitic
+spiceprefix=X
+C=5f
+m=1}
+C {lab_pin.sym} 2100 1390 0 0 {name=l57509772 sig_type=std_logic lab=gcb}
+C {lab_pin.sym} 2100 1450 0 0 {name=l84131271 sig_type=std_logic lab=vss}
+T {gcb, local to cell B} 2080 1470 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 1680 0 0 {name=PI1P
+model=cparasitic
+spiceprefix=X
+C=10f
+m=1}
+C {lab_pin.sym} 0 1650 0 0 {name=l57453057 sig_type=std_logic lab=in1p}
 C {lab_pin.sym} 0 1710 0 0 {name=l49331161 sig_type=std_logic lab=vss}
-T {x, about 150 um of Metal2 to the output stage} -20 1730 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 420 1680 0 0 {name=PY
+T {in1p, four wells plus 100 um of Metal2} -20 1730 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 420 1680 0 0 {name=PI1N
 model=cparasitic
 spiceprefix=X
-C=15f
+C=10f
 m=1}
-C {lab_pin.sym} 420 1650 0 0 {name=l79336838 sig_type=std_logic lab=y}
+C {lab_pin.sym} 420 1650 0 0 {name=l79336838 sig_type=std_logic lab=in1n}
 C {lab_pin.sym} 420 1710 0 0 {name=l77936077 sig_type=std_logic lab=vss}
-T {y, about 150 um of Metal2 to the output stage} 400 1730 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 840 1680 0 0 {name=PGA
+T {in1n, four wells plus 100 um of Metal2} 400 1730 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 840 1680 0 0 {name=PI2P
 model=cparasitic
 spiceprefix=X
-C=5f
+C=10f
 m=1}
-C {lab_pin.sym} 840 1650 0 0 {name=l47542965 sig_type=std_logic lab=gca}
+C {lab_pin.sym} 840 1650 0 0 {name=l47542965 sig_type=std_logic lab=in2p}
 C {lab_pin.sym} 840 1710 0 0 {name=l59241253 sig_type=std_logic lab=vss}
-T {gca, local to cell A} 820 1730 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1260 1680 0 0 {name=PGB
+T {in2p, four wells plus 100 um of Metal2} 820 1730 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1260 1680 0 0 {name=PI2N
 model=cparasitic
 spiceprefix=X
-C=5f
+C=10f
 m=1}
-C {lab_pin.sym} 1260 1650 0 0 {name=l69426746 sig_type=std_logic lab=gcb}
+C {lab_pin.sym} 1260 1650 0 0 {name=l69426746 sig_type=std_logic lab=in2n}
 C {lab_pin.sym} 1260 1710 0 0 {name=l87846169 sig_type=std_logic lab=vss}
-T {gcb, local to cell B} 1240 1730 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1680 1680 0 0 {name=PI1P
-model=cparasitic
-spiceprefix=X
-C=10f
-m=1}
-C {lab_pin.sym} 1680 1650 0 0 {name=l75678655 sig_type=std_logic lab=in1p}
-C {lab_pin.sym} 1680 1710 0 0 {name=l81594260 sig_type=std_logic lab=vss}
-T {in1p, four wells plus 100 um of Metal2} 1660 1730 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2100 1680 0 0 {name=PI1N
-model=cparasitic
-spiceprefix=X
-C=10f
-m=1}
-C {lab_pin.sym} 2100 1650 0 0 {name=l59516654 sig_type=std_logic lab=in1n}
-C {lab_pin.sym} 2100 1710 0 0 {name=l97756261 sig_type=std_logic lab=vss}
-T {in1n, four wells plus 100 um of Metal2} 2080 1730 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1940 0 0 {name=PI2P
-model=cparasitic
-spiceprefix=X
-C=10f
-m=1}
-C {lab_pin.sym} 0 1910 0 0 {name=l59459939 sig_type=std_logic lab=in2p}
-C {lab_pin.sym} 0 1970 0 0 {name=l62956151 sig_type=std_logic lab=vss}
-T {in2p, four wells plus 100 um of Metal2} -20 1990 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 420 1940 0 0 {name=PI2N
-model=cparasitic
-spiceprefix=X
-C=10f
-m=1}
-C {lab_pin.sym} 420 1910 0 0 {name=l65711848 sig_type=std_logic lab=in2n}
-C {lab_pin.sym} 420 1970 0 0 {name=l91561067 sig_type=std_logic lab=vss}
-T {in2n, four wells plus 100 um of Metal2} 400 1990 0 0 0.2 0.2 {}
+T {in2n, four wells plus 100 um of Metal2} 1240 1730 0 0 0.2 0.2 {}

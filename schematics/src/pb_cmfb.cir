@@ -14,10 +14,8 @@ XMS2 s1 vbn s2 vss sg13_lv_nmos w=5u l=10u ng=2 ; 2 unit fingers, 40 nA
 XMS3 s2 vbn s3 vss sg13_lv_nmos w=5u l=10u ng=2 ; 2 unit fingers, 40 nA
 XMS4 s3 vbn vssf vss sg13_lv_nmos w=5u l=10u ng=2 ; 2 unit fingers, 40 nA, foot at vssf
 * vcmfb diode
-XMD1 vcmfb vcmfb d1 vss sg13_lv_nmos w=5u l=10u ng=2 ; 2 unit fingers, 40 nA, vcmfb equals vbn at balance
-XMD2 d1 vcmfb d2 vss sg13_lv_nmos w=5u l=10u ng=2 ; 2 unit fingers, 40 nA
-XMD3 d2 vcmfb d3 vss sg13_lv_nmos w=5u l=10u ng=2 ; 2 unit fingers, 40 nA
-XMD4 d3 vcmfb vssf vss sg13_lv_nmos w=5u l=10u ng=2 ; 2 unit fingers, 40 nA, foot at vssf
+XMD1 vcmfb vcmfb d1 vss sg13_lv_nmos w=2.5u l=10u ng=1 ; two-high stack of 1 finger, 40 nA, same stack as the steered loads so they take twice its current
+XMD2 d1 vcmfb vssf vss sg13_lv_nmos w=2.5u l=10u ng=1 ; two-high stack of 1 finger, 40 nA, foot at vssf
 * wire estimates
 XPF vcmfb vss cparasitic C=20f ; vcmfb, about 200 um of Metal2 to both load pairs
 XPG gcc vss cparasitic C=5f ; gcc, local

@@ -26,27 +26,23 @@ XMSB1 gcb vbn sb1 vss sg13_lv_nmos w=20u l=10u ng=8 ; 8 unit fingers, 160 nA, to
 XMSB2 sb1 vbn sb2 vss sg13_lv_nmos w=20u l=10u ng=8 ; 8 unit fingers, 160 nA
 XMSB3 sb2 vbn sb3 vss sg13_lv_nmos w=20u l=10u ng=8 ; 8 unit fingers, 160 nA
 XMSB4 sb3 vbn vssf vss sg13_lv_nmos w=20u l=10u ng=8 ; 8 unit fingers, 160 nA, foot at vssf
+* four of eight units are steered: the CMFB gain is what divides the sink-to-load Vds error at the output common mode
 * x load, fixed part
-* two of eight units are steered to double the CMFB gain
-XMLX1 x vbn lx1 vss sg13_lv_nmos w=15u l=10u ng=6 ; 6 unit fingers, 120 nA, top of stack
-XMLX2 lx1 vbn lx2 vss sg13_lv_nmos w=15u l=10u ng=6 ; 6 unit fingers, 120 nA
-XMLX3 lx2 vbn lx3 vss sg13_lv_nmos w=15u l=10u ng=6 ; 6 unit fingers, 120 nA
-XMLX4 lx3 vbn vssf vss sg13_lv_nmos w=15u l=10u ng=6 ; 6 unit fingers, 120 nA, foot at vssf
+XMLX1 x vbn lx1 vss sg13_lv_nmos w=10u l=10u ng=4 ; 4 unit fingers, 80 nA, top of stack
+XMLX2 lx1 vbn lx2 vss sg13_lv_nmos w=10u l=10u ng=4 ; 4 unit fingers, 80 nA
+XMLX3 lx2 vbn lx3 vss sg13_lv_nmos w=10u l=10u ng=4 ; 4 unit fingers, 80 nA
+XMLX4 lx3 vbn vssf vss sg13_lv_nmos w=10u l=10u ng=4 ; 4 unit fingers, 80 nA, foot at vssf
 * x load, steered part
-XMFX1 x vcmfb fx1 vss sg13_lv_nmos w=5u l=10u ng=2 ; 2 unit fingers, 40 nA at balance, CMFB control
-XMFX2 fx1 vcmfb fx2 vss sg13_lv_nmos w=5u l=10u ng=2 ; 2 unit fingers, 40 nA at balance
-XMFX3 fx2 vcmfb fx3 vss sg13_lv_nmos w=5u l=10u ng=2 ; 2 unit fingers, 40 nA at balance
-XMFX4 fx3 vcmfb vssf vss sg13_lv_nmos w=5u l=10u ng=2 ; 2 unit fingers, 40 nA at balance, foot at vssf
+XMFX1 x vcmfb fx1 vss sg13_lv_nmos w=5u l=10u ng=2 ; two-high stack of 2 fingers, 80 nA at balance from 40 nA in the CMFB diode, CMFB control; half the stack keeps the vcmfb pole above the CM crossover
+XMFX2 fx1 vcmfb vssf vss sg13_lv_nmos w=5u l=10u ng=2 ; two-high stack of 2 fingers, 80 nA at balance, foot at vssf
 * y load, fixed part
-XMLY1 y vbn ly1 vss sg13_lv_nmos w=15u l=10u ng=6 ; 6 unit fingers, 120 nA, top of stack
-XMLY2 ly1 vbn ly2 vss sg13_lv_nmos w=15u l=10u ng=6 ; 6 unit fingers, 120 nA
-XMLY3 ly2 vbn ly3 vss sg13_lv_nmos w=15u l=10u ng=6 ; 6 unit fingers, 120 nA
-XMLY4 ly3 vbn vssf vss sg13_lv_nmos w=15u l=10u ng=6 ; 6 unit fingers, 120 nA, foot at vssf
+XMLY1 y vbn ly1 vss sg13_lv_nmos w=10u l=10u ng=4 ; 4 unit fingers, 80 nA, top of stack
+XMLY2 ly1 vbn ly2 vss sg13_lv_nmos w=10u l=10u ng=4 ; 4 unit fingers, 80 nA
+XMLY3 ly2 vbn ly3 vss sg13_lv_nmos w=10u l=10u ng=4 ; 4 unit fingers, 80 nA
+XMLY4 ly3 vbn vssf vss sg13_lv_nmos w=10u l=10u ng=4 ; 4 unit fingers, 80 nA, foot at vssf
 * y load, steered part
-XMFY1 y vcmfb fy1 vss sg13_lv_nmos w=5u l=10u ng=2 ; 2 unit fingers, 40 nA at balance, CMFB control
-XMFY2 fy1 vcmfb fy2 vss sg13_lv_nmos w=5u l=10u ng=2 ; 2 unit fingers, 40 nA at balance
-XMFY3 fy2 vcmfb fy3 vss sg13_lv_nmos w=5u l=10u ng=2 ; 2 unit fingers, 40 nA at balance
-XMFY4 fy3 vcmfb vssf vss sg13_lv_nmos w=5u l=10u ng=2 ; 2 unit fingers, 40 nA at balance, foot at vssf
+XMFY1 y vcmfb fy1 vss sg13_lv_nmos w=5u l=10u ng=2 ; two-high stack of 2 fingers, 80 nA at balance from 40 nA in the CMFB diode, CMFB control; half the stack keeps the vcmfb pole above the CM crossover
+XMFY2 fy1 vcmfb vssf vss sg13_lv_nmos w=5u l=10u ng=2 ; two-high stack of 2 fingers, 80 nA at balance, foot at vssf
 * wire estimates
 XPX x vss cparasitic C=15f ; x, about 150 um of Metal2 to the output stage
 XPY y vss cparasitic C=15f ; y, about 150 um of Metal2 to the output stage
