@@ -48,24 +48,34 @@ typical: netlists
 	$(SIM) wake --corner tt
 
 # body transconductance of one input device
-gmb:
-	$(SIM) gmb --corner tt
-	$(SIM) gmb --corner slow_hot
+gmb: netlists
+	@mkdir -p doc/results
+	{ echo "# written by make gmb"; \
+	  for corner in tt slow_hot; do $(SIM) gmb --corner $$corner 2>&1 || echo "run failed at $$corner"; done; } \
+	  | tee doc/results/gmb.txt
 
 # operating point at the headroom corners
 op: netlists
-	for corner in slow_hot fast_hot slow_cold; do $(SIM) op --corner $$corner || exit 1; done
-	$(SIM) op --corner slow_cold --at vic=0.45
-	$(SIM) op --corner fast_hot --at vic=0.35
+	@mkdir -p doc/results
+	{ echo "# written by make op"; \
+	  for corner in slow_hot fast_hot slow_cold; do $(SIM) op --corner $$corner 2>&1 || echo "run failed at $$corner"; done; \
+	  $(SIM) op --corner slow_cold --at vic=0.45 2>&1 || echo "run failed at slow_cold, vic=0.45"; \
+	  $(SIM) op --corner fast_hot --at vic=0.35 2>&1 || echo "run failed at fast_hot, vic=0.35"; } \
+	  | tee doc/results/op.txt
 
 # wake after a 10 ms power-down
 wake-long: netlists
-	for corner in slow_cold slow_hot fast_hot; do $(SIM) wake --corner $$corner --at toff=0.01 || exit 1; done
+	@mkdir -p doc/results
+	{ echo "# written by make wake-long"; \
+	  for corner in tt slow_cold slow_hot fast_hot; do \
+	    $(SIM) wake --corner $$corner --at toff=0.01 2>&1 || echo "run failed at $$corner"; \
+	  done; } | tee doc/results/wake_long.txt
 
 # follow at an input common mode away from vcm; the result is recorded even when a run fails
 follow-cm: netlists
 	@mkdir -p doc/results
-	{ for corner in tt slow_cold slow_hot fast_hot; do \
+	{ echo "# written by make follow-cm"; \
+	  for corner in tt slow_cold slow_hot fast_hot; do \
 	    $(SIM) follow --corner $$corner --at vic=0.36,0.44 2>&1 || echo "run failed at $$corner"; \
 	  done; } | tee doc/results/follow_cm.txt
 
