@@ -114,6 +114,15 @@ def test_inflow_counts_outflow_as_zero(currents, total):
 
 
 # broken inputs
+# noise shares
+def test_noise_shares(monkeypatch, capsys):
+    status, figures, _ = run_post(monkeypatch, capsys, "shares", "noise")
+    assert status == 0
+    assert list(figures) == ["share_pct_xinput_xma1", "share_pct_xinput_xmb1"]
+    assert figures["share_pct_xinput_xma1"] == pytest.approx(60, abs=0.1)
+    assert figures["share_pct_xinput_xmb1"] == pytest.approx(30, abs=0.1)
+
+
 def test_truncated_raw_fails(monkeypatch, capsys):
     with pytest.raises(raw.RawError):
         raw.read(CASES / "truncated" / "wake.raw")

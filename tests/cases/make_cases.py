@@ -14,6 +14,8 @@ LOOP = (2000.0, 10.0, 40e3)
 STEP = (0.1, 10e-6, 100e-6)
 # follow tone: 1 kHz, 100 mV, second harmonic 1 % and third 0.1 %
 TONE = (1e3, 0.1, 0.01, 0.001)
+# noise at 1 kHz: 1 uV/rtHz in all, shared 60, 30 and 10 % in power
+NOISE = (1e-6, 0.6, 0.3, 0.1)
 
 
 def write(path, plotname, names, columns, is_complex=False):
@@ -76,6 +78,19 @@ def main():
     output = 0.99 * level * np.sin(phase) + second * level * np.sin(2 * phase) + third * level * np.sin(3 * phase)
     write(HERE / "tone" / "follow.raw", "Transient Analysis", ["time", "outp", "outn", "sp", "sn", "vcm"],
           [time, 0.4 + output / 2, 0.4 - output / 2, 0.4 + source / 2, 0.4 - source / 2, 0.4 + 0 * time])
+
+    # noise contributions of two devices and a resistor
+    total, first, second, rest = NOISE
+    device = "onoise_m.xdut.xfdda.xinput.{}.nsg13_lv_pmos"
+    names = ["frequency", "inoise_spectrum", "onoise_spectrum"]
+    columns = [np.array([1e3]), np.array([total]), np.array([total])]
+    for name, share in (("xma1", first), ("xmb1", second)):
+        density = total * np.sqrt(share)
+        names += [device.format(name), device.format(name) + "_id", device.format(name) + "_1overf"]
+        columns += [np.array([density]), np.array([density * 0.8]), np.array([density * 0.6])]
+    names.append("onoise_r.xdut.xsource")
+    columns.append(np.array([total * np.sqrt(rest)]))
+    write(HERE / "shares" / "noise.raw", "Noise Spectral Density Curves", names, columns)
 
     # truncated copy of the rising step
     text = (HERE / "rise" / "wake.raw").read_text()
