@@ -51,16 +51,16 @@ typical: netlists
 gmb: netlists
 	@mkdir -p doc/results
 	{ echo "# written by make gmb"; \
-	  for corner in tt slow_hot; do $(SIM) gmb --corner $$corner 2>&1 || echo "run failed at $$corner"; done; } \
+	  for corner in tt slow_hot; do $(SIM) gmb --corner $$corner 2>&1 || echo "signoff sim ended non-zero at $$corner (a row missed or a run failed)"; done; } \
 	  | tee doc/results/gmb.txt
 
 # operating point at the headroom corners
 op: netlists
 	@mkdir -p doc/results
 	{ echo "# written by make op"; \
-	  for corner in slow_hot fast_hot slow_cold; do $(SIM) op --corner $$corner 2>&1 || echo "run failed at $$corner"; done; \
-	  $(SIM) op --corner slow_cold --at vic=0.45 2>&1 || echo "run failed at slow_cold, vic=0.45"; \
-	  $(SIM) op --corner fast_hot --at vic=0.35 2>&1 || echo "run failed at fast_hot, vic=0.35"; } \
+	  for corner in slow_hot fast_hot slow_cold; do $(SIM) op --corner $$corner 2>&1 || echo "signoff sim ended non-zero at $$corner (a row missed or a run failed)"; done; \
+	  $(SIM) op --corner slow_cold --at vic=0.45 2>&1 || echo "signoff sim ended non-zero at slow_cold, vic=0.45 (a row missed or a run failed)"; \
+	  $(SIM) op --corner fast_hot --at vic=0.35 2>&1 || echo "signoff sim ended non-zero at fast_hot, vic=0.35 (a row missed or a run failed)"; } \
 	  | tee doc/results/op.txt
 
 # wake after a 10 ms power-down
@@ -68,7 +68,7 @@ wake-long: netlists
 	@mkdir -p doc/results
 	{ echo "# written by make wake-long"; \
 	  for corner in tt slow_cold slow_hot fast_hot; do \
-	    $(SIM) wake --corner $$corner --at toff=0.01 2>&1 || echo "run failed at $$corner"; \
+	    $(SIM) wake --corner $$corner --at toff=0.01 2>&1 || echo "signoff sim ended non-zero at $$corner (a row missed or a run failed)"; \
 	  done; } | tee doc/results/wake_long.txt
 
 # follow at an input common mode away from vcm; the result is recorded even when a run fails
@@ -76,7 +76,7 @@ follow-cm: netlists
 	@mkdir -p doc/results
 	{ echo "# written by make follow-cm"; \
 	  for corner in tt slow_cold slow_hot fast_hot; do \
-	    $(SIM) follow --corner $$corner --at vic=0.36,0.44 2>&1 || echo "run failed at $$corner"; \
+	    $(SIM) follow --corner $$corner --at vic=0.36,0.44 2>&1 || echo "signoff sim ended non-zero at $$corner (a row missed or a run failed)"; \
 	  done; } | tee doc/results/follow_cm.txt
 
 clean:

@@ -25,8 +25,6 @@ vminn sn in 0
 xdut ip in outp outn vcm en ibias vdd 0 pocketbuffer
 
 * 10 pF sampling capacitors
-* nodeset only steers the first Newton steps of the operating point; the point found is the circuit's own
-.nodeset v(outp)=0.4 v(outn)=0.4
 xloadp outp pb_load
 xloadn outn pb_load
 

@@ -32,8 +32,6 @@ vinjn fbn outn dc 0 ac 0.5
 xdut ip fbp fbn in fbp fbn outp outn vcm en ibias vdd 0 pb_fdda
 
 * 10 pF sampling capacitors
-* nodeset only steers the first Newton steps of the operating point; the point found is the circuit's own
-.nodeset v(outp)=0.4 v(outn)=0.4
 xloadp outp pb_load
 xloadn outn pb_load
 

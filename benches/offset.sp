@@ -12,8 +12,11 @@ vmib hostout ibias 0
 vcmsrc vcmr 0 0.4
 vmvcm vcmr vcm 0
 
-* enable held high
-venin enin 0 0
+* start from 0 V with en low, then wake
+* Neither a DC operating point with en high nor one with en low is found for every mismatch
+* sample at slow_cold, so the run starts from 0 V (uic) and the offset is read at the end of
+* a wake transient, long after the output has settled.
+venin enin 0 pwl(0 {vdd} 20u {vdd} 20.1u 0)
 xen enin en vddr pb_en_driver
 
 * both inputs at 0.40 V through 1 MOhm
@@ -24,15 +27,19 @@ rinn c in 1meg
 xdut ip in outp outn vcm en ibias vdd 0 pocketbuffer
 
 * 10 pF sampling capacitors
-* nodeset only steers the first Newton steps of the operating point; the point found is the circuit's own
-.nodeset v(outp)=0.4 v(outn)=0.4
 xloadp outp pb_load
 xloadn outn pb_load
 
 .control
 set num_threads=1
-op
-let vos_mv = (v(outp) - v(outn)) * 1e3
+save outp outn
+tran 1u 600u 0 0.2u uic
+let vod = v(outp) - v(outn)
+meas tran vos_early find vod at=500u
+meas tran vos_final find vod at=600u
+let vos_mv = vos_final * 1e3
+let drift_uv = (vos_final - vos_early) * 1e6
 echo "vos_mv = $&vos_mv"
+echo "drift_uv = $&drift_uv"
 .endc
 .end

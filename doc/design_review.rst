@@ -85,8 +85,8 @@ Plan review
      - Wake start depends on how long the part was off
      - unclamped control nodes drift during a long hot power-down
      - low
-     - gca, gcb and gcc clamped to vdd, x and y to vss, vbn to vss, and from the en edge
-       vcmfb to vbn and the Rc gate to vdd, all released in sequence
+     - gca, gcb and gcc clamped to vdd, x, y, vcmfb and vbn to vss; from the en edge vcmfb
+       is seeded at its balance and the Rc gate held at vdd; all released in sequence
      - ``wake`` at every corner (100 us off) and ``make wake-long`` (10 ms off)
    * - 10
      - Power-down paths through zero-gate long NMOS and the vcm pin

@@ -544,39 +544,63 @@ C {lab_pin.sym} 400 1940 0 0 {name=l11767320 sig_type=std_logic lab=enable_b}
 C {lab_pin.sym} 440 1970 0 1 {name=l46135824 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 440 1940 0 1 {name=l17350922 sig_type=std_logic lab=vss}
 T {holds y at vss until enable} 400 1990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 1940 0 0 {name=MKVCMFB
-model=sg13_lv_nmos
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 1940 0 0 {name=MKCS
+model=sg13_lv_pmos
 spiceprefix=X
-w=1u
-l=1u
+w=2u
+l=2.5u
+ng=2
+m=1}
+C {lab_pin.sym} 860 1970 0 1 {name=l44565031 sig_type=std_logic lab=vseed}
+C {lab_pin.sym} 820 1940 0 0 {name=l18019229 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 860 1910 0 1 {name=l66981121 sig_type=std_logic lab=early}
+C {lab_pin.sym} 860 1940 0 1 {name=l55773076 sig_type=std_logic lab=vdd}
+T {copy of the vbp diode fed from early, 40 nA into the CMFB diode sets vcmfb at its balance until enable, dark while en is low} 820 1990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1940 0 0 {name=MKCW
+model=sg13_lv_pmos
+spiceprefix=X
+w=0.3u
+l=0.2u
 ng=1
 m=1}
-C {lab_pin.sym} 860 1910 0 1 {name=l66981121 sig_type=std_logic lab=vcmfb}
-C {lab_pin.sym} 820 1940 0 0 {name=l18019229 sig_type=std_logic lab=enable_b}
-C {lab_pin.sym} 860 1970 0 1 {name=l44565031 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 860 1940 0 1 {name=l55773076 sig_type=std_logic lab=vss}
-T {holds vcmfb at vbn until enable, so the steered loads wake at their share; long L for a 0.2 V threshold} 820 1990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1940 0 0 {name=MKOUTP
-model=sg13_lv_pmos
-spiceprefix=X
-w=20u
-l=0.5u
-ng=2
-m=1}
-C {lab_pin.sym} 1280 1970 0 1 {name=l84039885 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 1240 1940 0 0 {name=l18408389 sig_type=std_logic lab=release}
-C {lab_pin.sym} 1280 1910 0 1 {name=l36318586 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 1280 1970 0 1 {name=l84039885 sig_type=std_logic lab=vcmfb}
+C {lab_pin.sym} 1240 1940 0 0 {name=l18408389 sig_type=std_logic lab=enable}
+C {lab_pin.sym} 1280 1910 0 1 {name=l36318586 sig_type=std_logic lab=vseed}
 C {lab_pin.sym} 1280 1940 0 1 {name=l62024985 sig_type=std_logic lab=vdd}
-T {gate at 0 V, holds 200 nA within 8 mV at slow_cold} 1240 1990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1940 0 0 {name=MKOUTN
+T {opens at enable, when the CMFB sense pair takes over} 1240 1990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1940 0 0 {name=MKCG
+model=sg13_lv_nmos
+spiceprefix=X
+w=0.3u
+l=0.13u
+ng=1
+m=1}
+C {lab_pin.sym} 1700 1910 0 1 {name=l57071029 sig_type=std_logic lab=vcmfb}
+C {lab_pin.sym} 1660 1940 0 0 {name=l8109137 sig_type=std_logic lab=early_b}
+C {lab_pin.sym} 1700 1970 0 1 {name=l201886 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1700 1940 0 1 {name=l45862984 sig_type=std_logic lab=vss}
+T {holds vcmfb at vss while en is low, so the steered loads stay off} 1660 1990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1940 0 0 {name=MKOUTP
 model=sg13_lv_pmos
 spiceprefix=X
 w=20u
 l=0.5u
 ng=2
 m=1}
-C {lab_pin.sym} 1700 1970 0 1 {name=l201886 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 1660 1940 0 0 {name=l8109137 sig_type=std_logic lab=release}
-C {lab_pin.sym} 1700 1910 0 1 {name=l57071029 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 1700 1940 0 1 {name=l45862984 sig_type=std_logic lab=vdd}
-T {gate at 0 V, holds 200 nA within 8 mV at slow_cold} 1660 1990 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2120 1970 0 1 {name=l93949977 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 2080 1940 0 0 {name=l28318481 sig_type=std_logic lab=release}
+C {lab_pin.sym} 2120 1910 0 1 {name=l46228678 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 2120 1940 0 1 {name=l17258068 sig_type=std_logic lab=vdd}
+T {gate at 0 V, holds 200 nA within 8 mV at slow_cold} 2080 1990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2200 0 0 {name=MKOUTN
+model=sg13_lv_pmos
+spiceprefix=X
+w=20u
+l=0.5u
+ng=2
+m=1}
+C {lab_pin.sym} 20 2230 0 1 {name=l40850133 sig_type=std_logic lab=outn}
+C {lab_pin.sym} -20 2200 0 0 {name=l74981668 sig_type=std_logic lab=release}
+C {lab_pin.sym} 20 2170 0 1 {name=l63266223 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 20 2200 0 1 {name=l52058178 sig_type=std_logic lab=vdd}
+T {gate at 0 V, holds 200 nA within 8 mV at slow_cold} -20 2250 0 0 0.2 0.2 {}

@@ -54,7 +54,10 @@ XMKVBP vbp early vdd vdd sg13_lv_pmos w=0.3u l=0.2u ng=1 ; holds vbp at vdd whil
 * clamps to vss
 XMKX x enable_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; holds x at vss until enable
 XMKY y enable_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; holds y at vss until enable
-XMKVCMFB vcmfb enable_b vbn vss sg13_lv_nmos w=1u l=1u ng=1 ; holds vcmfb at vbn until enable, so the steered loads wake at their share; long L for a 0.2 V threshold
+* vcmfb seed
+XMKCS vseed vbp early vdd sg13_lv_pmos w=2u l=2.5u ng=2 ; copy of the vbp diode fed from early, 40 nA into the CMFB diode sets vcmfb at its balance until enable, dark while en is low
+XMKCW vcmfb enable vseed vdd sg13_lv_pmos w=0.3u l=0.2u ng=1 ; opens at enable, when the CMFB sense pair takes over
+XMKCG vcmfb early_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; holds vcmfb at vss while en is low, so the steered loads stay off
 * output clamps to vcm
 XMKOUTP outp release vcm vdd sg13_lv_pmos w=20u l=0.5u ng=2 ; gate at 0 V, holds 200 nA within 8 mV at slow_cold
 XMKOUTN outn release vcm vdd sg13_lv_pmos w=20u l=0.5u ng=2 ; gate at 0 V, holds 200 nA within 8 mV at slow_cold

@@ -1,18 +1,22 @@
-# Operating points that ngspice could not find
+# Operating points and transients that ngspice could not finish
 
 ## Failure
-Three benches stopped before their analysis: powerup with the supply at 0 V, wake at
-slow_cold, and loop_cm and offset at slow_cold once the steered load was made shorter. Each
-log ends in "Transient op failed, timestep too small".
+Several runs stopped before their analysis. powerup could not find an operating point with
+the supply at 0 V. wake at slow_cold, loop_cm at slow_cold and a few offset samples at
+slow_cold ended in "Transient op failed, timestep too small". With the offset read at the end
+of a wake transient instead, two samples at slow_cold stopped at the en edge with "Timestep
+too small" on an input well diode.
 
 ## Cause
-At 0 V supply every device is off and the Newton iteration has no current to work with.
-At slow_cold the self-biased loops (replica nodes, CMFB, vbn) have a second, all-off
-solution, and the default gmin and iteration count let the solver wander between them.
+At 0 V supply every device is off and the Newton iteration has no current to work with. At
+slow_cold the default gmin and iteration count let the solver wander in the self-biased
+loops. At the en edge several clamps release within 100 ns while the well diodes carry their
+series resistance, and the default step control jumped past the edge.
 
 ## Fix
 powerup starts from the 0 V state with `uic`, which is the physical start of a supply ramp.
-The options carry gmin = 1e-14 and itl1 = 1000 for every bench. The benches that start from
-an operating point set `.nodeset` of 0.4 V on both outputs, which only steers the first
-Newton steps, and the operating point found is the circuit's own (the figures at the other
-corners did not change).
+The options carry gmin = 1e-14 and itl1 = 1000 for every bench. The offset bench starts from
+0 V with en low (`uic`), wakes at 20 us and reads the differential output at 600 us, with the
+step held to 0.2 us. Its drift between 500 and 600 us is printed and stays below 0.01 uV.
+No bench uses a nodeset, because seeding the outputs at 0.4 V once steered the solver into
+the second DC state described in its own note.

@@ -14,5 +14,7 @@ woke. With Rc still off, x was also free to slew, and vcmfb started from 0 V.
 The vbp diode runs at 40 nA and the output source is a shorter device (w = 10 um,
 l = 2.5 um), so vbp settles within a few microseconds. The vbp clamp is released on the
 early enable, before the bias-valid detector fires. Until the internal enable, vcmfb is held
-at vbn and the Rc gate at the supply, so Cc limits x from the first moment. The largest
-forward bias of any bulk-driven well during wake is now 0.31 V at fast_hot.
+near its balance and the Rc gate at the supply, so Cc limits x from the first moment. vcmfb
+was first clamped to vbn, which made a second DC state (see the note on it), and is now fed
+by a seed current. The largest forward bias of any bulk-driven well during wake is now
+0.31 V at fast_hot.
