@@ -37,19 +37,19 @@ The limits are those of the specification.
 | closed-loop bandwidth | at least 10 kHz | 19.3 kHz (24.3 kHz at tt) | closed_loop, slow_cold |
 | phase margin, differential loop | at least 50 deg | 79.4 deg | loop_dm, fast_hot |
 | phase margin, common-mode loop | at least 50 deg | 62.2 deg | loop_cm, fast_hot |
-| DC CMRR, worst of 30 samples | at least 30 dB | 39.4 dB | cmrr, slow_cold |
-| wake time to 1 mV | at most 300 us | 101 us (59 us at tt) | wake, slow_cold |
+| DC CMRR, worst of 30 samples | at least 30 dB | 37.6 dB | cmrr, slow_cold |
+| wake time to 1 mV | at most 300 us | 91 us (65 us at tt) | wake, slow_cold |
 | input current at 0.35 V | at most 1 nA | 0.60 nA | input_current, fast_hot |
 | power-down current | at most 20 nA | 14.9 nA | powerdown, fast_hot |
 | quiescent power | at most 1.2 uW | 0.750 uW | quiescent, tt |
-| gain error, 1 kHz full scale | at most 1 % | 0.58 % | follow, fast_hot |
+| gain error, 1 kHz full scale | at most 1 % | 0.54 % | follow, fast_hot |
 | THD, 1 kHz full scale | at most -50 dB | -57.1 dB | follow, tt |
-| power-up time to 1 mV | at most 300 us | 106 us | powerup, slow_cold |
+| power-up time to 1 mV | at most 300 us | 99 us | powerup, slow_cold |
 | model against transistors | at most 15 % | not built | model |
 | input noise at 1 kHz (stretch) | at most 2 uV/rtHz | 1.23 uV/rtHz | noise, tt |
 | offset sigma, 30 samples (stretch) | at most 10 mV | 3.56 mV | offset, slow_cold |
 
-The common-mode-to-differential gain at tt is at most 1.02 % (delta_pct of the cmrr bench,
+The common-mode-to-differential gain at tt is at most 1.20 % (delta_pct of the cmrr bench,
 worst of 30 samples), and 1.6e-7 without mismatch. During wake and power-up the largest
 forward bias of a bulk-driven well is 0.31 V at fast_hot, set by the outputs dipping below
 their final common mode.

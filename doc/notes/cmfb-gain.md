@@ -29,7 +29,8 @@ runs at another bulk voltage than the input pair, and their gm differ by the gai
    80 nA, and the diode-to-load ratio is exactly 1 to 2.
 
 ## Fix
-Attempt 3 is the design. At every corner the gain error is at most 0.58 % and the
+Attempt 3 is the design. At every corner the gain error is at most 0.54 % and the
 common-mode phase margin at least 62 degrees (`signoff sim` of follow and loop_cm at each
-corner, schematic). The smaller steered devices raise the offset sigma from 2.1 to 3.5 mV,
-well inside the 10 mV stretch row.
+corner, schematic, with the vcmfb seed described in the note on a second DC state). The
+smaller steered devices raise the offset sigma at tt from 2.1 to 3.3 mV, well inside the
+10 mV stretch row.
