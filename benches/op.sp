@@ -16,7 +16,10 @@ vcmsrc vcmr 0 0.4
 vmvcm vcmr vcm 0
 
 * enable held high
-venin enin 0 0
+* start from 0 V with en low, then wake
+* A DC operating point is not found at slow_cold with the inputs at 0.45 V, so the point is
+* read at the end of a wake transient, long after the buffer has settled.
+venin enin 0 pwl(0 {vdd} 20u {vdd} 20.1u 0)
 xen enin en vddr pb_en_driver
 
 * inputs through 1 MOhm
@@ -36,27 +39,28 @@ xloadn outn pb_load
 
 .control
 set num_threads=1
-op
+tran 1u 400u 0 0.2u uic
+let last = length(time) - 1
 
 * Each margin is Vds over 4 UT, the saturation voltage of a device in weak inversion,
 * so a value below 1 marks a device out of saturation.
-let ut = 8.617e-5 * (v(celsius) + 273.15)
-let vsrc = v(xdut.xfdda.vsrc)
-let vssf = v(xdut.xfdda.vssf)
-let x = v(xdut.xfdda.x)
-let y = v(xdut.xfdda.y)
-let gca = v(xdut.xfdda.gca)
-let gcb = v(xdut.xfdda.gcb)
-let gcc = v(xdut.xfdda.gcc)
-let vcmfb = v(xdut.xfdda.vcmfb)
-let vbpc = v(xdut.xfdda.vbpc)
-let main_vsd = vsrc - v(xdut.xfdda.xinput.da1)
+let ut = 8.617e-5 * (v(celsius)[last] + 273.15)
+let vsrc = v(xdut.xfdda.vsrc)[last]
+let vssf = v(xdut.xfdda.vssf)[last]
+let x = v(xdut.xfdda.x)[last]
+let y = v(xdut.xfdda.y)[last]
+let gca = v(xdut.xfdda.gca)[last]
+let gcb = v(xdut.xfdda.gcb)[last]
+let gcc = v(xdut.xfdda.gcc)[last]
+let vcmfb = v(xdut.xfdda.vcmfb)[last]
+let vbpc = v(xdut.xfdda.vbpc)[last]
+let main_vsd = vsrc - v(xdut.xfdda.xinput.da1)[last]
 let replica_vsd = vsrc - gca
-let cascode_vsd = v(xdut.xfdda.xinput.da1) - x
+let cascode_vsd = v(xdut.xfdda.xinput.da1)[last] - x
 let sink_vds = gca - vssf
 let load_vds = x - vssf
-let driver_vds = v(outp) - vssf
-let source_vsd = v(vdd) - v(outp)
+let driver_vds = v(outp)[last] - vssf
+let source_vsd = v(vdd)[last] - v(outp)[last]
 let main_margin = main_vsd / (4 * ut)
 let replica_margin = replica_vsd / (4 * ut)
 let cascode_margin = cascode_vsd / (4 * ut)
@@ -64,8 +68,8 @@ let sink_margin = sink_vds / (4 * ut)
 let load_margin = load_vds / (4 * ut)
 let driver_margin = driver_vds / (4 * ut)
 let source_margin = source_vsd / (4 * ut)
-let vod_mv = (v(outp) - v(outn)) * 1e3
-let ocm = (v(outp) + v(outn)) / 2
+let vod_mv = (v(outp)[last] - v(outn)[last]) * 1e3
+let ocm = (v(outp)[last] + v(outn)[last]) / 2
 print x y gca gcb gcc vcmfb vbpc vsrc vssf ocm vod_mv > op_values.txt
 print main_margin replica_margin cascode_margin sink_margin load_margin driver_margin source_margin > op_margins.txt
 echo "x_v = $&x"
