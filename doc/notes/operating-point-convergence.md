@@ -18,5 +18,7 @@ powerup starts from the 0 V state with `uic`, which is the physical start of a s
 The options carry gmin = 1e-14 and itl1 = 1000 for every bench. The offset bench starts from
 0 V with en low (`uic`), wakes at 20 us and reads the differential output at 600 us, with the
 step held to 0.2 us. Its drift between 500 and 600 us is printed and stays below 0.01 uV.
+The op bench, which found no operating point at slow_cold with the inputs at 0.45 V, reads
+its margins at the end of the same kind of wake, and gives the DC figures where both run.
 No bench uses a nodeset, because seeding the outputs at 0.4 V once steered the solver into
 the second DC state described in its own note.
