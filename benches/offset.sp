@@ -3,20 +3,20 @@
 .include spice/pocketbuffer.sp
 .include benches/fixture.sp
 
-* supplies and host reference
-vsupply vddr 0 {vdd}
-vhost vhost 0 {vdd}
+* supplies and host reference, ramped in 10 us from 0 V
+vsupply vddr 0 pwl(0 0 10u {vdd})
+vhost vhost 0 pwl(0 0 10u {vdd})
 vmvdd vddr vdd 0
 xhost vhost vddr hostout pb_host
 vmib hostout ibias 0
 vcmsrc vcmr 0 0.4
 vmvcm vcmr vcm 0
 
-* start from 0 V with en low, then wake
+* ramp with en low, then wake
 * Neither a DC operating point with en high nor one with en low is found for every mismatch
 * sample at slow_cold, so the run starts from 0 V (uic) and the offset is read at the end of
 * a wake transient, long after the output has settled.
-venin enin 0 pwl(0 {vdd} 20u {vdd} 20.1u 0)
+venin enin 0 pwl(0 0 10u {vdd} 20u {vdd} 20.1u 0)
 xen enin en vddr pb_en_driver
 
 * both inputs at 0.40 V through 1 MOhm
