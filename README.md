@@ -28,9 +28,10 @@ capacitor.
 
 Every figure below comes from the schematic (xschem netlists with junction areas, estimated
 wire loads and an n-well diode on every bulk-driven well), not from a layout. Each is the
-worst over the corners that its row names, from the run
-`signoff sim signoff/pocketbuffer.toml BENCH --corner CORNER` of the bench and corner given.
-The limits are those of the specification.
+worst over the four corners, or over the corners that its row names where it names fewer,
+from the run `signoff sim signoff/pocketbuffer.toml BENCH --corner CORNER` of the bench and
+corner given. The CMRR and offset rows are held at tt by the sign-off and were also run at
+the other three corners. The limits are those of the specification.
 
 | Row | Limit | Figure | Bench, corner of the figure |
 |---|---|---|---|
