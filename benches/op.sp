@@ -15,7 +15,6 @@ vmib hostout ibias 0
 vcmsrc vcmr 0 0.4
 vmvcm vcmr vcm 0
 
-* enable held high
 * start from 0 V with en low, then wake
 * A DC operating point is not found at slow_cold with the inputs at 0.45 V, so the point is
 * read at the end of a wake transient, long after the buffer has settled.
