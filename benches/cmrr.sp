@@ -33,7 +33,7 @@ xloadn outn pb_load
 .control
 set num_threads=1
 save outp outn
-tran 2u 2.5m 0 0.2u uic
+tran 2u 2.5m 0 0.5u uic
 let vod = v(outp) - v(outn)
 meas tran vod_max max vod from=400u to=2.5m
 meas tran vod_min min vod from=400u to=2.5m

@@ -33,7 +33,7 @@ xloadn outn pb_load
 .control
 set num_threads=1
 save outp outn
-tran 1u 600u 0 0.2u uic
+tran 1u 600u 0 0.5u uic
 let vod = v(outp) - v(outn)
 meas tran vos_early find vod at=500u
 meas tran vos_final find vod at=600u

@@ -38,7 +38,7 @@ xloadn outn pb_load
 
 .control
 set num_threads=1
-tran 1u 400u 0 0.2u uic
+tran 1u 400u 0 0.5u uic
 let last = length(time) - 1
 
 * Each margin is Vds over 4 UT, the saturation voltage of a device in weak inversion,

@@ -64,6 +64,39 @@ def settle(args):
     show("well_fwd_mv", forward.max() * 1e3)
 
 
+def duty(args):
+    plot = raw.last(run_dir() / "duty.raw", "tran")
+    time = plot["time"].real
+    differential = (plot["outp"] - plot["outn"]).real
+    common = 0.5 * (plot["outp"] + plot["outn"]).real - plot["vcm"].real
+    source = (plot["sp"] - plot["sn"]).real
+    rises, falls = measure.edges(time, plot["en"].real, 0.5 * plot["en"].real.max())
+    if not rises:
+        raise measure.MeasureError("en never rises")
+
+    # judge each wake on its own window, up to the next power-down
+    settles = []
+    for k, rise in enumerate(rises):
+        stop = min([f for f in falls if f > rise], default=time[-1])
+        window = (time >= rise) & (time <= stop)
+        if window.sum() < 2:
+            raise measure.MeasureError(f"no samples in wake {k + 1}")
+        final = differential[window][-1]
+        expected = source[window][-1]
+        measure.check_final(final, expected, abs(expected) * GAIN_ERROR + STATED_OFFSET,
+                            f"differential output of wake {k + 1}")
+        measure.check_final(common[window][-1], 0.0, CM_TOLERANCE,
+                            f"output common mode of wake {k + 1}")
+        settle = measure.settling_time(time[window], differential[window], rise, 1e-3)
+        show(f"settle_us_{k + 1}", settle * 1e6)
+        settles.append(settle)
+    show("wakes", len(settles))
+    show("settle_us", measure.worst(settles, "max") * 1e6)
+
+    forward = np.max([plot["vsrc"].real - plot[w].real for w in WELLS], axis=0)
+    show("well_fwd_mv", forward.max() * 1e3)
+
+
 def follow(args):
     plot = raw.last(run_dir() / "follow.raw", "tran")
     time = plot["time"].real
@@ -121,6 +154,7 @@ BENCHES = {
     "loop_cm": loop,
     "wake": settle,
     "wake_long": settle,
+    "duty": duty,
     "powerup": settle,
     "follow": follow,
     "input_current": input_current,

@@ -79,6 +79,20 @@ def settling_time(time, wave, start, tolerance):
     return time[k] + share * (time[k + 1] - time[k]) - start
 
 
+def edges(time, wave, level):
+    """Rising and falling crossings of a level, interpolated in time."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    _finite(time, wave)
+    above = wave > level
+    rises, falls = [], []
+    for k in np.nonzero(above[1:] != above[:-1])[0]:
+        share = (level - wave[k]) / (wave[k + 1] - wave[k])
+        crossing = time[k] + share * (time[k + 1] - time[k])
+        (rises if above[k + 1] else falls).append(float(crossing))
+    return rises, falls
+
+
 def check_final(value, expected, tolerance, what):
     """Raise unless a final value lies within tolerance of what the input asks for."""
     if not np.isfinite(value) or abs(value - expected) > tolerance:

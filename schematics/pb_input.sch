@@ -404,67 +404,3 @@ C {lab_pin.sym} 400 1420 0 0 {name=l51309363 sig_type=std_logic lab=vcmfb}
 C {lab_pin.sym} 440 1450 0 1 {name=l83059141 sig_type=std_logic lab=vssf}
 C {lab_pin.sym} 440 1420 0 1 {name=l94267186 sig_type=std_logic lab=vss}
 T {two-high stack of 2 fingers, 80 nA at balance, foot at vssf} 400 1470 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 840 1420 0 0 {name=PX
-model=cparasitic
-spiceprefix=X
-C=15f
-m=1}
-C {lab_pin.sym} 840 1390 0 0 {name=l61167955 sig_type=std_logic lab=x}
-C {lab_pin.sym} 840 1450 0 0 {name=l38751865 sig_type=std_logic lab=vss}
-T {x, about 150 um of Metal2 to the output stage} 820 1470 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1260 1420 0 0 {name=PY
-model=cparasitic
-spiceprefix=X
-C=15f
-m=1}
-C {lab_pin.sym} 1260 1390 0 0 {name=l67419864 sig_type=std_logic lab=y}
-C {lab_pin.sym} 1260 1450 0 0 {name=l74221179 sig_type=std_logic lab=vss}
-T {y, about 150 um of Metal2 to the output stage} 1240 1470 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1680 1420 0 0 {name=PGA
-model=cparasitic
-spiceprefix=X
-C=5f
-m=1}
-C {lab_pin.sym} 1680 1390 0 0 {name=l89303645 sig_type=std_logic lab=gca}
-C {lab_pin.sym} 1680 1450 0 0 {name=l67969270 sig_type=std_logic lab=vss}
-T {gca, local to cell A} 1660 1470 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2100 1420 0 0 {name=PGB
-model=cparasitic
-spiceprefix=X
-C=5f
-m=1}
-C {lab_pin.sym} 2100 1390 0 0 {name=l57509772 sig_type=std_logic lab=gcb}
-C {lab_pin.sym} 2100 1450 0 0 {name=l84131271 sig_type=std_logic lab=vss}
-T {gcb, local to cell B} 2080 1470 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1680 0 0 {name=PI1P
-model=cparasitic
-spiceprefix=X
-C=10f
-m=1}
-C {lab_pin.sym} 0 1650 0 0 {name=l57453057 sig_type=std_logic lab=in1p}
-C {lab_pin.sym} 0 1710 0 0 {name=l49331161 sig_type=std_logic lab=vss}
-T {in1p, four wells plus 100 um of Metal2} -20 1730 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 420 1680 0 0 {name=PI1N
-model=cparasitic
-spiceprefix=X
-C=10f
-m=1}
-C {lab_pin.sym} 420 1650 0 0 {name=l79336838 sig_type=std_logic lab=in1n}
-C {lab_pin.sym} 420 1710 0 0 {name=l77936077 sig_type=std_logic lab=vss}
-T {in1n, four wells plus 100 um of Metal2} 400 1730 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 840 1680 0 0 {name=PI2P
-model=cparasitic
-spiceprefix=X
-C=10f
-m=1}
-C {lab_pin.sym} 840 1650 0 0 {name=l47542965 sig_type=std_logic lab=in2p}
-C {lab_pin.sym} 840 1710 0 0 {name=l59241253 sig_type=std_logic lab=vss}
-T {in2p, four wells plus 100 um of Metal2} 820 1730 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1260 1680 0 0 {name=PI2N
-model=cparasitic
-spiceprefix=X
-C=10f
-m=1}
-C {lab_pin.sym} 1260 1650 0 0 {name=l69426746 sig_type=std_logic lab=in2n}
-C {lab_pin.sym} 1260 1710 0 0 {name=l87846169 sig_type=std_logic lab=vss}
-T {in2n, four wells plus 100 um of Metal2} 1240 1730 0 0 0.2 0.2 {}

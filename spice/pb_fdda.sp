@@ -4,8 +4,20 @@
 * The kit has no figure for this junction and its MOS model has no well diode, so
 * the figures below are estimates for an n-well in a lightly doped p-substrate:
 * 0.09 fF/um2 bottom, 0.35 fF/um sidewall, 1e-17 A/um2 saturation current.
-* Instances scale them by the planned well: area in um2, pj in um.
-.model pb_nwell d (is=1e-17 jsw=1e-18 cjo=0.09f cjp=0.35f vj=0.6 m=0.4 php=0.6 mjsw=0.3 n=1.0 eg=1.12 xti=3 rs=300k)
+* Instances scale them by the well: area in um2, pj in um.
+* The capacitance is a linear capacitor taken at the wells' 0.40 V reverse bias (0.073 fF/um2
+* and 0.300 fF/um), not the diode's own junction charge. Inside the diode that charge enters
+* ngspice's diode convergence test with a 1 pA tolerance, which a 1 MOhm well node fails at
+* small steps, and transients stopped with 'timestep too small' at an enable edge.
+.model pb_nwell_dc d (is=1e-17 jsw=1e-18 n=1.0 eg=1.12 xti=3)
+.subckt pb_nwell sub well area=1 pj=1
+dj sub well pb_nwell_dc area={area} pj={pj}
+cj well sub {area*0.0734f + pj*0.300f}
+.ends
+
+* wires inside pb_input, estimated for its schematic runs (--at schematic_wires=1)
+* The extracted runs leave them at zero, because the extraction holds the drawn wires.
+.param schematic_wires=0
 
 .subckt pb_fdda in1p in1n in2p in2n sensep sensen outp outn vcm en ibias vdd vss
 
@@ -21,21 +33,25 @@ xcmfb sensep sensen vcm vcmfb gcc vbn vbpc vsrc vssf vss pb_cmfb
 xoutp x outp vbp vrc vdd vssf vss pb_output
 xoutn y outn vbp vrc vdd vssf vss pb_output
 
-* input-cell wells, main device and replica on each input (planned 12 x 25 um each)
-dwell1p1 vss in1p pb_nwell area=300 pj=74
-dwell1p2 vss in1p pb_nwell area=300 pj=74
-dwell1n1 vss in1n pb_nwell area=300 pj=74
-dwell1n2 vss in1n pb_nwell area=300 pj=74
-dwell2p1 vss in2p pb_nwell area=300 pj=74
-dwell2p2 vss in2p pb_nwell area=300 pj=74
-dwell2n1 vss in2n pb_nwell area=300 pj=74
-dwell2n2 vss in2n pb_nwell area=300 pj=74
+* input-cell wells as drawn, written by the layout script
+.include build/pb_input_wells.sp
 
 * CMFB wells, sense devices and replicas (planned 12 x 13 um each)
-dwellsp vss sensep pb_nwell area=156 pj=50
-dwellsn vss sensen pb_nwell area=156 pj=50
-dwellcm1 vss vcm pb_nwell area=156 pj=50
-dwellcm2 vss vcm pb_nwell area=156 pj=50
+xwellsp vss sensep pb_nwell area=156 pj=50
+xwellsn vss sensen pb_nwell area=156 pj=50
+xwellcm1 vss vcm pb_nwell area=156 pj=50
+xwellcm2 vss vcm pb_nwell area=156 pj=50
+
+* wires inside pb_input: x and y to the output stages, the control nodes local to their
+* cells, each input over four wells and 100 um of Metal2
+xwirein1p in1p vss cparasitic C={10f*schematic_wires}
+xwirein1n in1n vss cparasitic C={10f*schematic_wires}
+xwirein2p in2p vss cparasitic C={10f*schematic_wires}
+xwirein2n in2n vss cparasitic C={10f*schematic_wires}
+xwireinx x vss cparasitic C={15f*schematic_wires}
+xwireiny y vss cparasitic C={15f*schematic_wires}
+xwiregca gca vss cparasitic C={5f*schematic_wires}
+xwiregcb gcb vss cparasitic C={5f*schematic_wires}
 
 * wires between blocks, estimated from a 150 x 250 um floor plan
 xwirex x vss cparasitic C=20f

@@ -86,6 +86,34 @@ def test_settling_swapped_edge_matches():
     assert measure.settling_time(time, fall, 0.2, 0.01) == pytest.approx(expected, rel=0.01)
 
 
+# duty-cycled wakes
+@pytest.mark.parametrize("case", ["duty", "duty_reversed"])
+def test_duty_worst_wake(monkeypatch, capsys, case):
+    from cases.make_cases import DUTY_CASES
+    status, figures, _ = run_post(monkeypatch, capsys, case, "duty")
+    assert status == 0
+    assert figures["wakes"] == 3
+    for k, tau in enumerate(DUTY_CASES[case]):
+        assert figures[f"settle_us_{k + 1}"] == pytest.approx(tau * 1e6 * math.log(100), rel=0.01)
+    assert figures["settle_us"] == pytest.approx(30 * math.log(100), rel=0.01)
+
+
+def test_duty_stuck_output_fails(monkeypatch, capsys):
+    status, figures, err = run_post(monkeypatch, capsys, "duty_stuck", "duty")
+    assert status != 0
+    assert "settle_us" not in figures
+    assert "wake 3" in err
+
+
+def test_edges_in_order():
+    time = np.linspace(0, 10, 1001)
+    wave = np.interp(time, [0, 2, 3, 6, 8, 10], [0, 0, 1, 1, 0, 0])
+    rises, falls = measure.edges(time, wave, 0.25)
+    assert rises == pytest.approx([2.25]) and falls == pytest.approx([7.5])
+    rises, falls = measure.edges(time, 1 - wave, 0.25)
+    assert rises == pytest.approx([6.5]) and falls == pytest.approx([2.75])
+
+
 # distortion and gain
 def test_tone(monkeypatch, capsys):
     status, figures, _ = run_post(monkeypatch, capsys, "tone", "follow")

@@ -43,13 +43,4 @@ XMLY4 ly3 vbn vssf vss sg13_lv_nmos w=10u l=10u ng=4 ; 4 unit fingers, 80 nA, fo
 * y load, steered part
 XMFY1 y vcmfb fy1 vss sg13_lv_nmos w=5u l=10u ng=2 ; two-high stack of 2 fingers, 80 nA at balance from 40 nA in the CMFB diode, CMFB control; half the stack keeps the vcmfb pole above the CM crossover
 XMFY2 fy1 vcmfb vssf vss sg13_lv_nmos w=5u l=10u ng=2 ; two-high stack of 2 fingers, 80 nA at balance, foot at vssf
-* wire estimates
-XPX x vss cparasitic C=15f ; x, about 150 um of Metal2 to the output stage
-XPY y vss cparasitic C=15f ; y, about 150 um of Metal2 to the output stage
-XPGA gca vss cparasitic C=5f ; gca, local to cell A
-XPGB gcb vss cparasitic C=5f ; gcb, local to cell B
-XPI1P in1p vss cparasitic C=10f ; in1p, four wells plus 100 um of Metal2
-XPI1N in1n vss cparasitic C=10f ; in1n, four wells plus 100 um of Metal2
-XPI2P in2p vss cparasitic C=10f ; in2p, four wells plus 100 um of Metal2
-XPI2N in2n vss cparasitic C=10f ; in2n, four wells plus 100 um of Metal2
 .ends

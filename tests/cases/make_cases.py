@@ -12,6 +12,9 @@ BANDWIDTH = 12e3
 LOOP = (2000.0, 10.0, 40e3)
 # step: 100 mV with a 10 us time constant, edge at 100 us
 STEP = (0.1, 10e-6, 100e-6)
+# duty cycle: 100 us off, 400 us on, the sign swapped each cycle, one time constant a wake
+DUTY = (100e-6, 400e-6, 0.1)
+DUTY_CASES = {"duty": (10e-6, 30e-6, 20e-6), "duty_reversed": (30e-6, 20e-6, 10e-6)}
 # follow tone: 1 kHz, 100 mV, second harmonic 1 % and third 0.1 %
 TONE = (1e3, 0.1, 0.01, 0.001)
 # noise at 1 kHz: 1 uV/rtHz in all, shared 60, 30 and 10 % in power
@@ -69,6 +72,31 @@ def main():
     # a buffer that never starts: outputs held at vcm
     write(HERE / "dead" / "wake.raw", "Transient Analysis", names,
           [time, vcm, vcm, vcm, vsrc, vcm + 0.05, vcm - 0.05])
+
+    # duty-cycled wakes, and one whose output keeps the old sign
+    off, on, amplitude = DUTY
+    period = off + on
+    cases = dict(DUTY_CASES, duty_stuck=DUTY_CASES["duty"])
+    for case, taus in cases.items():
+        time = np.linspace(0, len(taus) * period, 1501)
+        en = np.zeros_like(time)
+        source = np.zeros_like(time)
+        output = np.zeros_like(time)
+        for k, tau in enumerate(taus):
+            start = k * period + off
+            sign = 1 if k % 2 == 0 else -1
+            held = -sign if case == "duty_stuck" and k == len(taus) - 1 else sign
+            awake = (time >= start - 1e-9) & (time < start + on - 1e-9)
+            # en crosses half its swing exactly at the wake
+            en[awake] = 0.6
+            en[np.argmax(awake)] = 0.3
+            source[time >= k * period + off / 2] = sign * amplitude
+            output[awake] = held * amplitude * (1 - np.exp(-(time[awake] - start) / tau))
+        vcm = np.full_like(time, 0.4)
+        write(HERE / case / "duty.raw", "Transient Analysis",
+              ["time", "outp", "outn", "vcm", "vsrc", "ip", "in", "sp", "sn", "en"],
+              [time, vcm + output / 2, vcm - output / 2, vcm, vcm + 0.19, vcm + source / 4,
+               vcm - source / 4, vcm + source / 2, vcm - source / 2, en])
 
     # follow tone with known distortion
     frequency, level, second, third = TONE
