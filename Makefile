@@ -3,15 +3,17 @@
 CELLS := pb_bias pb_input pb_cmfb pb_output pb_power
 CONFIG := signoff/pocketbuffer.toml
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON ?= python3
 SIM := signoff sim $(CONFIG)
 
 NETLISTS := $(CELLS:%=build/%.spice)
 SCHEMATICS := $(CELLS:%=schematics/%.sch)
 
-.PHONY: all netlists schematics test check signoff typical gmb op wake-long follow-cm clean
+.PHONY: all netlists schematics layout rules layout-png test check signoff typical gmb op wake-long follow-cm \
+	crossings mismatch clean
 
-all: netlists
+all: netlists layout
 
 # type out schematics from their netlists
 schematics: $(SCHEMATICS)
@@ -27,14 +29,32 @@ build/%.spice: schematics/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) -o $(CURDIR)/build --tcl 'set undo_type memory' $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
+# draw pb_input; the script also writes the drawn wells' diode lines that pb_fdda includes
+layout: build/pb_input.gds
+
+build/pb_input.gds build/pb_input_wells.sp &: layout/pb_input.tcl
+	@mkdir -p build
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pb_input.tcl
+	@test -s build/pb_input.gds || { echo "magic wrote no GDS for pb_input"; exit 1; }
+	@test -s build/pb_input_wells.sp || { echo "magic wrote no well diodes for pb_input"; exit 1; }
+
+# own measurement of LU.b and the wide-line spacing on the drawn GDS
+rules: layout
+	$(PYTHON) tools/rule_lu_b.py build/pb_input.gds pb_input
+	$(PYTHON) tools/rule_wide_space.py build/pb_input.gds pb_input
+
+# picture of the drawn input stage
+layout-png: layout
+	$(PYTHON) tools/plot_layout.py build/pb_input.gds doc/plots/pb_input_layout.png
+
 test:
 	$(PYTHON) -m pytest -q
 
-signoff: netlists
+signoff: netlists layout
 	signoff run $(CONFIG)
 
-# the project's test command: measurement tests, then every configuration
-check: netlists
+# the project's test command: measurement tests, rule scripts, then every configuration
+check: netlists layout rules
 	$(PYTHON) -m pytest -q
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
@@ -42,20 +62,20 @@ check: netlists
 	done
 
 # whole buffer at typical: bandwidth, common-mode-to-differential gain, wake time
-typical: netlists
+typical: netlists layout
 	$(SIM) closed_loop --corner tt
 	$(SIM) cmrr --corner tt
 	$(SIM) wake --corner tt
 
 # body transconductance of one input device
-gmb: netlists
+gmb: netlists layout
 	@mkdir -p doc/results
 	{ echo "# written by make gmb"; \
 	  for corner in tt slow_hot; do $(SIM) gmb --corner $$corner 2>&1 || echo "signoff sim ended non-zero at $$corner (a row missed or a run failed)"; done; } \
 	  | tee doc/results/gmb.txt
 
 # operating point at the headroom corners
-op: netlists
+op: netlists layout
 	@mkdir -p doc/results
 	{ echo "# written by make op"; \
 	  for corner in slow_hot fast_hot slow_cold; do $(SIM) op --corner $$corner 2>&1 || echo "signoff sim ended non-zero at $$corner (a row missed or a run failed)"; done; \
@@ -64,7 +84,7 @@ op: netlists
 	  | tee doc/results/op.txt
 
 # wake after a 10 ms power-down
-wake-long: netlists
+wake-long: netlists layout
 	@mkdir -p doc/results
 	{ echo "# written by make wake-long"; \
 	  for corner in tt slow_cold slow_hot fast_hot; do \
@@ -72,7 +92,7 @@ wake-long: netlists
 	  done; } | tee doc/results/wake_long.txt
 
 # follow at an input common mode away from vcm; the result is recorded even when a run fails
-follow-cm: netlists
+follow-cm: netlists layout
 	@mkdir -p doc/results
 	{ echo "# written by make follow-cm"; \
 	  for corner in tt slow_cold slow_hot fast_hot; do \
