@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 SCHEMATICS := $(CELLS:%=schematics/%.sch)
 
 .PHONY: all netlists schematics layout rules layout-png test check signoff typical gmb op wake-long follow-cm \
-	crossings mismatch clean
+	schematic-figures crossings mismatch clean
 
 all: netlists layout
 
@@ -98,6 +98,38 @@ follow-cm: netlists layout
 	  for corner in tt slow_cold slow_hot fast_hot; do \
 	    $(SIM) follow --corner $$corner --at vic=0.36,0.44 2>&1 || echo "signoff sim ended non-zero at $$corner (a row missed or a run failed)"; \
 	  done; } | tee doc/results/follow_cm.txt
+
+# schematic column: every row's bench at its corners with pb_input's wire estimates in place
+ROW_BENCHES := closed_loop loop_dm loop_cm cmrr wake input_current powerdown quiescent follow powerup noise offset duty
+schematic-figures: netlists layout
+	@mkdir -p doc/results
+	{ echo "# written by make schematic-figures"; \
+	  for bench in $(ROW_BENCHES); do \
+	    $(SIM) $$bench --schematic --at schematic_wires=1 --out build/schematic 2>&1 || echo "signoff sim ended non-zero on $$bench (a row missed or a run failed)"; \
+	  done; } | tee doc/results/schematic.txt
+
+# each block's shortest bench at the crossings of the ranges; failures are recorded too
+CROSS_BENCHES := input_current loop_dm loop_cm closed_loop quiescent powerdown wake
+crossings: netlists layout
+	@mkdir -p doc/results
+	{ echo "# written by make crossings"; \
+	  for bench in $(CROSS_BENCHES); do \
+	    for run in "slow_cold --at vdd=0.63" "fast_hot --at vdd=0.57" "fast_hot --at temp=0" "slow_hot --at vdd=0.63"; do \
+	      $(SIM) $$bench --corner $$run --out build/crossings 2>&1 || echo "signoff sim ended non-zero: $$bench at $$run (a row missed or a run failed)"; \
+	    done; \
+	    for corner in ss_bcs ff_wcs; do \
+	      signoff sim crossings/crossings.toml $$bench --corner $$corner --out build/crossings 2>&1 || echo "signoff sim ended non-zero: $$bench at $$corner (a row missed or a run failed)"; \
+	    done; \
+	  done; } | tee doc/results/crossings.txt
+
+# cmrr and offset over 300 mismatch samples at tt; the offset row is a sigma, so signoff's own line holds it
+mismatch: netlists layout
+	@mkdir -p doc/results
+	{ echo "# written by make mismatch"; \
+	  $(SIM) cmrr --corner tt --samples 300 --out build/mismatch/cmrr 2>&1 || echo "signoff sim ended non-zero on cmrr (a sample missed or a run failed)"; \
+	  $(PYTHON) tools/sample_summary.py build/mismatch/cmrr/spec/values.csv cmrr --min 30 2>&1; \
+	  $(SIM) offset --corner tt --samples 300 --out build/mismatch/offset 2>&1 || echo "signoff sim ended non-zero on offset (a sample failed to run)"; } \
+	  | tee doc/results/mismatch.txt
 
 clean:
 	rm -rf build

@@ -128,9 +128,9 @@ Second reading
      - wiring on x, y and vcmfb reaches no loop, wake or follow run; 1 pF on x would cost
        about 5 degrees at slow_hot
      - medium
-     - not built yet: the binding rows are to be rerun with the extracted input stage and
-       the drawn-well diodes in place of the schematic leaf
-     - listed in ``signoff/pending``
+     - pb_input is drawn, and the buffer's configuration takes its capacitance-only
+       extraction with the drawn-well junctions, so every row runs on it
+     - every row of ``signoff/pocketbuffer.toml``
    * - 14
      - The power-down sum cancels leakage that leaves through vcm
      - output PMOS leakage from vdd leaves through the output clamps and the vcm pin, so a
@@ -139,3 +139,84 @@ Second reading
      - only current flowing into each of vdd, ibias and vcm is added; an outflowing pin
        counts zero
      - measurement tests (inflow), ``powerdown``
+
+Layout, extraction and model plan
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 26 7 22 15
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - The circuit fault goes blind once pb_input is drawn
+     - the replica slip patched into the schematic alone leaves the extraction, which the
+       rows simulate, untouched, so cmrr stays near 38 dB
+     - high
+     - one patch makes the slip in the schematic and in the layout script, and its build
+       remakes the netlists and the layout, so LVS still matches and the extraction carries it
+     - the fault of ``signoff/pocketbuffer.toml`` on ``cmrr`` (10 to 14 dB with it in place)
+   * - 16
+     - The model fault must move a figure of the model
+     - a slip the model can't follow is caught by the model's agreement row even when every
+       model parameter is a constant
+     - medium
+     - not built yet: a slip that changes a parameter the model reads, failing a row on the
+       model's own bandwidth
+     - listed in ``signoff/pending``
+   * - 17
+     - A small-signal model can't give the linearity records
+     - one gm and one output conductance per stage give a flat gain against common mode and
+       no harmonics
+     - medium
+     - not built yet: the model carries each cell's large-signal law and is checked against
+       follow at two common modes
+     - listed in ``signoff/pending``
+   * - 18
+     - The schematic column loses its wire loads
+     - LVS needs the wire estimates out of pb_input's schematic, so its figures would run
+       with 0 fF on x, y, gca, gcb and the inputs
+     - low
+     - the estimates sit in pb_fdda behind ``schematic_wires``, which the schematic runs set
+       to 1 and the extracted runs leave at 0
+     - ``make schematic-figures``, recorded in ``doc/results/schematic.txt``
+   * - 19
+     - Drawn-well diode figures typed by hand
+     - a layout change that splits the wells leaves the extracted rows on stale diodes
+     - low
+     - the layout script measures every drawn well and writes its junction line into
+       ``build/pb_input_wells.sp``, which pb_fdda includes
+     - every row of ``signoff/pocketbuffer.toml``
+
+Review of the first landing
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 26 7 22 15
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - Wake benches depend on their time step
+     - ten duty cycles at fast_hot and offset samples at slow_cold stopped with 'timestep
+       too small' on an input-well diode at an enable edge
+     - medium
+     - the well capacitance is a linear capacitor beside the diode, out of the diode's
+       convergence test, and every wake-type bench runs with one 0.5 us step
+     - the ``duty`` row at every corner, and ``offset`` over 30 samples at tt
+   * - 21
+     - Leaf schematics are device grids typed out from netlists
+     - a designer who opens pb_input.sch can't see the cells, stacks or current paths
+     - medium
+     - not built yet: the leaves are to be drawn in xschem and become the sources
+     - not built yet

@@ -17,7 +17,7 @@ series resistance, and the default step control jumped past the edge.
 powerup starts from the 0 V state with `uic`, which is the physical start of a supply ramp.
 The options carry gmin = 1e-14 and itl1 = 1000 for every bench. The offset bench starts from
 0 V (`uic`), ramps the supply in 10 us with en low, wakes at 20 us and reads the
-differential output at 600 us, with the step held to 0.2 us. Its drift between 500 and 600 us is printed and stays below 0.01 uV.
+differential output at 600 us. Its drift between 500 and 600 us is printed and stays below 0.01 uV. The step was first held to 0.2 us, and went back to 0.5 us once the well junction was mended (see the note on it).
 The op bench, which found no operating point at slow_cold with the inputs at 0.45 V, reads
 its margins at the end of the same kind of wake, and gives the DC figures where both run.
 With the planted replica fault in place, the DC sweep of the cmrr bench found no operating
