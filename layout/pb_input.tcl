@@ -720,21 +720,24 @@ proc nmos_half::mirrored_slots {top top_side bottom bottom_side} {
     return $slots
 }
 
-proc nmos_half::sink_row {name yc level variant} {
+# Drain and source of one level of a four-high stack: from its top net down to vssf
+proc nmos_half::stack_nets {top prefix level} {
     if {$level == 1} {
-        set a {gca}
-        set b {gcb}
+        set nets [list $top]
     } else {
-        set a [list sa[expr {$level - 1}]]
-        set b [list sb[expr {$level - 1}]]
+        set nets [list $prefix[expr {$level - 1}]]
     }
     if {$level == 4} {
-        lappend a vssf
-        lappend b vssf
+        lappend nets vssf
     } else {
-        lappend a sa$level
-        lappend b sb$level
+        lappend nets $prefix$level
     }
+    return $nets
+}
+
+proc nmos_half::sink_row {name yc level variant} {
+    set a [stack_nets gca sa $level]
+    set b [stack_nets gcb sb $level]
     set roles [dict create A $a B $b]
 
     # Swap the halves in the second row of a level so A and B see both
@@ -749,20 +752,8 @@ proc nmos_half::sink_row {name yc level variant} {
 }
 
 proc nmos_half::load_row {name yc level} {
-    if {$level == 1} {
-        set x_nets {x}
-        set y_nets {y}
-    } else {
-        set x_nets [list lx[expr {$level - 1}]]
-        set y_nets [list ly[expr {$level - 1}]]
-    }
-    if {$level == 4} {
-        lappend x_nets vssf
-        lappend y_nets vssf
-    } else {
-        lappend x_nets lx$level
-        lappend y_nets ly$level
-    }
+    set x_nets [stack_nets x lx $level]
+    set y_nets [stack_nets y ly $level]
     set roles [dict create X $x_nets Y $y_nets]
 
     # Swap the halves on even levels, as in the sinks

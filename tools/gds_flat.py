@@ -1,4 +1,5 @@
 """Flat GDS reading for the kit-rule scripts"""
+import argparse
 from pathlib import Path
 
 import klayout.db as db
@@ -47,3 +48,18 @@ def flat(layout, top, layer):
     region = db.Region(top.begin_shapes_rec(index))
     region.merge()
     return region
+
+
+def run_rule(argv, description, check, say, noun, tail=""):
+    # command line shared by the rule scripts: exit 1 on a violation, 2 when the check can't run
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("gds")
+    parser.add_argument("top", nargs="?", help="top cell (default: the only top cell)")
+    args = parser.parse_args(argv)
+    try:
+        violations, measured = check(args.gds, args.top)
+    except CheckError as error:
+        say(f"FAILED, check did not run: {error}")
+        return 2
+    say(f"{plural(violations, 'violation')} in {plural(measured, noun)}{tail}")
+    return 1 if violations else 0

@@ -1,12 +1,11 @@
 #!/usr/bin/env python3
 """LU.b substrate tie distance"""
-import argparse
 import math
 import sys
 
 import klayout.db as db
 
-from gds_flat import CheckError, flat, load_top, plural
+from gds_flat import CheckError, flat, load_top, run_rule
 
 RULE = "LU.b"
 REACH_UM = 20.0
@@ -86,17 +85,7 @@ def check(path, top_name):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Measure LU.b: every part of N+ active outside NWell within 20 um of a substrate tie.")
-    parser.add_argument("gds")
-    parser.add_argument("top", nargs="?", help="top cell (default: the only top cell)")
-    args = parser.parse_args(argv)
-    try:
-        violations, areas = check(args.gds, args.top)
-    except CheckError as error:
-        say(f"FAILED, check did not run: {error}")
-        return 2
-    say(f"{plural(violations, 'violation')} in {plural(areas, 'N+ area')}")
-    return 1 if violations else 0
+    return run_rule(argv, "Measure LU.b: every part of N+ active outside NWell within 20 um of a substrate tie.", check, say, "N+ area")
 
 
 if __name__ == "__main__":

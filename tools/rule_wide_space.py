@@ -1,13 +1,12 @@
 #!/usr/bin/env python3
 """Wide-line metal spacing"""
-import argparse
 import math
 import sys
 from collections import defaultdict
 
 import klayout.db as db
 
-from gds_flat import CheckError, flat, load_top, plural
+from gds_flat import CheckError, flat, load_top, plural, run_rule
 
 TITLE = "wide spacing"
 
@@ -125,17 +124,7 @@ def check(path, top_name):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Measure the wide-line spacing rules on Metal1 to Metal5 and TopMetal2.")
-    parser.add_argument("gds")
-    parser.add_argument("top", nargs="?", help="top cell (default: the only top cell)")
-    args = parser.parse_args(argv)
-    try:
-        total, checked = check(args.gds, args.top)
-    except CheckError as error:
-        say(f"FAILED, check did not run: {error}")
-        return 2
-    say(f"{plural(total, 'violation')} in {plural(checked, 'rule')} measured")
-    return 1 if total else 0
+    return run_rule(argv, "Measure the wide-line spacing rules on Metal1 to Metal5 and TopMetal2.", check, say, "rule", " measured")
 
 
 if __name__ == "__main__":
