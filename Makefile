@@ -127,8 +127,9 @@ mismatch: netlists layout
 	@mkdir -p doc/results
 	{ echo "# written by make mismatch"; \
 	  $(SIM) cmrr --corner tt --samples 300 --out build/mismatch/cmrr 2>&1 || echo "signoff sim ended non-zero on cmrr (a sample missed or a run failed)"; \
-	  $(PYTHON) tools/sample_summary.py build/mismatch/cmrr/spec/values.csv cmrr --min 30 2>&1; \
-	  $(SIM) offset --corner tt --samples 300 --out build/mismatch/offset 2>&1 || echo "signoff sim ended non-zero on offset (a sample failed to run)"; } \
+	  $(PYTHON) tools/sample_summary.py build/mismatch/cmrr/spec/cmrr cmrr_db --min 30 2>&1; \
+	  $(SIM) offset --corner tt --samples 300 --out build/mismatch/offset 2>&1 || echo "signoff sim ended non-zero on offset (a sample failed to run)"; \
+	  $(PYTHON) tools/sample_summary.py build/mismatch/offset/spec/offset vos_mv 2>&1; } \
 	  | tee doc/results/mismatch.txt
 
 clean:

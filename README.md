@@ -24,36 +24,88 @@ capacitor.
             foot switch (vssf to vss), clamps
 ```
 
+## Layout of pb_input
+
+![pb_input as drawn](doc/plots/pb_input_layout.png)
+
+pb_input, the two input cells with their cascodes, sinks and loads, is drawn in Magic by
+`layout/pb_input.tcl` (`make layout`, 13 752 um2). Above, the sixteen bulk-driven PMOS units
+(10/10 um, two for each main device and replica) stand in a common-centroid array of two
+rows, each unit in its own n-well with its tap on its input, so each main device shares its
+centroid with its pair partner and its replica, and cell A with cell B; a dummy in a well on
+vsrc closes each row end. The four cascodes share one well at vsrc. Below, the NMOS sinks and
+loads are 130 unit fingers of 2.5/10 um in interdigitated rows, the two sinks sharing a centroid
+and the x and y loads sharing one, with dummies at the row ends and substrate ties in stripes
+and columns. The inputs, x and y run in mirrored tracks. The picture is rendered from the built
+GDS by `tools/plot_layout.py` (`make layout-png`).
+
+Read back from the extraction: each bulk-driven unit has a source junction of 3.4 um2 and
+20.68 um, the same as the schematic's two-unit devices (6.8 um2, 41.36 um); each drawn well
+is 149.1 um2 with 48.8 um of perimeter, whose junction (25.6 fF) the layout script writes into
+`build/pb_input_wells.sp` for pb_fdda to include. The extracted wiring and device capacitance
+is 103 to 105 fF on each input, 93 fF on x and y and 272 fF on gca and gcb (summed from the
+extracted netlist of `signoff run signoff/pocketbuffer.toml`). Magic's extraction counts poly
+over a well as poly-to-well capacitance, about 35 fF of each input's figure, so the input pole
+it gives is somewhat pessimistic.
+
+`signoff run signoff/pb_input.toml` signs the drawn cell off on its own: DRC clean, LVS
+matched, and the input current of the cell alone at 0.35 V through 1 MOhm, 0.612 nA against
+1 nA at fast_hot (SIGNOFF PASS). `make rules` measures LU.b (every N+ area outside a well within
+20 um of a substrate tie) and the wide-line spacing rules on the built GDS with the project's
+own scripts: 0 violations in 130 N+ areas and in 6 spacing rules.
+
 ## Results
 
-Every figure below comes from the schematic (xschem netlists with junction areas, estimated
-wire loads and an n-well diode on every bulk-driven well), not from a layout. Each is the
-worst over the four corners, or over the corners that its row names where it names fewer,
-from the run `signoff sim signoff/pocketbuffer.toml BENCH --corner CORNER` of the bench and
-corner given. The CMRR and offset rows are held at tt by the sign-off and were also run at
-the other three corners. The limits are those of the specification.
+The limits are those of the specification. Each figure is the worst over the four corners, or
+over the corners that its row names where it names fewer, with the corner where it falls.
+The schematic column is `make schematic-figures` (`signoff sim signoff/pocketbuffer.toml BENCH
+--schematic --at schematic_wires=1`, pb_input from its schematic with its wire estimates in
+pb_fdda), recorded in `doc/results/schematic.txt`. The extracted column is `signoff run
+signoff/pocketbuffer.toml`, with pb_input from its capacitance extraction and the drawn wells'
+junctions; the other four blocks are schematics in both columns.
 
-| Row | Limit | Figure | Bench, corner of the figure |
+| Row | Limit | Schematic | Extracted |
 |---|---|---|---|
-| closed-loop bandwidth | at least 10 kHz | 19.3 kHz (24.3 kHz at tt) | closed_loop, slow_cold |
-| phase margin, differential loop | at least 50 deg | 79.4 deg | loop_dm, fast_hot |
-| phase margin, common-mode loop | at least 50 deg | 62.2 deg | loop_cm, fast_hot |
-| DC CMRR, worst of 30 samples | at least 30 dB | 37.6 dB | cmrr, slow_cold |
-| wake time to 1 mV | at most 300 us | 91 us (65 us at tt) | wake, slow_cold |
-| input current at 0.35 V | at most 1 nA | 0.60 nA | input_current, fast_hot |
-| power-down current | at most 20 nA | 14.9 nA | powerdown, fast_hot |
-| quiescent power | at most 1.2 uW | 0.750 uW | quiescent, tt |
-| gain error, 1 kHz full scale | at most 1 % | 0.54 % | follow, fast_hot |
-| THD, 1 kHz full scale | at most -50 dB | -57.1 dB | follow, tt |
-| power-up time to 1 mV | at most 300 us | 99 us | powerup, slow_cold |
-| model against transistors | at most 15 % | not built | model |
-| input noise at 1 kHz (stretch) | at most 2 uV/rtHz | 1.23 uV/rtHz | noise, tt |
-| offset sigma, 30 samples (stretch) | at most 10 mV | 3.56 mV | offset, slow_cold |
+| closed-loop bandwidth | at least 10 kHz | 19.3 kHz, slow_cold | 19.4 kHz, slow_cold |
+| phase margin, differential loop | at least 50 deg | 79.4 deg, fast_hot | 78.8 deg, fast_hot |
+| phase margin, common-mode loop | at least 50 deg | 62.2 deg, fast_hot | 58.6 deg, fast_hot |
+| DC CMRR, worst of 30 samples | at least 30 dB | 38.4 dB, tt | 38.6 dB, tt |
+| wake time to 1 mV | at most 300 us | 91.3 us, slow_cold | 101.5 us, slow_cold |
+| wake time in duty cycling, every edge | at most 300 us | 91.4 us, slow_cold | 101.4 us, slow_cold |
+| input current at 0.35 V | at most 1 nA | 0.600 nA, fast_hot | 0.600 nA, fast_hot |
+| power-down current | at most 20 nA | 14.9 nA, fast_hot | 14.8 nA, fast_hot |
+| quiescent power | at most 1.2 uW | 0.750 uW, tt | 0.750 uW, tt |
+| gain error, 1 kHz full scale | at most 1 % | 0.54 %, fast_hot | 0.54 %, fast_hot |
+| THD, 1 kHz full scale | at most -50 dB | -57.1 dB, tt | -57.1 dB, tt |
+| power-up time to 1 mV | at most 300 us | 98.6 us, slow_cold | 107.2 us, slow_cold |
+| model against transistors | at most 15 % | not built | not built |
+| input noise at 1 kHz (stretch) | at most 2 uV/rtHz | 1.23 uV/rtHz, tt | 1.23 uV/rtHz, tt |
+| offset sigma, 30 samples (stretch) | at most 10 mV | 3.35 mV, tt | 2.95 mV, tt |
 
-The common-mode-to-differential gain at tt is at most 1.20 % (delta_pct of the cmrr bench,
-worst of 30 samples), and 1.6e-7 without mismatch. During wake and power-up the largest
-forward bias of a bulk-driven well is 0.31 V at fast_hot, set by the outputs dipping below
-their final common mode.
+The duty-cycle row is the project's own: the bench `duty` runs four cycles of 100 us off and
+400 us on, with the input's sign swapped while the buffer is off, and takes the longest
+settling to 1 mV after any enable edge.
+
+Mismatch beyond the sign-off's 30 samples, `make mismatch` (300 samples at tt on the extracted
+core, `doc/results/mismatch.txt`): CMRR worst 35.1 dB (sample 295), mean 49.1 dB, sigma
+8.0 dB, 300 of 300 samples at least 30 dB; offset sigma 2.88 mV over 299 samples, worst
+9.34 mV (sample 225). Offset sample 104 stopped at its enable edge with 'timestep too small'
+and gave no value; it stands in `signoff/pending`.
+
+Crossings of the ranges, `make crossings` (`doc/results/crossings.txt`): input_current,
+loop_dm, loop_cm, closed_loop, quiescent, powerdown and wake at slow_cold and 0.63 V, fast_hot
+and 0.57 V, fast_hot at 0 C, slow_hot and 0.63 V, and with the passives at the opposite corner
+of the MOS (ss with bcs caps and wiring at 0.57 V and 70 C, ff with wcs at 0.63 V and 70 C,
+from `crossings/crossings.toml`). 41 of the 42 runs met their rows; the worst figures are
+21.3 kHz bandwidth (slow_hot, 0.63 V), 79.1 deg and 60.2 deg of phase margin (fast_hot,
+0.57 V), 14.8 nA in power-down (ff with wcs) and 96.6 us of wake (slow_cold, 0.63 V).
+Quiescent at slow_cold and 0.63 V found no operating point with en low; it stands in
+`signoff/pending`, and the note on vsrc well junctions in `doc/notes/` gives what was tried.
+
+The common-mode-to-differential gain at tt is at most 1.20 % on the schematic (delta_pct of
+the cmrr bench, worst of 30 samples). During wake and power-up the largest forward bias of a
+bulk-driven well is 0.31 V at fast_hot, set by the outputs dipping below their final common
+mode.
 
 ## Pins
 
@@ -73,9 +125,9 @@ input pair. `make follow-cm` records the gain at input common modes of 0.36 and 
 
 ## Running it
 
-You need ngspice 45, xschem, the IHP SG13G2 PDK under `PDK_ROOT`, Python 3 with numpy, scipy
-and pytest, make and patch. The sign-off tool `signoff` must also be installed, because the
-test command ends in it.
+You need ngspice 45, xschem, Magic, Netgen, KLayout with its Python module, the IHP SG13G2 PDK
+under `PDK_ROOT`, Python 3 with numpy, scipy and pytest, make and patch. The sign-off tool
+`signoff` must also be installed, because the test command ends in it.
 
 The main job runs the whole buffer at tt through 1 MOhm sources into 10 pF loads, and prints
 the bandwidth, the common-mode-to-differential gain over 30 mismatch samples and the wake
@@ -83,30 +135,34 @@ time:
 
     make typical
 
-The tests are the measurement package's known-answer tests, then `signoff run` on every
-configuration in `signoff/`:
+The tests are the measurement package's and the rule scripts' known-answer tests, the rule
+scripts on the drawn input stage, then `signoff run` on every configuration in `signoff/`:
 
     make check
 
 The last line of `signoff run` is its verdict, and only SIGNOFF PASS means signed off.
 SIGNOFF OPEN means that every check that failed stands in `signoff/pending`, with its reason.
-The pending list also names the parts that are not built yet: the drawn and extracted input
-stage with its own configuration, the buffer rerun on that extracted core, the Verilog-A
-model and its row, their planted faults, the kit-rule scripts, the runs at the crossings of
-the ranges and the datasheet.
+The pending list also names what is not built yet (the Verilog-A model with its row and its
+planted fault, and the datasheet) and the two runs outside the sign-off that stopped.
 
-Other targets: `make gmb` (body transconductance of one input device at tt and slow_hot),
-`make op` (headroom margins at slow_hot, fast_hot and slow_cold), `make wake-long` (wake
-after 10 ms of power-down) and `make follow-cm`. Each writes its result to `doc/results/`.
+Other targets, each writing its result to `doc/results/`: `make schematic-figures` (every
+row's bench on the schematic with wire estimates), `make crossings`, `make mismatch`, `make
+gmb` (body transconductance of one input device at tt and slow_hot), `make op` (headroom
+margins at slow_hot, fast_hot and slow_cold), `make wake-long` (wake after 10 ms of
+power-down) and `make follow-cm`. `make layout` draws pb_input into `build/`, `make rules`
+runs the LU.b and wide-spacing scripts on it, and `make layout-png` renders its picture.
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | `schematics/` | leaf cells as xschem schematics, typed out from `schematics/src/` by `tools/netlist_to_sch.py` |
+| `layout/` | the Magic script that draws pb_input and writes its well junctions |
 | `spice/` | the two levels above the leaves, pb_fdda and pocketbuffer |
 | `benches/` | ngspice testbenches, one a row, and the bench fixtures |
 | `pbmeas/` | measurements that need more than `.meas`, run as each bench's post script |
-| `tests/` | known-answer tests, their cases and the planted fault |
-| `signoff/` | sign-off configuration, locked limits and the pending list |
-| `doc/` | design review, notes on each design failure, recorded results |
+| `tools/` | the rule scripts, the layout picture, the mismatch summary and the schematic writer |
+| `tests/` | known-answer tests, their cases and the planted faults |
+| `signoff/` | sign-off configurations, locked limits and the pending list |
+| `crossings/` | the configuration of the two passive-against-MOS corners that only `make crossings` uses |
+| `doc/` | design review, notes on each design failure, recorded results, the layout picture |
