@@ -122,7 +122,7 @@ crossings: netlists layout
 	    done; \
 	  done; } | tee doc/results/crossings.txt
 
-# cmrr and offset over 300 mismatch samples at tt; the offset row is a sigma, so signoff's own line holds it
+# cmrr and offset over 300 mismatch samples at tt, each summarised over its sample runs, failed runs listed
 mismatch: netlists layout
 	@mkdir -p doc/results
 	{ echo "# written by make mismatch"; \

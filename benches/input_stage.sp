@@ -4,17 +4,17 @@
 * wide-swing cascode branch, both on bench currents
 .subckt pb_bench_bias vbn vbpc vdd
 ibn vdd vbn 40n
-xr1 vbn vbn r1 0 sg13_lv_nmos w=5u l=10u ng=2
-xr2 r1 vbn r2 0 sg13_lv_nmos w=5u l=10u ng=2
-xr3 r2 vbn r3 0 sg13_lv_nmos w=5u l=10u ng=2
-xr4 r3 vbn 0 0 sg13_lv_nmos w=5u l=10u ng=2
+xr1 vbn vbn r1 0 sg13_lv_nmos w=5u l=10u ng=2 ; as pb_bias: 2 units a level, 40 nA reference
+xr2 r1 vbn r2 0 sg13_lv_nmos w=5u l=10u ng=2 ; as pb_bias
+xr3 r2 vbn r3 0 sg13_lv_nmos w=5u l=10u ng=2 ; as pb_bias
+xr4 r3 vbn 0 0 sg13_lv_nmos w=5u l=10u ng=2 ; as pb_bias, foot at ground as the closed foot switch leaves it
 ibc vbpc 0 20n
-xt1 bt vbpc t1 vdd sg13_lv_pmos w=0.25u l=10u ng=1
-xt2 t1 vbpc vdd vdd sg13_lv_pmos w=0.25u l=10u ng=1
-xc1 vbpc vbpc c1 vdd sg13_lv_pmos w=4u l=2u ng=1
-xc2 c1 vbpc c2 vdd sg13_lv_pmos w=4u l=2u ng=1
-xc3 c2 vbpc c3 vdd sg13_lv_pmos w=4u l=2u ng=1
-xc4 c3 vbpc bt vdd sg13_lv_pmos w=4u l=2u ng=1
+xt1 bt vbpc t1 vdd sg13_lv_pmos w=0.25u l=10u ng=1 ; as pb_bias: strong inversion, sets the main devices' Vsd
+xt2 t1 vbpc vdd vdd sg13_lv_pmos w=0.25u l=10u ng=1 ; as pb_bias, second half of the 20 um top device
+xc1 vbpc vbpc c1 vdd sg13_lv_pmos w=4u l=2u ng=1 ; as pb_bias: cascode copy, four in series give the input cascode density
+xc2 c1 vbpc c2 vdd sg13_lv_pmos w=4u l=2u ng=1 ; as pb_bias
+xc3 c2 vbpc c3 vdd sg13_lv_pmos w=4u l=2u ng=1 ; as pb_bias
+xc4 c3 vbpc bt vdd sg13_lv_pmos w=4u l=2u ng=1 ; as pb_bias, source at the main device drain level
 .ends
 
 * cell sources straight at the supply, foot switch closed

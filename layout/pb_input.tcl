@@ -735,36 +735,28 @@ proc nmos_half::stack_nets {top prefix level} {
     return $nets
 }
 
-proc nmos_half::sink_row {name yc level variant} {
-    set a [stack_nets gca sa $level]
-    set b [stack_nets gcb sb $level]
-    set roles [dict create A $a B $b]
-
-    # Swap the halves in the second row of a level so A and B see both
-    if {$variant eq "a"} {
-        set pattern {A B B A A B B A}
-        set slots [mirrored_slots $a L $b R]
+# Draw one row of a pair of halves P and Q, unit fingers P Q Q P P Q Q P, or with the halves
+# swapped so that over two rows each half sees both positions
+proc nmos_half::pair_row {name yc p p_nets q q_nets swap} {
+    set roles [dict create $p $p_nets $q $q_nets]
+    if {$swap} {
+        set pattern [list $q $p $p $q $q $p $p $q]
+        set slots [mirrored_slots $q_nets R $p_nets L]
     } else {
-        set pattern {B A A B B A A B}
-        set slots [mirrored_slots $b R $a L]
+        set pattern [list $p $q $q $p $p $q $q $p]
+        set slots [mirrored_slots $p_nets L $q_nets R]
     }
     row $name $yc vbn $pattern $roles $slots
 }
 
-proc nmos_half::load_row {name yc level} {
-    set x_nets [stack_nets x lx $level]
-    set y_nets [stack_nets y ly $level]
-    set roles [dict create X $x_nets Y $y_nets]
+# Swap the sink halves in the second row of a level so A and B see both
+proc nmos_half::sink_row {name yc level variant} {
+    pair_row $name $yc A [stack_nets gca sa $level] B [stack_nets gcb sb $level] [expr {$variant ne "a"}]
+}
 
-    # Swap the halves on even levels, as in the sinks
-    if {$level % 2} {
-        set pattern {X Y Y X X Y Y X}
-        set slots [mirrored_slots $x_nets L $y_nets R]
-    } else {
-        set pattern {Y X X Y Y X X Y}
-        set slots [mirrored_slots $y_nets R $x_nets L]
-    }
-    row $name $yc vbn $pattern $roles $slots
+# Swap the load halves on even levels, as in the sinks
+proc nmos_half::load_row {name yc level} {
+    pair_row $name $yc X [stack_nets x lx $level] Y [stack_nets y ly $level] [expr {$level % 2 == 0}]
 }
 
 # Draw the steered loads, both levels in one row around a shared centre

@@ -47,6 +47,12 @@ def loop(args):
     show("pm_deg", margin)
 
 
+def show_well_forward(plot):
+    # largest forward bias of a bulk-driven well: vsrc above the well's input
+    forward = np.max([plot["vsrc"].real - plot[w].real for w in WELLS], axis=0)
+    show("well_fwd_mv", forward.max() * 1e3)
+
+
 def settle(args):
     plot = raw.last(run_dir() / f"{args.bench}.raw", "tran")
     time = plot["time"].real
@@ -60,8 +66,7 @@ def settle(args):
     show("final_mv", differential[-1] * 1e3)
     show("settle_us", measure.settling_time(time, differential, args.start, 1e-3) * 1e6)
 
-    forward = np.max([plot["vsrc"].real - plot[w].real for w in WELLS], axis=0)
-    show("well_fwd_mv", forward.max() * 1e3)
+    show_well_forward(plot)
 
 
 def duty(args):
@@ -93,8 +98,7 @@ def duty(args):
     show("wakes", len(settles))
     show("settle_us", measure.worst(settles, "max") * 1e6)
 
-    forward = np.max([plot["vsrc"].real - plot[w].real for w in WELLS], axis=0)
-    show("well_fwd_mv", forward.max() * 1e3)
+    show_well_forward(plot)
 
 
 def follow(args):
