@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 SCHEMATICS := $(CELLS:%=schematics/%.sch)
 
 .PHONY: all netlists schematics layout rules layout-png test check signoff typical gmb op wake-long follow-cm \
-	schematic-figures crossings mismatch clean
+	schematic-figures crossings mismatch datasheet-plots clean
 
 all: netlists layout
 
@@ -131,6 +131,13 @@ mismatch: netlists layout
 	  $(SIM) offset --corner tt --samples 300 --out build/mismatch/offset 2>&1 || echo "signoff sim ended non-zero on offset (a sample failed to run)"; \
 	  $(PYTHON) tools/sample_summary.py build/mismatch/offset/spec/offset vos_mv 2>&1; } \
 	  | tee doc/results/mismatch.txt
+
+# datasheet plots into doc/plots, drawn from runs made elsewhere: the sign-off run (make signoff,
+# i.e. signoff run signoff/pocketbuffer.toml), the CMRR samples (make mismatch) and the model's
+# gain records (build/model/gain_cm.csv); name a few in DATASHEET_PLOTS to draw only those
+DATASHEET_PLOTS ?=
+datasheet-plots:
+	$(PYTHON) tools/plot_datasheet.py $(DATASHEET_PLOTS)
 
 clean:
 	rm -rf build

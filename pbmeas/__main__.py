@@ -36,13 +36,18 @@ def closed_loop(args):
     show("bw_khz", measure.bandwidth(freq, response) / 1e3)
 
 
-def loop(args):
-    plot = raw.last(run_dir() / f"{args.bench}.raw", "ac")
+def loop_gain(plot, bench):
+    """Frequency and return ratio of loop_dm (antisymmetric) or loop_cm (symmetric)."""
     freq = plot["frequency"].real
-    sign = -1 if args.bench == "loop_dm" else 1
+    sign = -1 if bench == "loop_dm" else 1
     forward = plot["outp"] + sign * plot["outn"]
     back = plot["fbp"] + sign * plot["fbn"]
-    f_unity, margin = measure.phase_margin(freq, -forward / back)
+    return freq, -forward / back
+
+
+def loop(args):
+    plot = raw.last(run_dir() / f"{args.bench}.raw", "ac")
+    f_unity, margin = measure.phase_margin(*loop_gain(plot, args.bench))
     show("ugf_khz", f_unity / 1e3)
     show("pm_deg", margin)
 

@@ -127,7 +127,8 @@ input pair. `make follow-cm` records the gain at input common modes of 0.36 and 
 
 You need ngspice 45, xschem, Magic, Netgen, KLayout with its Python module, the IHP SG13G2 PDK
 under `PDK_ROOT`, Python 3 with numpy, scipy and pytest, make and patch. The sign-off tool
-`signoff` must also be installed, because the test command ends in it.
+`signoff` must also be installed, because the test command ends in it. The datasheet plots
+also need matplotlib, which CI does not install because it does not draw them.
 
 The main job runs the whole buffer at tt through 1 MOhm sources into 10 pF loads, and prints
 the bandwidth, the common-mode-to-differential gain over 30 mismatch samples and the wake
@@ -152,6 +153,15 @@ margins at slow_hot, fast_hot and slow_cold), `make wake-long` (wake after 10 ms
 power-down) and `make follow-cm`. `make layout` draws pb_input into `build/`, `make rules`
 runs the LU.b and wide-spacing scripts on it, and `make layout-png` renders its picture.
 
+`make datasheet-plots` draws the datasheet's plots into `doc/plots/` from runs that are
+already made: the closed-loop response, both loop gains, wake and power-up from the sign-off
+run (`make signoff`), the CMRR histogram from `make mismatch`, and the gain against input
+common mode from the model's records in `build/model/gain_cm.csv`. Each plot's caption names
+the run and corners it was drawn from. A plot whose input is missing, unreadable or from a
+different run than `values.csv` is not drawn, and the target then fails and names the file.
+Until the model's records exist, draw the others with `make datasheet-plots
+DATASHEET_PLOTS="closed_loop loop_dm loop_cm cmrr wake powerup"`.
+
 ## Files
 
 | Path | Contents |
@@ -161,8 +171,8 @@ runs the LU.b and wide-spacing scripts on it, and `make layout-png` renders its 
 | `spice/` | the two levels above the leaves, pb_fdda and pocketbuffer |
 | `benches/` | ngspice testbenches, one a row, and the bench fixtures |
 | `pbmeas/` | measurements that need more than `.meas`, run as each bench's post script |
-| `tools/` | the rule scripts, the layout picture, the mismatch summary and the schematic writer |
+| `tools/` | the rule scripts, the layout picture, the datasheet plots, the mismatch summary and the schematic writer |
 | `tests/` | known-answer tests, their cases and the planted faults |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
 | `crossings/` | the configuration of the two passive-against-MOS corners that only `make crossings` uses |
-| `doc/` | design review, notes on each design failure, recorded results, the layout picture |
+| `doc/` | design review, notes on each design failure, recorded results, the layout picture and datasheet plots |
