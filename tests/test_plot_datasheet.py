@@ -181,7 +181,6 @@ def test_missing_gain_cm_fails(tmp_path, capsys):
 
 
 def test_drawn_png_is_marked(tmp_path, monkeypatch, capsys):
-    pytest.importorskip("matplotlib")
     folder = place(tmp_path, "one_pole", "closed_loop")
     record(tmp_path, monkeypatch, capsys, folder, "closed_loop", "bw_khz", "bandwidth")
     out = tmp_path / "out"
