@@ -10,10 +10,10 @@ SIM := signoff sim $(CONFIG)
 NETLISTS := $(CELLS:%=build/%.spice)
 SCHEMATICS := $(CELLS:%=schematics/%.sch)
 
-.PHONY: all netlists schematics layout rules layout-png test check signoff typical gmb op wake-long follow-cm \
+.PHONY: all netlists schematics layout model rules layout-png test check signoff typical gmb op wake-long follow-cm \
 	schematic-figures crossings mismatch clean
 
-all: netlists layout
+all: netlists layout model
 
 # type out schematics from their netlists
 schematics: $(SCHEMATICS)
@@ -38,6 +38,14 @@ build/pb_input.gds build/pb_input_wells.sp &: layout/pb_input.tcl
 	@test -s build/pb_input.gds || { echo "magic wrote no GDS for pb_input"; exit 1; }
 	@test -s build/pb_input_wells.sp || { echo "magic wrote no well diodes for pb_input"; exit 1; }
 
+# compile the Verilog-A model of the buffer
+model: build/pocketbuffer.osdi
+
+build/pocketbuffer.osdi: model/pocketbuffer.va
+	@mkdir -p build
+	openvaf $< -o $@
+	@test -s $@ || { echo "openvaf wrote no OSDI for $<"; exit 1; }
+
 # own measurement of LU.b and the wide-line spacing on the drawn GDS
 rules: layout
 	$(PYTHON) tools/rule_lu_b.py build/pb_input.gds pb_input
@@ -50,11 +58,11 @@ layout-png: layout
 test:
 	$(PYTHON) -m pytest -q
 
-signoff: netlists layout
+signoff: netlists layout model
 	signoff run $(CONFIG)
 
 # the project's test command: measurement tests, rule scripts, then every configuration
-check: netlists layout rules
+check: netlists layout model rules
 	$(PYTHON) -m pytest -q
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \

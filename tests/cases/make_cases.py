@@ -17,6 +17,8 @@ DUTY = (100e-6, 400e-6, 0.1)
 DUTY_CASES = {"duty": (10e-6, 30e-6, 20e-6), "duty_reversed": (30e-6, 20e-6, 10e-6)}
 # follow tone: 1 kHz, 100 mV, second harmonic 1 % and third 0.1 %
 TONE = (1e3, 0.1, 0.01, 0.001)
+# model against transistors: one-pole responses, transistors at 20 kHz, the model above and below
+MODEL_CASES = {"model_above": (20e3, 22e3), "model_below": (20e3, 18e3)}
 # noise at 1 kHz: 1 uV/rtHz in all, shared 60, 30 and 10 % in power
 NOISE = (1e-6, 0.6, 0.3, 0.1)
 
@@ -119,6 +121,18 @@ def main():
     names.append("onoise_r.xdut.xsource")
     columns.append(np.array([total * np.sqrt(rest)]))
     write(HERE / "shares" / "noise.raw", "Noise Spectral Density Curves", names, columns)
+
+    # model and transistor buffers in one closed-loop run, 10 % apart either way
+    for case, (transistor, model) in MODEL_CASES.items():
+        columns = [freq]
+        for corner in (transistor, model):
+            response = 1 / (1 + 1j * freq.real / corner)
+            columns += [response / 2, -response / 2]
+        write(HERE / case / "model_ac.raw", "AC Analysis", ["frequency", "outp", "outn", "outpm", "outnm"],
+              columns, True)
+        levels = [np.array([value]) for value in (0.0, 0.41, 0.39, 0.405, 0.405)]
+        write(HERE / case / "model_op.raw", "Operating Point", ["v-sweep", "outp", "outn", "outpm", "outnm"],
+              levels)
 
     # truncated copy of the rising step
     text = (HERE / "rise" / "wake.raw").read_text()

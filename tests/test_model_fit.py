@@ -1,0 +1,162 @@
+"""Known-answer tests of the model fit"""
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from pbmeas import raw
+from pbmodel import __main__ as bench
+from pbmodel import decks, fit
+
+CASES = Path(__file__).resolve().parent / "cases"
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def figures_of(text):
+    figures = {}
+    for line in text.splitlines():
+        name, _, value = line.partition(" = ")
+        figures[name] = float(value)
+    return figures
+
+
+def setup_of(case):
+    return bench.Setup(ROOT, ROOT / "none", ROOT / "none", CASES / case)
+
+
+# crossings and slopes
+@pytest.mark.parametrize("rising", [True, False])
+def test_crossing_either_direction(rising):
+    x = np.linspace(0, 0.5, 51)
+    y = 2 * (x - 0.237) * (1 if rising else -1)
+    assert fit.crossing(x, y) == pytest.approx(0.237, abs=1e-9)
+
+
+def test_crossing_refuses_none_and_two():
+    x = np.linspace(0, 1, 11)
+    with pytest.raises(fit.FitError):
+        fit.crossing(x, x + 1)
+    with pytest.raises(fit.FitError):
+        fit.crossing(x, (x - 0.25) * (x - 0.75))
+
+
+def test_slope_keeps_sign():
+    x = np.linspace(0.3, 0.5, 41)
+    assert fit.slope(x, 1 - 3e-6 * x, 0.4, 0.01) == pytest.approx(-3e-6, rel=1e-9)
+    assert fit.slope(x, 1 + 3e-6 * x, 0.4, 0.01) == pytest.approx(3e-6, rel=1e-9)
+
+
+def test_slope_refuses_nan_and_short_window():
+    x = np.linspace(0.3, 0.5, 41)
+    y = x.copy()
+    y[20] = np.nan
+    with pytest.raises(fit.FitError):
+        fit.slope(x, y, 0.4, 0.01)
+    with pytest.raises(fit.FitError):
+        fit.slope(x, x, 0.4, 0.001)
+
+
+def test_value_outside_sweep_fails():
+    with pytest.raises(fit.FitError):
+        fit.value_at([0.0, 0.1], [1.0, 2.0], 0.2)
+
+
+# cell law
+LAW = (-5.8, 2.1, -4.3)
+
+
+def cell_sweep(half, law, at=0.4):
+    bulk = np.linspace(0.28, 0.52, 121)
+    u = bulk - at
+    difference = law[0] * u + law[1] * u ** 2 + law[2] * u ** 3
+    return bulk, 2 * half * np.tanh(difference / 2)
+
+
+@pytest.mark.parametrize("law", [LAW, tuple(-c for c in LAW)])
+def test_cell_law_recovered(law):
+    bulk, differential = cell_sweep(80e-9, law)
+    fitted = fit.cell_law(bulk, differential, 80e-9, 0.4, 0.1)
+    assert fitted == pytest.approx(list(law), rel=1e-6)
+
+
+def test_cell_law_half_current_matters():
+    bulk, differential = cell_sweep(80e-9, LAW)
+    fitted = fit.cell_law(bulk, differential, 160e-9, 0.4, 0.1)
+    assert abs(fitted[0]) < 0.6 * abs(LAW[0])
+
+
+def test_cell_law_refuses_overrange_and_garbage():
+    bulk, differential = cell_sweep(80e-9, LAW)
+    with pytest.raises(fit.FitError):
+        fit.cell_law(bulk, differential, 10e-9, 0.4, 0.1)
+    with pytest.raises(fit.FitError):
+        fit.cell_law(bulk, differential[:-1], 80e-9, 0.4, 0.1)
+    with pytest.raises(fit.FitError):
+        fit.cell_law(bulk, differential, 0.0, 0.4, 0.1)
+
+
+# input current and admittances
+def test_exponential_recovered():
+    bulk = np.linspace(0.3, 0.5, 51)
+    current = 2.5e-12 * np.exp(-31 * (bulk - 0.4))
+    level, k = fit.exponential(bulk, current, 0.4, 0.05)
+    assert level == pytest.approx(2.5e-12, rel=1e-9)
+    assert k == pytest.approx(-31, rel=1e-9)
+
+
+def test_series_rc_recovered():
+    frequency, resistance, capacitance = 20e3, 620e3, 3.3e-12
+    omega = 2 * np.pi * frequency
+    branch = 1 / (resistance + 1 / (1j * omega * capacitance))
+    assert fit.series_rc(frequency, branch) == pytest.approx((resistance, capacitance), rel=1e-9)
+    assert fit.capacitance(frequency, 1j * omega * capacitance) == pytest.approx(capacitance, rel=1e-9)
+
+
+def test_series_rc_refuses_other_branches():
+    omega = 2 * np.pi * 20e3
+    with pytest.raises(fit.FitError):
+        fit.series_rc(20e3, 1 / (1e3 + 1j * omega * 1e-3))
+    with pytest.raises(fit.FitError):
+        fit.series_rc(20e3, complex(np.nan, 0))
+
+
+@pytest.mark.parametrize("model, reference", [(22.0, 20.0), (18.0, 20.0)])
+def test_error_is_unsigned(model, reference):
+    assert fit.error_pct(model, reference) == pytest.approx(10.0, rel=1e-12)
+
+
+def test_error_refuses_zero_reference():
+    with pytest.raises(fit.FitError):
+        fit.error_pct(20.0, 0.0)
+
+
+# bandwidth comparison on written runs
+@pytest.mark.parametrize("case, model_khz", [("model_above", 22.0), ("model_below", 18.0)])
+def test_compare(capsys, case, model_khz):
+    bench.compare(setup_of(case))
+    figures = figures_of(capsys.readouterr().out)
+    assert figures["transistor_bw_khz"] == pytest.approx(20.0, rel=0.01)
+    assert figures["model_bw_khz"] == pytest.approx(model_khz, rel=0.01)
+    assert figures["bw_err_pct"] == pytest.approx(10.0, abs=0.3)
+    assert figures["model_ocm_mv"] == pytest.approx(5.0, abs=1e-6)
+
+
+def test_compare_missing_run_fails():
+    with pytest.raises(raw.RawError):
+        bench.compare(setup_of("one_pole"))
+
+
+def test_bench_outside_signoff_fails(monkeypatch, capsys):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    assert bench.main([]) == 1
+    assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+# decks
+def test_fdda_loads_carry_wells_and_wires():
+    loads = decks.fdda_loads(ROOT)
+    assert ".include build/pb_input_wells.sp" in loads
+    assert "xwellsp vss sensep pb_nwell" in loads
+    assert "xwirex x vss cparasitic" in loads
+    assert "pb_input" not in loads.replace("pb_input_wells", "")
