@@ -27,10 +27,12 @@ electrical x, y, mx, my, fb, state;
 (* type="instance" *) parameter real gst = 2e-6 from (0:inf);
 (* type="instance" *) parameter real cx = 0.6e-12 from (0:inf);
 
-// CMFB cell: sense current, diode law at vcmfb
+// CMFB cell: sense current with ln g of a sense device against its bulk less vcm, diode law at vcmfb
 (* type="instance" *) parameter real vfb0 = 0.3;
 (* type="instance" *) parameter real is0 = 40e-9 from (0:inf);
-(* type="instance" *) parameter real gsense = 0.2e-6 from [0:inf);
+(* type="instance" *) parameter real lc1 = -5.0;
+(* type="instance" *) parameter real lc2 = 0.0;
+(* type="instance" *) parameter real lc3 = 0.0;
 (* type="instance" *) parameter real id0 = 40e-9 from (0:inf);
 (* type="instance" *) parameter real gd = 1e-6 from (0:inf);
 (* type="instance" *) parameter real cfb = 0.5e-12 from (0:inf);
@@ -107,8 +109,8 @@ analog begin
     I(x, vss) <+ ddt(cx * V(x, vss));
     I(y, vss) <+ ddt(cx * V(y, vss));
 
-    // CMFB: sense pair against vcm into the vcmfb diode
-    sense = is0 - gsense * (0.5 * (V(sensep, vss) + V(sensen, vss)) - V(vcm, vss));
+    // CMFB: each sense device mirrors a replica whose bulk is at vcm, both into the vcmfb diode
+    sense = 0.5 * is0 * (safexp(lng(V(sensep, vcm), lc1, lc2, lc3)) + safexp(lng(V(sensen, vcm), lc1, lc2, lc3)));
     diode = id0 * safexp(gd / id0 * (V(fb, vss) - vfb0));
     I(vdd, fb) <+ on * sense;
     I(fb, vss) <+ on * diode;

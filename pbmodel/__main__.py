@@ -20,6 +20,15 @@ FAILURE = re.compile(r"error|abort|failed|timestep too small|singular matrix|no 
 SLOPE_SPAN = 5e-3
 LAW_SPAN = 0.1
 CURRENT_SPAN = 0.05
+# follow tone, full-scale differential amplitude, run length and step as benches/follow.sp
+TONE = 1e3
+FULL_SCALE = 0.1
+FOLLOW_STOP = 5.4e-3
+FOLLOW_STEP = 2e-6
+AMPLITUDES = (0.02, 0.05, 0.1, 0.15, 0.2)
+SPECTRUM_CYCLES = 64
+SPECTRUM_POINTS = 64 * 256
+SPECTRUM_TOP = 20e3
 
 
 class RunError(Exception):
@@ -160,8 +169,15 @@ def fit_small_signal(setup, p):
 
     sweep = plot(setup, "input_gox")
     p["gox"] = -fit.slope(sweep["x"].real, sweep["i(vx)"].real, p["vx0"], 2 * SLOPE_SPAN)
+    # sense law: the diode is held, so the sense current is the diode's plus what the source takes
     sweep = plot(setup, "cmfb_sense")
-    p["gsense"] = -fit.slope(sweep["sensep"].real, sweep["i(vcf)"].real, VCM, 2 * SLOPE_SPAN)
+    sense, into_fb = sweep["sensep"].real, sweep["i(vcf)"].real
+    total = into_fb + p["id0"]
+    p["gsense"] = -fit.slope(sense, into_fb, VCM, 2 * SLOPE_SPAN)
+    p["is0"] = fit.value_at(sense, total, VCM)
+    law = fit.exponential_law(sense, total / p["is0"], VCM, LAW_SPAN)
+    for order, value in enumerate(law, 1):
+        p[f"lc{order}"] = value
 
     # node capacitances: block, wells and wires of pb_fdda, and the output stage's input
     p["cin"] = fit.capacitance(AC_FREQUENCY, admittance(setup, "v1p"))
@@ -178,7 +194,7 @@ def fit_small_signal(setup, p):
 
 
 MODEL_PARAMETERS = ["ib_a", "ib_b", "la1", "la2", "la3", "lb1", "lb2", "lb3", "vx0", "ix0", "gox",
-                    "ist0", "gst", "cx", "vfb0", "is0", "gsense", "id0", "gd", "cfb", "i2", "gm2",
+                    "ist0", "gst", "cx", "vfb0", "is0", "lc1", "lc2", "lc3", "id0", "gd", "cfb", "i2", "gm2",
                     "go2", "rc", "cc", "cout", "cin", "csense", "cvcm", "iin0", "kin", "iref",
                     "vref0", "vslope", "iaux", "tau"]
 
@@ -218,6 +234,7 @@ def report(p):
     show("gst_us", p["gst"] * 1e6)
     show("gsense_us", p["gsense"] * 1e6)
     show("gd_us", p["gd"] * 1e6)
+    show("law_c1", p["lc1"])
     show("iin_pa", p["iin0"] * 1e12)
     show("tau_us", p["tau"] * 1e6)
 
@@ -239,22 +256,131 @@ def compare(setup):
     show("bw_err_pct", fit.error_pct(bw_model, bw_transistor))
 
 
+def fit_all(setup):
+    simulate(setup, "bias_output", decks.bias_output(setup))
+    parameters = fit_bias_output(setup)
+    simulate(setup, "operating_points", decks.operating_points(setup, parameters, parameters["vx0"]))
+    fit_operating_points(setup, parameters)
+    simulate(setup, "small_signal", decks.small_signal(setup, parameters, parameters["vx0"], parameters["vfb0"],
+                                                      parameters["vg0"]))
+    fit_cells(setup, parameters)
+    fit_small_signal(setup, parameters)
+    report(parameters)
+    return parameters
+
+
+def bandwidth(setup, args):
+    parameters = fit_all(setup)
+    simulate(setup, "closed_loop", decks.closed_loop(setup, model_parameters(parameters)))
+    compare(setup)
+
+
+def tone(plot_, frequency, cycles=4):
+    """Signed gain error in percent and THD in dB of a follow run."""
+    time = plot_["time"].real
+    output = (plot_["outp"] - plot_["outn"]).real
+    source = (plot_["sp"] - plot_["sn"]).real
+    out_amplitude = measure.harmonics(time, output, frequency, cycles=cycles, count=1)[0]
+    in_amplitude = measure.harmonics(time, source, frequency, cycles=cycles, count=1)[0]
+    if in_amplitude == 0:
+        raise measure.MeasureError("the source carries no tone")
+    return (out_amplitude / in_amplitude - 1) * 100, measure.thd_db(time, output, frequency, cycles=cycles)
+
+
+def common_mode_mv(plot_, frequency, cycles=4):
+    """Largest output common-mode deviation from vcm over the last cycles."""
+    time = plot_["time"].real
+    common = 0.5 * (plot_["outp"] + plot_["outn"]).real - VCM
+    return measure.worst(np.abs(common[time >= time[-1] - cycles / frequency]), "max") * 1e3
+
+
+def label_of(value):
+    return f"{value:.3f}".replace(".", "p")
+
+
+def follow(setup, args):
+    vic = float(os.environ.get("SIGNOFF_VIC", VCM))
+    parameters = fit_all(setup)
+    runs = [(label_of(vic), vic, FULL_SCALE)]
+    simulate(setup, "follow_transistor", decks.follow(setup, "transistor", runs, FOLLOW_STOP, FOLLOW_STEP))
+    simulate(setup, "follow_model", decks.follow(setup, "model", runs, FOLLOW_STOP, FOLLOW_STEP,
+                                                 model_parameters(parameters)))
+    figures = {}
+    for case in ("transistor", "model"):
+        error, distortion = tone(plot(setup, f"{case}_{runs[0][0]}"), TONE)
+        figures[case] = (abs(error), distortion)
+        show(f"{case}_gain_err_pct", abs(error))
+        show(f"{case}_thd_db", distortion)
+        show(f"{case}_ocm_dev_mv", common_mode_mv(plot(setup, f"{case}_{runs[0][0]}"), TONE))
+    show("gain_err_diff_pct", abs(figures["model"][0] - figures["transistor"][0]))
+    show("thd_diff_db", abs(figures["model"][1] - figures["transistor"][1]))
+
+
+def write_csv(path, header, rows):
+    with open(path, "w") as out:
+        out.write(",".join(header) + "\n")
+        for row in rows:
+            out.write(",".join(f"{value:.6g}" for value in row) + "\n")
+    print(f"pbmodel: wrote {path.name}", flush=True)
+
+
+def records(setup, args):
+    parameters = model_parameters(fit_all(setup))
+
+    # gain against input common mode, full scale
+    levels = np.round(np.arange(0.35, 0.4501, 0.01), 3)
+    runs = [(label_of(v), v, FULL_SCALE) for v in levels]
+    simulate(setup, "record_gain_cm", decks.follow(setup, "gain_cm", runs, FOLLOW_STOP, FOLLOW_STEP, parameters))
+    rows = []
+    for label, vic, _ in runs:
+        error, distortion = tone(plot(setup, f"gain_cm_{label}"), TONE)
+        rows.append((vic, error, distortion))
+        show(f"gain_err_pct_vic{label}", error)
+    write_csv(setup.dir / "gain_cm.csv", ["vic_v", "gain_error_pct", "thd_db"], rows)
+
+    # distortion against amplitude, at vcm and at the low end of the range
+    runs = [(f"{label_of(v)}_{label_of(a)}", v, a) for v in (0.36, VCM) for a in AMPLITUDES]
+    simulate(setup, "record_distortion", decks.follow(setup, "distortion", runs, FOLLOW_STOP, FOLLOW_STEP,
+                                                      parameters))
+    rows = []
+    for label, vic, amplitude in runs:
+        error, distortion = tone(plot(setup, f"distortion_{label}"), TONE)
+        rows.append((vic, amplitude, distortion, error))
+        show(f"thd_db_vic{label}", distortion)
+    write_csv(setup.dir / "distortion.csv", ["vic_v", "amplitude_v", "thd_db", "gain_error_pct"], rows)
+
+    # long full-scale run, its spectrum over the last whole cycles
+    runs = [("long", VCM, FULL_SCALE)]
+    stop = 400e-6 + (SPECTRUM_CYCLES + 2) / TONE
+    simulate(setup, "record_spectrum", decks.follow(setup, "spectrum", runs, stop, FOLLOW_STEP, parameters))
+    run = plot(setup, "spectrum_long")
+    time, output = run["time"].real, (run["outp"] - run["outn"]).real
+    freq, amplitude = fit.spectrum(time, output, TONE, SPECTRUM_CYCLES, SPECTRUM_POINTS)
+    fundamental = amplitude[SPECTRUM_CYCLES]
+    if not fundamental > 0:
+        raise measure.MeasureError("no fundamental in the long run")
+    levels = 20 * np.log10(np.maximum(amplitude, 1e-30) / fundamental)
+    harmonics = levels[SPECTRUM_CYCLES * np.arange(2, 10)]
+    for order in range(2, 6):
+        show(f"h{order}_dbc", harmonics[order - 2])
+    show("thd_db", 10 * np.log10(np.sum(10 ** (harmonics / 10))))
+    others = np.ones(levels.size, dtype=bool)
+    others[[0, SPECTRUM_CYCLES]] = False
+    show("sfdr_db", -levels[others].max())
+    band = freq <= SPECTRUM_TOP
+    write_csv(setup.dir / "spectrum.csv", ["frequency_hz", "level_dbc"], zip(freq[band], levels[band]))
+
+
+COMMANDS = {"bandwidth": bandwidth, "follow": follow, "records": records}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="pbmodel", description=__doc__)
-    parser.parse_args(argv)
+    parser.add_argument("command", nargs="?", default="bandwidth", choices=sorted(COMMANDS))
+    args = parser.parse_args(argv)
     try:
         setup = environment()
-        simulate(setup, "bias_output", decks.bias_output(setup))
-        parameters = fit_bias_output(setup)
-        simulate(setup, "operating_points", decks.operating_points(setup, parameters, parameters["vx0"]))
-        fit_operating_points(setup, parameters)
-        simulate(setup, "small_signal", decks.small_signal(setup, parameters, parameters["vx0"], parameters["vfb0"],
-                                                              parameters["vg0"]))
-        fit_cells(setup, parameters)
-        fit_small_signal(setup, parameters)
-        report(parameters)
-        simulate(setup, "closed_loop", decks.closed_loop(setup, model_parameters(parameters)))
-        compare(setup)
+        COMMANDS[args.command](setup, args)
     except (RunError, fit.FitError, raw.RawError, measure.MeasureError, KeyError, ValueError) as error:
         print(f"pbmodel: {error}", file=sys.stderr)
         return 1

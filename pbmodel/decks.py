@@ -168,7 +168,7 @@ op
 write {setup.dir}/input_op.raw i(vx) i(vy) i(vcf) i(vsrc) i(vcsrc) i(vgao) i(vgbo) i(vxo) i(vyo)
 dc vx {vx0 - 0.02:.9g} {vx0 + 0.02:.9g} 1m
 write {setup.dir}/input_gox.raw v(x) i(vx)
-dc vcs {VCM - 0.02} {VCM + 0.02} 1m
+dc vcs {VCM - 0.1} {VCM + 0.1} 2m
 write {setup.dir}/cmfb_sense.raw v(sensep) i(vcf)
 """ + "\n".join(runs))
 
@@ -213,3 +213,53 @@ save outp outn outpm outnm
 ac dec 20 10 1meg
 write {setup.dir}/model_ac.raw outp outn outpm outnm
 """)
+
+
+def follow(setup, name, runs, stop, step, parameters=None):
+    """1 kHz differential sine through 1 MOhm after a wake, into the transistors or the model.
+
+    runs lists (label, vic, amplitude) with the amplitude differential; each run writes
+    NAME_LABEL.raw.
+    """
+    if parameters is None:
+        buffer = "xdut ip in outp outn vcm en ibias vdd 0 pocketbuffer"
+        title = "Full-scale sine through the transistors"
+    else:
+        listed = " ".join(f"{key}={value:.9g}" for key, value in parameters.items())
+        buffer = f"xdut ip in outp outn vcm en ibias vdd 0 pocketbuffer_model {listed}"
+        title = "Full-scale sine through the model"
+    label, vic, amplitude = runs[0]
+    lines = []
+    for k, (label, vic, amplitude) in enumerate(runs):
+        if k:
+            lines += [f"alterparam vic = {vic}", f"alterparam amplitude = {amplitude}", "reset"]
+        lines += [f"tran {step} {stop} 0 {step}",
+                  f"write {setup.dir}/{name}_{label}.raw outp outn sp sn"]
+    return head(title, setup, with_model=parameters is not None) + f"""
+.param vic={runs[0][1]}
+.param amplitude={runs[0][2]}
+
+* supplies and host reference
+vsupply vddr 0 {{vdd}}
+vhost vhost 0 {{vdd}}
+vmvdd vddr vdd 0
+xhost vhost vddr hostout pb_host
+vmib hostout ibias 0
+vcmsrc vcm 0 {VCM}
+
+* en rises at 10 us
+venin enin 0 pwl(0 {{vdd}} 10u {{vdd}} 10.1u 0)
+xen enin en vddr pb_en_driver
+
+* differential 1 kHz sine from 400 us, through 1 MOhm
+vinp sp 0 sin({{vic}} {{amplitude/2}} 1k 400u)
+vinn sn 0 sin({{vic}} {{-amplitude/2}} 1k 400u)
+rinp sp ip 1meg
+rinn sn in 1meg
+
+{buffer}
+
+* 10 pF sampling capacitors
+xloadp outp pb_load
+xloadn outn pb_load
+""" + control("save outp outn sp sn\n" + "\n".join(lines))

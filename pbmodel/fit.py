@@ -72,6 +72,20 @@ def cell_law(bulk, differential, half, at, span, order=3):
     return [float(c) for c in coefficients]
 
 
+def exponential_law(x, ratio, at, span, order=3):
+    """Coefficients of ln ratio = c1 u + c2 u^2 + ..., u = x - at, with ratio 1 at at."""
+    x, ratio = _checked(x, ratio)
+    window = np.abs(x - at) <= span * (1 + 1e-9)
+    if window.sum() < order + 2:
+        raise FitError(f"fewer than {order + 2} points within {span:g} of {at:g}")
+    if np.any(ratio[window] <= 0):
+        raise FitError("the current changes sign within the fit")
+    u = x[window] - at
+    columns = np.stack([u ** (n + 1) for n in range(order)], axis=1)
+    coefficients, *_ = np.linalg.lstsq(columns, np.log(ratio[window]), rcond=None)
+    return [float(c) for c in coefficients]
+
+
 def exponential(x, y, at, span):
     """y = y0 exp(k (x - at)) fitted in log over the points within span of at."""
     x, y = _checked(x, y)
@@ -99,6 +113,21 @@ def series_rc(frequency, admittance):
     if impedance.real <= 0 or impedance.imag >= 0:
         raise FitError(f"branch impedance {impedance:.4g} is not a resistor in series with a capacitor")
     return float(impedance.real), float(-1 / (2 * np.pi * frequency * impedance.imag))
+
+
+def spectrum(time, wave, frequency, cycles, points):
+    """Amplitude spectrum of the last whole cycles of a run, resampled evenly.
+
+    Bin k lies at k frequency / cycles; a tone of amplitude A reads A in its bin.
+    """
+    time, wave = _checked(time, wave)
+    begin = time[-1] - cycles / frequency
+    if begin < time[0]:
+        raise FitError(f"run holds fewer than {cycles} cycles")
+    grid = begin + np.arange(points) * (cycles / frequency / points)
+    samples = np.interp(grid, time, wave)
+    amplitude = np.abs(np.fft.rfft(samples - samples.mean())) * 2 / points
+    return np.arange(amplitude.size) * frequency / cycles, amplitude
 
 
 def error_pct(model, reference):

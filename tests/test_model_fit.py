@@ -1,4 +1,5 @@
 """Known-answer tests of the model fit"""
+import re
 from pathlib import Path
 
 import numpy as np
@@ -95,6 +96,16 @@ def test_cell_law_refuses_overrange_and_garbage():
         fit.cell_law(bulk, differential, 0.0, 0.4, 0.1)
 
 
+@pytest.mark.parametrize("law", [(-4.9, 1.5, -3.0), (4.9, -1.5, 3.0)])
+def test_sense_law_recovered(law):
+    bulk = np.linspace(0.3, 0.5, 101)
+    u = bulk - 0.4
+    ratio = np.exp(law[0] * u + law[1] * u ** 2 + law[2] * u ** 3)
+    assert fit.exponential_law(bulk, ratio, 0.4, 0.1) == pytest.approx(list(law), rel=1e-6)
+    with pytest.raises(fit.FitError):
+        fit.exponential_law(bulk, ratio - 1, 0.4, 0.1)
+
+
 # input current and admittances
 def test_exponential_recovered():
     bulk = np.linspace(0.3, 0.5, 51)
@@ -118,6 +129,18 @@ def test_series_rc_refuses_other_branches():
         fit.series_rc(20e3, 1 / (1e3 + 1j * omega * 1e-3))
     with pytest.raises(fit.FitError):
         fit.series_rc(20e3, complex(np.nan, 0))
+
+
+def test_spectrum_reads_tone_and_harmonic():
+    time = np.linspace(0, 10e-3, 20001)
+    wave = 0.05 * np.sin(2 * np.pi * 1e3 * time) + 0.0005 * np.sin(2 * np.pi * 3e3 * time)
+    freq, amplitude = fit.spectrum(time, wave, 1e3, 8, 4096)
+    assert freq[8] == pytest.approx(1e3)
+    assert amplitude[8] == pytest.approx(0.05, rel=1e-3)
+    assert amplitude[24] == pytest.approx(0.0005, rel=1e-2)
+    assert amplitude[16] < 1e-7
+    with pytest.raises(fit.FitError):
+        fit.spectrum(time, wave, 1e3, 20, 4096)
 
 
 @pytest.mark.parametrize("model, reference", [(22.0, 20.0), (18.0, 20.0)])
@@ -151,6 +174,17 @@ def test_bench_outside_signoff_fails(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert bench.main([]) == 1
     assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+# model and wrapper
+def test_wrapper_passes_every_parameter():
+    model = set(re.findall(r"parameter real (\w+) =", (ROOT / "model" / "pocketbuffer.va").read_text()))
+    wrapper = (ROOT / "spice" / "pocketbuffer_model.sp").read_text()
+    assert model == set(re.findall(r" (\w+)=[-0-9]", wrapper))
+    assert model == set(re.findall(r" (\w+)=\{\1\}", wrapper))
+    fitted = set(bench.MODEL_PARAMETERS) | {"vlaw", "vo0"}
+    assert fitted <= model
+    assert model - fitted == {"gclamp"}
 
 
 # decks
