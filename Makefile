@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 SCHEMATICS := $(CELLS:%=schematics/%.sch)
 
 .PHONY: all netlists schematics layout model rules layout-png test check signoff typical gmb op wake-long follow-cm \
-	schematic-figures crossings mismatch clean
+	schematic-figures crossings mismatch model-follow model-records clean
 
 all: netlists layout model
 
@@ -139,6 +139,31 @@ mismatch: netlists layout
 	  $(SIM) offset --corner tt --samples 300 --out build/mismatch/offset 2>&1 || echo "signoff sim ended non-zero on offset (a sample failed to run)"; \
 	  $(PYTHON) tools/sample_summary.py build/mismatch/offset/spec/offset vos_mv 2>&1; } \
 	  | tee doc/results/mismatch.txt
+
+# the model against the transistors' follow record at input common modes away from vcm
+CORNERS := tt slow_cold slow_hot fast_hot
+model-follow: netlists layout model
+	@mkdir -p doc/results
+	{ echo "# written by make model-follow"; \
+	  for corner in $(CORNERS); do \
+	    $(SIM) model_follow -j 1 --corner $$corner --at vic=0.36,0.44 --out build/model_follow/$$corner 2>&1 \
+	      || echo "signoff sim ended non-zero at $$corner (a run failed)"; \
+	    for run in build/model_follow/$$corner/spec/model_follow/*/; do \
+	      echo "$$run"; grep -E "^(transistor|model)_|_diff_" $$run/command.log || echo "no figures in $$run"; \
+	    done; \
+	  done; } | tee doc/results/model_follow.txt
+
+# model records too long for the transistors: gain against input common mode, distortion
+# against amplitude and a long full-scale spectrum; the gain table for the datasheet goes to build/
+model-records: netlists layout model
+	@mkdir -p doc/results/model
+	{ echo "# written by make model-records"; \
+	  for corner in $(CORNERS); do \
+	    $(SIM) model_records -j 1 --corner $$corner --out build/model_records/$$corner 2>&1 \
+	      || echo "signoff sim ended non-zero at $$corner (a run failed)"; \
+	  done; \
+	  $(PYTHON) -m pbmodel.collect build/model_records doc/results/model build/model_gain_cm.csv 2>&1 \
+	    || echo "some records are missing"; } | tee doc/results/model_records.txt
 
 clean:
 	rm -rf build

@@ -18,6 +18,7 @@ electrical x, y, mx, my, fb, state;
 (* type="instance" *) parameter real lb2 = 0.0;
 (* type="instance" *) parameter real lb3 = 0.0;
 (* type="instance" *) parameter real vlaw = 0.4;
+(* type="instance" *) parameter real span = 0.1 from (0:inf);
 
 // first-stage loads at x and y: fixed part, steered part and output conductance
 (* type="instance" *) parameter real vx0 = 0.22;
@@ -76,11 +77,13 @@ analog function real safexp;
     end
 endfunction
 
+// the fitted polynomial inside +-span, continued along its tangent outside, where no sweep reached
 analog function real lng;
-    input u, l1, l2, l3;
-    real u, l1, l2, l3;
+    input u, l1, l2, l3, span;
+    real u, l1, l2, l3, span, inside;
     begin
-        lng = (l1 + (l2 + l3 * u) * u) * u;
+        inside = min(max(u, -span), span);
+        lng = (l1 + (l2 + l3 * inside) * inside) * inside + (l1 + (2 * l2 + 3 * l3 * inside) * inside) * (u - inside);
     end
 endfunction
 
@@ -92,10 +95,10 @@ analog begin
     on = V(state);
 
     // cell laws: each main device mirrors its replica, the replicas share 2 Ib
-    ga1p = lng(V(in1p, vss) - vlaw, la1, la2, la3);
-    ga1n = lng(V(in1n, vss) - vlaw, la1, la2, la3);
-    gb2p = lng(V(in2p, vss) - vlaw, lb1, lb2, lb3);
-    gb2n = lng(V(in2n, vss) - vlaw, lb1, lb2, lb3);
+    ga1p = lng(V(in1p, vss) - vlaw, la1, la2, la3, span);
+    ga1n = lng(V(in1n, vss) - vlaw, la1, la2, la3, span);
+    gb2p = lng(V(in2p, vss) - vlaw, lb1, lb2, lb3, span);
+    gb2n = lng(V(in2n, vss) - vlaw, lb1, lb2, lb3, span);
     share_a = 1 / (1 + safexp(ga1n - ga1p));
     share_b = 1 / (1 + safexp(gb2n - gb2p));
 
@@ -110,7 +113,7 @@ analog begin
     I(y, vss) <+ ddt(cx * V(y, vss));
 
     // CMFB: each sense device mirrors a replica whose bulk is at vcm, both into the vcmfb diode
-    sense = 0.5 * is0 * (safexp(lng(V(sensep, vcm), lc1, lc2, lc3)) + safexp(lng(V(sensen, vcm), lc1, lc2, lc3)));
+    sense = 0.5 * is0 * (safexp(lng(V(sensep, vcm), lc1, lc2, lc3, span)) + safexp(lng(V(sensen, vcm), lc1, lc2, lc3, span)));
     diode = id0 * safexp(gd / id0 * (V(fb, vss) - vfb0));
     I(vdd, fb) <+ on * sense;
     I(fb, vss) <+ on * diode;

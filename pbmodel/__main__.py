@@ -14,8 +14,8 @@ from pbmeas import measure, raw
 from . import decks, fit
 from .decks import AC_FREQUENCY, VCM
 
-# ngspice reports that void a run
-FAILURE = re.compile(r"error|abort|failed|timestep too small|singular matrix|no convergence", re.IGNORECASE)
+# ngspice reports that void a run; a singular-matrix warning that gmin stepping then resolves does not
+FAILURE = re.compile(r"error|abort|failed|timestep too small|no convergence", re.IGNORECASE)
 # sweep spans for slopes and law fits, in V
 SLOPE_SPAN = 5e-3
 LAW_SPAN = 0.1
@@ -203,6 +203,7 @@ def model_parameters(p):
     chosen = {name: p[name] for name in MODEL_PARAMETERS}
     chosen["vlaw"] = VCM
     chosen["vo0"] = VCM
+    chosen["span"] = LAW_SPAN
     return chosen
 
 

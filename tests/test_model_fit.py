@@ -182,7 +182,7 @@ def test_wrapper_passes_every_parameter():
     wrapper = (ROOT / "spice" / "pocketbuffer_model.sp").read_text()
     assert model == set(re.findall(r" (\w+)=[-0-9]", wrapper))
     assert model == set(re.findall(r" (\w+)=\{\1\}", wrapper))
-    fitted = set(bench.MODEL_PARAMETERS) | {"vlaw", "vo0"}
+    fitted = set(bench.model_parameters(dict.fromkeys(bench.MODEL_PARAMETERS, 1.0)))
     assert fitted <= model
     assert model - fitted == {"gclamp"}
 
