@@ -1,6 +1,7 @@
 """Gather the model records of every corner"""
 import argparse
 import csv
+import math
 import sys
 from pathlib import Path
 
@@ -14,8 +15,8 @@ def read(path):
         rows = list(csv.reader(handle))
     if len(rows) < 2 or any(len(row) != len(rows[0]) for row in rows):
         raise ValueError(f"{path}: no rows, or rows of unequal length")
-    for row in rows[1:]:
-        [float(value) for value in row]
+    if not all(math.isfinite(float(value)) for row in rows[1:] for value in row):
+        raise ValueError(f"{path}: a value is not a number")
     return rows[0], rows[1:]
 
 

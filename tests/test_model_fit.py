@@ -7,7 +7,7 @@ import pytest
 
 from pbmeas import raw
 from pbmodel import __main__ as bench
-from pbmodel import decks, fit
+from pbmodel import collect, decks, fit
 
 CASES = Path(__file__).resolve().parent / "cases"
 ROOT = Path(__file__).resolve().parent.parent
@@ -194,3 +194,30 @@ def test_fdda_loads_carry_wells_and_wires():
     assert "xwellsp vss sensep pb_nwell" in loads
     assert "xwirex x vss cparasitic" in loads
     assert "pb_input" not in loads.replace("pb_input_wells", "")
+
+
+# records
+def write_records(folder, corner, gains):
+    run = folder / corner / "spec" / "model_records" / corner
+    run.mkdir(parents=True)
+    (run / "gain_cm.csv").write_text("vic_v,gain_error_pct,thd_db\n" + "".join(f"{v},{g},-57\n" for v, g in gains))
+    (run / "distortion.csv").write_text("vic_v,amplitude_v,thd_db,gain_error_pct\n0.4,0.1,-57,0.2\n")
+    (run / "spectrum.csv").write_text("frequency_hz,level_dbc\n1000,0\n3000,-57\n")
+
+
+def test_collect_gathers_corners(tmp_path):
+    write_records(tmp_path / "runs", "tt", [(0.35, 4.4), (0.45, -2.9)])
+    write_records(tmp_path / "runs", "fast_hot", [(0.35, 3.1)])
+    table = tmp_path / "gain.csv"
+    assert collect.collect(tmp_path / "runs", tmp_path / "results", table, ["tt", "fast_hot"])
+    lines = [line for line in table.read_text().splitlines() if not line.startswith("#")]
+    assert lines == ["corner,vic_v,gain_error_pct", "tt,0.35,4.4", "tt,0.45,-2.9", "fast_hot,0.35,3.1"]
+    assert (tmp_path / "results" / "spectrum_fast_hot.csv").is_file()
+
+
+def test_collect_reports_missing_and_garbled(tmp_path):
+    write_records(tmp_path / "runs", "tt", [(0.35, 4.4)])
+    garbled = tmp_path / "runs" / "tt" / "spec" / "model_records" / "tt" / "distortion.csv"
+    garbled.write_text("vic_v,amplitude_v,thd_db,gain_error_pct\n0.4,0.1,nope,0.2\n")
+    assert not collect.collect(tmp_path / "runs", tmp_path / "results", tmp_path / "gain.csv", ["tt", "slow_cold"])
+    assert not (tmp_path / "results" / "distortion_tt.csv").exists()

@@ -78,13 +78,16 @@ junctions; the other four blocks are schematics in both columns.
 | gain error, 1 kHz full scale | at most 1 % | 0.54 %, fast_hot | 0.54 %, fast_hot |
 | THD, 1 kHz full scale | at most -50 dB | -57.1 dB, tt | -57.1 dB, tt |
 | power-up time to 1 mV | at most 300 us | 98.6 us, slow_cold | 107.2 us, slow_cold |
-| model against transistors | at most 15 % | not built | not built |
+| model against transistors, closed-loop bandwidth | at most 15 % | 5.03 %, slow_cold | 4.73 %, slow_cold |
+| model's own closed-loop bandwidth | at least 10 kHz | 20.2 kHz, slow_hot | 20.3 kHz, slow_hot |
 | input noise at 1 kHz (stretch) | at most 2 uV/rtHz | 1.23 uV/rtHz, tt | 1.23 uV/rtHz, tt |
 | offset sigma, 30 samples (stretch) | at most 10 mV | 3.35 mV, tt | 2.95 mV, tt |
 
-The duty-cycle row is the project's own: the bench `duty` runs four cycles of 100 us off and
-400 us on, with the input's sign swapped while the buffer is off, and takes the longest
-settling to 1 mV after any enable edge.
+The model rows' extracted figures are `signoff sim signoff/pocketbuffer.toml model --corner
+CORNER` at each corner, on the same netlists as `signoff run`. The model's own bandwidth row
+is the project's own, and so is the duty-cycle row, whose bench `duty` runs four cycles of
+100 us off and 400 us on, with the input's sign swapped while the buffer is off, and takes
+the longest settling to 1 mV after any enable edge.
 
 Mismatch beyond the sign-off's 30 samples, `make mismatch` (300 samples at tt on the extracted
 core, `doc/results/mismatch.txt`): CMRR worst 35.1 dB (sample 295), mean 49.1 dB, sigma
@@ -142,14 +145,24 @@ scripts on the drawn input stage, then `signoff run` on every configuration in `
 
 The last line of `signoff run` is its verdict, and only SIGNOFF PASS means signed off.
 SIGNOFF OPEN means that every check that failed stands in `signoff/pending`, with its reason.
-The pending list also names what is not built yet (the Verilog-A model with its row and its
-planted fault, and the datasheet) and the two runs outside the sign-off that stopped.
+The pending list also names what is not built yet (the planted fault that the model must
+catch, and the datasheet) and the two runs outside the sign-off that stopped.
+
+## Model
+
+`model/pocketbuffer.va` is a Verilog-A model of the FD-DDA, with the large-signal law of each
+bulk-driven cell and of the CMFB sense pair, and `spice/pocketbuffer_model.sp` wraps it with
+the pins of `pocketbuffer`. `make model` compiles it with OpenVAF. The bench `model` measures
+its parameters on the blocks at each corner and compares it with the transistors on
+closed-loop bandwidth. `doc/model.md` describes the equations, the fit and the results.
 
 Other targets, each writing its result to `doc/results/`: `make schematic-figures` (every
 row's bench on the schematic with wire estimates), `make crossings`, `make mismatch`, `make
 gmb` (body transconductance of one input device at tt and slow_hot), `make op` (headroom
 margins at slow_hot, fast_hot and slow_cold), `make wake-long` (wake after 10 ms of
-power-down) and `make follow-cm`. `make layout` draws pb_input into `build/`, `make rules`
+power-down), `make follow-cm`, `make model-follow` (the model against the transistors' follow
+record at 0.36 and 0.44 V) and `make model-records` (gain against input common mode, distortion
+against amplitude and a long spectrum, from the model). `make layout` draws pb_input into `build/`, `make rules`
 runs the LU.b and wide-spacing scripts on it, and `make layout-png` renders its picture.
 
 ## Files
@@ -158,9 +171,11 @@ runs the LU.b and wide-spacing scripts on it, and `make layout-png` renders its 
 |---|---|
 | `schematics/` | leaf cells as xschem schematics, typed out from `schematics/src/` by `tools/netlist_to_sch.py` |
 | `layout/` | the Magic script that draws pb_input and writes its well junctions |
-| `spice/` | the two levels above the leaves, pb_fdda and pocketbuffer |
+| `spice/` | the two levels above the leaves, pb_fdda and pocketbuffer, and the model's wrapper |
 | `benches/` | ngspice testbenches, one a row, and the bench fixtures |
+| `model/` | the Verilog-A model of the FD-DDA |
 | `pbmeas/` | measurements that need more than `.meas`, run as each bench's post script |
+| `pbmodel/` | the model's fitting bench, its follow check and records |
 | `tools/` | the rule scripts, the layout picture, the mismatch summary and the schematic writer |
 | `tests/` | known-answer tests, their cases and the planted faults |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
