@@ -10,10 +10,10 @@ SIM := signoff sim $(CONFIG)
 NETLISTS := $(CELLS:%=build/%.spice)
 SCHEMATICS := $(CELLS:%=schematics/%.sch)
 
-.PHONY: all netlists schematics layout rules layout-png test check signoff typical gmb op wake-long follow-cm \
-	schematic-figures crossings mismatch datasheet-plots clean
+.PHONY: all netlists schematics layout model rules layout-png test check signoff typical gmb op wake-long follow-cm \
+	schematic-figures crossings mismatch model-follow model-records datasheet-plots clean
 
-all: netlists layout
+all: netlists layout model
 
 # type out schematics from their netlists
 schematics: $(SCHEMATICS)
@@ -38,6 +38,14 @@ build/pb_input.gds build/pb_input_wells.sp &: layout/pb_input.tcl
 	@test -s build/pb_input.gds || { echo "magic wrote no GDS for pb_input"; exit 1; }
 	@test -s build/pb_input_wells.sp || { echo "magic wrote no well diodes for pb_input"; exit 1; }
 
+# compile the Verilog-A model of the buffer
+model: build/pocketbuffer.osdi
+
+build/pocketbuffer.osdi: model/pocketbuffer.va
+	@mkdir -p build
+	openvaf $< -o $@
+	@test -s $@ || { echo "openvaf wrote no OSDI for $<"; exit 1; }
+
 # own measurement of LU.b and the wide-line spacing on the drawn GDS
 rules: layout
 	$(PYTHON) tools/rule_lu_b.py build/pb_input.gds pb_input
@@ -50,11 +58,11 @@ layout-png: layout
 test:
 	$(PYTHON) -m pytest -q
 
-signoff: netlists layout
+signoff: netlists layout model
 	signoff run $(CONFIG)
 
 # the project's test command: measurement tests, rule scripts, then every configuration
-check: netlists layout rules
+check: netlists layout model rules
 	$(PYTHON) -m pytest -q
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
@@ -132,9 +140,34 @@ mismatch: netlists layout
 	  $(PYTHON) tools/sample_summary.py build/mismatch/offset/spec/offset vos_mv 2>&1; } \
 	  | tee doc/results/mismatch.txt
 
+# the model against the transistors' follow record at input common modes away from vcm
+CORNERS := tt slow_cold slow_hot fast_hot
+model-follow: netlists layout model
+	@mkdir -p doc/results
+	{ echo "# written by make model-follow"; \
+	  for corner in $(CORNERS); do \
+	    $(SIM) model_follow -j 1 --corner $$corner --at vic=0.36,0.44 --out build/model_follow/$$corner 2>&1 \
+	      || echo "signoff sim ended non-zero at $$corner (a run failed)"; \
+	    for run in build/model_follow/$$corner/spec/model_follow/*/; do \
+	      echo "$$run"; grep -E "^(transistor|model)_|_diff_" $$run/command.log || echo "no figures in $$run"; \
+	    done; \
+	  done; } | tee doc/results/model_follow.txt
+
+# model records too long for the transistors: gain against input common mode, distortion
+# against amplitude and a long full-scale spectrum; the gain table for the datasheet goes to build/
+model-records: netlists layout model
+	@mkdir -p doc/results/model
+	{ echo "# written by make model-records"; \
+	  for corner in $(CORNERS); do \
+	    $(SIM) model_records -j 1 --corner $$corner --out build/model_records/$$corner 2>&1 \
+	      || echo "signoff sim ended non-zero at $$corner (a run failed)"; \
+	  done; \
+	  $(PYTHON) -m pbmodel.collect build/model_records doc/results/model build/model_gain_cm.csv 2>&1 \
+	    || echo "some records are missing"; } | tee doc/results/model_records.txt
+
 # datasheet plots into doc/plots, drawn from runs made elsewhere: the sign-off run (make signoff,
 # i.e. signoff run signoff/pocketbuffer.toml), the CMRR samples (make mismatch) and the model's
-# gain records (build/model/gain_cm.csv); name a few in DATASHEET_PLOTS to draw only those
+# gain records (make model-records); name a few in DATASHEET_PLOTS to draw only those
 DATASHEET_PLOTS ?=
 datasheet-plots:
 	$(PYTHON) tools/plot_datasheet.py $(DATASHEET_PLOTS)

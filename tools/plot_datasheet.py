@@ -23,7 +23,7 @@ COLOURS = {"tt": "#1f77b4", "slow_cold": "#2ca02c", "slow_hot": "#d62728", "fast
 LIMITS = ROOT / "signoff/pocketbuffer.limits.toml"
 SIGNOFF_RUN = ROOT / "build/signoff/pocketbuffer/spec"
 MISMATCH_RUN = ROOT / "build/mismatch/cmrr/spec"
-GAIN_CM = ROOT / "build/model/gain_cm.csv"
+GAIN_CM = ROOT / "build/model_gain_cm.csv"
 OUT = ROOT / "doc/plots"
 
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
