@@ -411,18 +411,18 @@ def draw_settle(args, limits, bench):
 
 def draw_gain_cm(args, limits):
     curves = read_gain_cm(args.gain_cm)
-    ceiling = limit(limits, "follow_gain", "max")
     figure, (axis,) = new_figure()
     for edge in INPUT_RANGE:
         axis.axvline(edge, color="0.5", linestyle=":", linewidth=0.9, label="input range" if edge == INPUT_RANGE[0] else None)
     for corner, (vic, error) in curves.items():
         axis.plot(vic, error, "o-", color=COLOURS[corner], markersize=3, label=corner)
-    axis.axhline(ceiling, color="k", linestyle="--", linewidth=0.9, label=f"limit, at most {ceiling:g} %")
-    axis.set_ylim(0, max(ceiling, max(e.max() for _, e in curves.values())) * 1.4)
+    axis.axhline(0, color="k", linewidth=0.6)
+    span = max(abs(e).max() for _, e in curves.values())
+    axis.set_ylim(-span * 1.2, span * 1.5)
     axis.set_xlabel("Input common mode (V)")
-    axis.set_ylabel("Gain error (%)")
+    axis.set_ylabel("Gain error (%), above one positive")
     axis.grid(True, linewidth=0.3)
-    axis.legend(fontsize=8, loc="upper center", ncol=3)
+    axis.legend(fontsize=8, loc="upper right", ncol=3)
     sources = ", ".join(shown(p) for p in args.gain_cm)
     return finish(figure, "Gain error against input common mode, vcm at 0.40 V",
                   f"model records, {sources}; {corner_list(curves)}",
