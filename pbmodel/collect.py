@@ -8,6 +8,7 @@ from pathlib import Path
 CORNERS = ["tt", "slow_cold", "slow_hot", "fast_hot"]
 RECORDS = ["gain_cm", "distortion", "spectrum"]
 NOTE = "# written by make model-records from the model_records bench; do not edit\n"
+TONE = 1e3
 
 
 def read(path):
@@ -18,6 +19,12 @@ def read(path):
     if not all(math.isfinite(float(value)) for row in rows[1:] for value in row):
         raise ValueError(f"{path}: a value is not a number")
     return rows[0], rows[1:]
+
+
+def write(path, header, rows):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(NOTE + ",".join(header) + "\n" + "".join(",".join(r) + "\n" for r in rows))
+    print(f"collect: {path}")
 
 
 def collect(runs, results, gain_table, corners=CORNERS):
@@ -33,9 +40,13 @@ def collect(runs, results, gain_table, corners=CORNERS):
             except (OSError, ValueError) as error:
                 missing.append(f"{corner} {record}: {error}")
                 continue
-            target = results / f"{record}_{corner}.csv"
-            target.write_text(NOTE + ",".join(header) + "\n" + "".join(",".join(r) + "\n" for r in rows))
-            print(f"collect: {target}")
+            if record == "spectrum":
+                # keep the whole spectrum in build/, and only its harmonics in the recorded results
+                whole = gain_table.parent / f"model_spectrum_{corner}.csv"
+                write(whole, header, rows)
+                frequency = header.index("frequency_hz")
+                rows = [row for row in rows if float(row[frequency]) > 0 and float(row[frequency]) % TONE == 0]
+            write(results / f"{record}_{corner}.csv", header, rows)
             if record == "gain_cm":
                 vic, error = header.index("vic_v"), header.index("gain_error_pct")
                 gains += [[corner, row[vic], row[error]] for row in rows]

@@ -93,8 +93,9 @@ and -57.4 dB against -57.6 dB.
 `make model-records` writes the records that are too long for the transistors, at each
 corner, into `doc/results/model/`: gain error against input common mode from 0.35 to 0.45 V
 (`gain_cm_CORNER.csv`), THD against amplitude at 0.36 and 0.40 V (`distortion_CORNER.csv`)
-and the spectrum of 64 full-scale cycles (`spectrum_CORNER.csv`). It also writes
-`build/model_gain_cm.csv`, with the columns corner, vic_v and gain_error_pct (signed, in
+and the harmonics of 64 full-scale cycles (`spectrum_CORNER.csv`, levels in dBc at each
+multiple of 1 kHz up to 20 kHz). The whole spectrum of each corner stays in
+`build/model_spectrum_CORNER.csv`. It also writes `build/model_gain_cm.csv`, with the columns corner, vic_v and gain_error_pct (signed, in
 percent) after one comment line, for the datasheet.
 
 From the records, the model's gain error falls from 3.9 to 4.4 % at an input common mode of
