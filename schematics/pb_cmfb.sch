@@ -4,199 +4,263 @@ K {}
 V {}
 S {}
 E {}
-T {Bulk-driven CMFB cell} 0 -160 0 0 0.6 0.6 {}
-T {Typed out by tools/netlist_to_sch.py from the netlist of the same name in schematics/src; edit that netlist, not this file.} 0 -110 0 0 0.3 0.3 {}
-C {iopin.sym} 0 -40 0 0 {name=p1 lab=sensep}
-C {iopin.sym} 160 -40 0 0 {name=p2 lab=sensen}
-C {iopin.sym} 320 -40 0 0 {name=p3 lab=vcm}
-C {iopin.sym} 480 -40 0 0 {name=p4 lab=vcmfb}
-C {iopin.sym} 640 -40 0 0 {name=p5 lab=gcc}
-C {iopin.sym} 800 -40 0 0 {name=p6 lab=vbn}
-C {iopin.sym} 960 -40 0 0 {name=p7 lab=vbpc}
-C {iopin.sym} 1120 -40 0 0 {name=p8 lab=vsrc}
-C {iopin.sym} 1280 -40 0 0 {name=p9 lab=vssf}
-C {iopin.sym} 1440 -40 0 0 {name=p10 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 120 0 0 {name=MP
+T {Bulk-driven CMFB cell} 0 -640 0 0 0.6 0.6 {}
+T {MP and MN sense outp and outn on their bulks, the replicas hold gcc at vcm, and both halves feed the vcmfb diode. 20 nA per device.} 0 -580 0 0 0.3 0.3 {}
+T {replicas at vcm and sink} 540 -480 0 0 0.3 0.3 {}
+T {sense pair and vcmfb diode} 1530 -480 0 0 0.3 0.3 {}
+T {wire estimates} 2240 130 0 0 0.3 0.3 {}
+T {Replica of MP,
+bulk at vcm} 550 -185 0 0 0.2 0.2 {}
+T {Replica of MN,
+bulk at vcm} 720 -185 0 0 0.2 0.2 {}
+T {Replica sink, 40 nA,
+four in series of
+2 unit fingers} 790 -40 0 0 0.2 0.2 {}
+T {100 um2 for offset,
+20 nA in deep weak
+inversion} 1060 -335 0 0 0.2 0.2 {}
+T {Cascode, same density
+as the input cascodes} 1060 -235 0 0 0.2 0.2 {}
+T {vcmfb diode, two in
+series of 1 finger,
+40 nA. Same stack as
+the steered loads, so
+they take twice its
+current.} 1790 -40 0 0 0.2 0.2 {}
+T {100 um2 for offset,
+20 nA in deep weak
+inversion} 2120 -335 0 0 0.2 0.2 {}
+T {Cascode, same density
+as the input cascodes} 2120 -235 0 0 0.2 0.2 {}
+T {PF   vcmfb, about 200 um of Metal2 to both load pairs
+PG   gcc, local
+PSP  sensep, two wells and 100 um of Metal2
+PSN  sensen, two wells and 100 um of Metal2
+PV   vcm, two wells and 100 um of Metal2} 2240 430 0 0 0.2 0.2 {}
+N 150 -420 2200 -420 {}
+N 150 340 1980 340 {}
+N 150 400 2860 400 {}
+N 580 -340 580 -420 {}
+N 820 -340 820 -420 {}
+N 580 -310 575 -310 {}
+N 575 -310 575 -360 {}
+N 575 -360 495 -360 {}
+N 820 -310 825 -310 {}
+N 825 -310 825 -360 {}
+N 825 -360 905 -360 {}
+N 620 -310 660 -310 {}
+N 660 -310 780 -310 {}
+N 660 -310 660 -200 {}
+N 580 -280 580 -200 {}
+N 820 -280 820 -200 {}
+N 580 -200 660 -200 {}
+N 660 -200 700 -200 {}
+N 700 -200 820 -200 {}
+N 700 -200 700 -130 {}
+N 700 -130 700 -60 {}
+N 700 0 700 15 {}
+N 700 15 700 30 {}
+N 700 90 700 105 {}
+N 700 105 700 120 {}
+N 700 180 700 195 {}
+N 700 195 700 210 {}
+N 700 270 700 340 {}
+N 660 -30 660 60 {}
+N 660 60 660 150 {}
+N 660 150 660 240 {}
+N 700 -30 705 -30 {}
+N 700 60 705 60 {}
+N 700 150 705 150 {}
+N 700 240 705 240 {}
+N 705 -30 705 60 {}
+N 705 60 705 150 {}
+N 705 150 705 240 {}
+N 705 240 705 400 {}
+N 1380 -340 1380 -420 {}
+N 1380 -310 1375 -310 {}
+N 1375 -310 1375 -360 {}
+N 1375 -360 1295 -360 {}
+N 1380 -280 1380 -260 {}
+N 1380 -260 1380 -240 {}
+N 1380 -210 1375 -210 {}
+N 1375 -210 1375 -256 {}
+N 1375 -256 1295 -256 {}
+N 1380 -180 1380 -110 {}
+N 1380 -110 1540 -110 {}
+N 1540 -110 1700 -110 {}
+N 1700 -110 2020 -110 {}
+N 2020 -180 2020 -110 {}
+N 1700 -110 1700 -80 {}
+N 1700 -80 1700 -60 {}
+N 1660 -80 1700 -80 {}
+N 1660 -80 1660 -30 {}
+N 1660 -30 1660 60 {}
+N 1700 0 1700 15 {}
+N 1700 15 1700 30 {}
+N 1700 90 1700 340 {}
+N 1700 -30 1705 -30 {}
+N 1700 60 1705 60 {}
+N 1705 -30 1705 60 {}
+N 1705 60 1705 400 {}
+N 2020 -340 2020 -420 {}
+N 2020 -310 2025 -310 {}
+N 2025 -310 2025 -360 {}
+N 2025 -360 2105 -360 {}
+N 2020 -280 2020 -260 {}
+N 2020 -260 2020 -240 {}
+N 2020 -210 2025 -210 {}
+N 2025 -210 2025 -256 {}
+N 2025 -256 2105 -256 {}
+N 2300 240 2300 200 {}
+N 2420 240 2420 200 {}
+N 2540 240 2540 200 {}
+N 2660 240 2660 200 {}
+N 2780 240 2780 200 {}
+N 2300 300 2300 400 {}
+N 2420 300 2420 400 {}
+N 2540 300 2540 400 {}
+N 2660 300 2660 400 {}
+N 2780 300 2780 400 {}
+C {iopin.sym} 30 -300 0 0 {name=p1 lab=sensep}
+C {iopin.sym} 30 -260 0 0 {name=p2 lab=sensen}
+C {iopin.sym} 30 -220 0 0 {name=p3 lab=vcm}
+C {iopin.sym} 30 -180 0 0 {name=p4 lab=vcmfb}
+C {iopin.sym} 30 -140 0 0 {name=p5 lab=gcc}
+C {iopin.sym} 30 -100 0 0 {name=p6 lab=vbn}
+C {iopin.sym} 30 -60 0 0 {name=p7 lab=vbpc}
+C {iopin.sym} 150 -420 0 1 {name=p8 lab=vsrc}
+C {iopin.sym} 150 340 0 1 {name=p9 lab=vssf}
+C {iopin.sym} 150 400 0 1 {name=p10 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -310 0 1 {name=MP
 model=sg13_lv_pmos
 spiceprefix=X
 w=10u
 l=10u
 ng=1
 m=1}
-C {lab_pin.sym} 20 150 0 1 {name=l43891518 sig_type=std_logic lab=dp}
-C {lab_pin.sym} -20 120 0 0 {name=l71940283 sig_type=std_logic lab=gcc}
-C {lab_pin.sym} 20 90 0 1 {name=l91612817 sig_type=std_logic lab=vsrc}
-C {lab_pin.sym} 20 120 0 1 {name=l19595228 sig_type=std_logic lab=sensep}
-T {100 um2 for offset, 20 nA in deep weak inversion} -20 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 120 0 0 {name=MCP
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -210 0 1 {name=MCP
 model=sg13_lv_pmos
 spiceprefix=X
 w=1u
 l=2u
 ng=1
 m=1}
-C {lab_pin.sym} 440 150 0 1 {name=l39142572 sig_type=std_logic lab=vcmfb}
-C {lab_pin.sym} 400 120 0 0 {name=l73511076 sig_type=std_logic lab=vbpc}
-C {lab_pin.sym} 440 90 0 1 {name=l83273518 sig_type=std_logic lab=dp}
-C {lab_pin.sym} 440 120 0 1 {name=l72065473 sig_type=std_logic lab=vsrc}
-T {cascode, same density as input cascodes} 400 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 120 0 0 {name=MN
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -310 0 0 {name=MN
 model=sg13_lv_pmos
 spiceprefix=X
 w=10u
 l=10u
 ng=1
 m=1}
-C {lab_pin.sym} 860 150 0 1 {name=l33981426 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 820 120 0 0 {name=l67259167 sig_type=std_logic lab=gcc}
-C {lab_pin.sym} 860 90 0 1 {name=l81702725 sig_type=std_logic lab=vsrc}
-C {lab_pin.sym} 860 120 0 1 {name=l29505320 sig_type=std_logic lab=sensen}
-T {100 um2 for offset, 20 nA in deep weak inversion} 820 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 120 0 0 {name=MCN
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -210 0 0 {name=MCN
 model=sg13_lv_pmos
 spiceprefix=X
 w=1u
 l=2u
 ng=1
 m=1}
-C {lab_pin.sym} 1280 150 0 1 {name=l69318281 sig_type=std_logic lab=vcmfb}
-C {lab_pin.sym} 1240 120 0 0 {name=l5864831 sig_type=std_logic lab=vbpc}
-C {lab_pin.sym} 1280 90 0 1 {name=l87954634 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 1280 120 0 1 {name=l58110236 sig_type=std_logic lab=vsrc}
-T {cascode, same density as input cascodes} 1240 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 120 0 0 {name=MRP
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -310 0 1 {name=MRP
 model=sg13_lv_pmos
 spiceprefix=X
 w=10u
 l=10u
 ng=1
 m=1}
-C {lab_pin.sym} 1700 150 0 1 {name=l24071334 sig_type=std_logic lab=gcc}
-C {lab_pin.sym} 1660 120 0 0 {name=l97525532 sig_type=std_logic lab=gcc}
-C {lab_pin.sym} 1700 90 0 1 {name=l71792633 sig_type=std_logic lab=vsrc}
-C {lab_pin.sym} 1700 120 0 1 {name=l74272237 sig_type=std_logic lab=vcm}
-T {replica of XMP, bulk at vcm} 1660 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 120 0 0 {name=MRN
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -310 0 0 {name=MRN
 model=sg13_lv_pmos
 spiceprefix=X
 w=10u
 l=10u
 ng=1
 m=1}
-C {lab_pin.sym} 2120 150 0 1 {name=l79228373 sig_type=std_logic lab=gcc}
-C {lab_pin.sym} 2080 120 0 0 {name=l95954739 sig_type=std_logic lab=gcc}
-C {lab_pin.sym} 2120 90 0 1 {name=l56812283 sig_type=std_logic lab=vsrc}
-C {lab_pin.sym} 2120 120 0 1 {name=l68020328 sig_type=std_logic lab=vcm}
-T {replica of XMN, bulk at vcm} 2080 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 380 0 0 {name=MS1
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 -30 0 0 {name=MS1
 model=sg13_lv_nmos
 spiceprefix=X
 w=5u
 l=10u
 ng=2
 m=1}
-C {lab_pin.sym} 20 350 0 1 {name=l22012173 sig_type=std_logic lab=gcc}
-C {lab_pin.sym} -20 380 0 0 {name=l85565273 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 20 410 0 1 {name=l30266528 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 20 380 0 1 {name=l41474573 sig_type=std_logic lab=vss}
-T {2 unit fingers, 40 nA, top of stack} -20 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 380 0 0 {name=MS2
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 60 0 0 {name=MS2
 model=sg13_lv_nmos
 spiceprefix=X
 w=5u
 l=10u
 ng=2
 m=1}
-C {lab_pin.sym} 440 350 0 1 {name=l69648528 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 400 380 0 0 {name=l87136066 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 440 410 0 1 {name=l52767562 sig_type=std_logic lab=s2}
-C {lab_pin.sym} 440 380 0 1 {name=l58440483 sig_type=std_logic lab=vss}
-T {2 unit fingers, 40 nA} 400 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 380 0 0 {name=MS3
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 150 0 0 {name=MS3
 model=sg13_lv_nmos
 spiceprefix=X
 w=5u
 l=10u
 ng=2
 m=1}
-C {lab_pin.sym} 860 350 0 1 {name=l31922265 sig_type=std_logic lab=s2}
-C {lab_pin.sym} 820 380 0 0 {name=l9442506 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 860 410 0 1 {name=l20356436 sig_type=std_logic lab=s3}
-C {lab_pin.sym} 860 380 0 1 {name=l31564481 sig_type=std_logic lab=vss}
-T {2 unit fingers, 40 nA} 820 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 380 0 0 {name=MS4
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 240 0 0 {name=MS4
 model=sg13_lv_nmos
 spiceprefix=X
 w=5u
 l=10u
 ng=2
 m=1}
-C {lab_pin.sym} 1280 350 0 1 {name=l60527181 sig_type=std_logic lab=s3}
-C {lab_pin.sym} 1240 380 0 0 {name=l92128287 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1280 410 0 1 {name=l42240217 sig_type=std_logic lab=vssf}
-C {lab_pin.sym} 1280 380 0 1 {name=l53448262 sig_type=std_logic lab=vss}
-T {2 unit fingers, 40 nA, foot at vssf} 1240 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 380 0 0 {name=MD1
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 -30 0 0 {name=MD1
 model=sg13_lv_nmos
 spiceprefix=X
 w=2.5u
 l=10u
 ng=1
 m=1}
-C {lab_pin.sym} 1700 350 0 1 {name=l76689182 sig_type=std_logic lab=vcmfb}
-C {lab_pin.sym} 1660 380 0 0 {name=l99532414 sig_type=std_logic lab=vcmfb}
-C {lab_pin.sym} 1700 410 0 1 {name=l10446344 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 1700 380 0 1 {name=l21654389 sig_type=std_logic lab=vss}
-T {two-high stack of 1 finger, 40 nA, same stack as the steered loads so they take twice its current} 1660 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 380 0 0 {name=MD2
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 60 0 0 {name=MD2
 model=sg13_lv_nmos
 spiceprefix=X
 w=2.5u
 l=10u
 ng=1
 m=1}
-C {lab_pin.sym} 2120 350 0 1 {name=l70437273 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 2080 380 0 0 {name=l2038379 sig_type=std_logic lab=vcmfb}
-C {lab_pin.sym} 2120 410 0 1 {name=l2526700 sig_type=std_logic lab=vssf}
-C {lab_pin.sym} 2120 380 0 1 {name=l81645318 sig_type=std_logic lab=vss}
-T {two-high stack of 1 finger, 40 nA, foot at vssf} 2080 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 640 0 0 {name=PF
+C {sg13g2_pr/cap_cpara.sym} 2300 270 0 0 {name=PF
 model=cparasitic
 spiceprefix=X
 C=20f
 m=1}
-C {lab_pin.sym} 0 610 0 0 {name=l21626354 sig_type=std_logic lab=vcmfb}
-C {lab_pin.sym} 0 670 0 0 {name=l85157864 sig_type=std_logic lab=vss}
-T {vcmfb, about 200 um of Metal2 to both load pairs} -20 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 420 640 0 0 {name=PG
+C {sg13g2_pr/cap_cpara.sym} 2420 270 0 0 {name=PG
 model=cparasitic
 spiceprefix=X
 C=5f
 m=1}
-C {lab_pin.sym} 420 610 0 0 {name=l56489865 sig_type=std_logic lab=gcc}
-C {lab_pin.sym} 420 670 0 0 {name=l95788836 sig_type=std_logic lab=vss}
-T {gcc, local} 400 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 840 640 0 0 {name=PSP
+C {sg13g2_pr/cap_cpara.sym} 2540 270 0 0 {name=PSP
 model=cparasitic
 spiceprefix=X
 C=10f
 m=1}
-C {lab_pin.sym} 840 610 0 0 {name=l11716262 sig_type=std_logic lab=sensep}
-C {lab_pin.sym} 840 670 0 0 {name=l95067956 sig_type=std_logic lab=vss}
-T {sensep, two wells plus 100 um of Metal2} 820 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1260 640 0 0 {name=PSN
+C {sg13g2_pr/cap_cpara.sym} 2660 270 0 0 {name=PSN
 model=cparasitic
 spiceprefix=X
 C=10f
 m=1}
-C {lab_pin.sym} 1260 610 0 0 {name=l66399957 sig_type=std_logic lab=sensen}
-C {lab_pin.sym} 1260 670 0 0 {name=l85878744 sig_type=std_logic lab=vss}
-T {sensen, two wells plus 100 um of Metal2} 1240 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1680 640 0 0 {name=PV
+C {sg13g2_pr/cap_cpara.sym} 2780 270 0 0 {name=PV
 model=cparasitic
 spiceprefix=X
 C=10f
 m=1}
-C {lab_pin.sym} 1680 610 0 0 {name=l95004873 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 1680 670 0 0 {name=l92130653 sig_type=std_logic lab=vss}
-T {vcm, two wells plus 100 um of Metal2} 1660 690 0 0 0.2 0.2 {}
+C {lab_pin.sym} 495 -360 0 0 {name=l1 lab=vcm}
+C {lab_pin.sym} 905 -360 0 1 {name=l2 lab=vcm}
+C {lab_pin.sym} 700 -130 0 0 {name=l3 lab=gcc}
+C {lab_wire.sym} 700 15 0 0 {name=l4 lab=s1}
+C {lab_wire.sym} 700 105 0 0 {name=l5 lab=s2}
+C {lab_wire.sym} 700 195 0 0 {name=l6 lab=s3}
+C {lab_pin.sym} 660 -30 0 0 {name=l7 lab=vbn}
+C {lab_pin.sym} 1295 -360 0 0 {name=l8 lab=sensep}
+C {lab_pin.sym} 1295 -256 0 0 {name=l9 lab=vsrc}
+C {lab_pin.sym} 1420 -310 0 1 {name=l10 lab=gcc}
+C {lab_pin.sym} 1420 -210 0 1 {name=l11 lab=vbpc}
+C {lab_wire.sym} 1380 -260 0 1 {name=l12 lab=dp}
+C {lab_wire.sym} 1540 -110 0 0 {name=l13 lab=vcmfb}
+C {lab_wire.sym} 1700 15 0 0 {name=l14 lab=d1}
+C {lab_pin.sym} 2105 -360 0 1 {name=l15 lab=sensen}
+C {lab_pin.sym} 2105 -256 0 1 {name=l16 lab=vsrc}
+C {lab_pin.sym} 1980 -310 0 0 {name=l17 lab=gcc}
+C {lab_pin.sym} 1980 -210 0 0 {name=l18 lab=vbpc}
+C {lab_wire.sym} 2020 -260 0 0 {name=l19 lab=dn}
+C {lab_pin.sym} 2300 200 0 0 {name=l20 lab=vcmfb}
+C {lab_pin.sym} 2420 200 0 0 {name=l21 lab=gcc}
+C {lab_pin.sym} 2540 200 0 0 {name=l22 lab=sensep}
+C {lab_pin.sym} 2660 200 0 0 {name=l23 lab=sensen}
+C {lab_pin.sym} 2780 200 0 0 {name=l24 lab=vcm}

@@ -4,403 +4,536 @@ K {}
 V {}
 S {}
 E {}
-T {Bulk-driven input cells} 0 -160 0 0 0.6 0.6 {}
-T {Typed out by tools/netlist_to_sch.py from the netlist of the same name in schematics/src; edit that netlist, not this file.} 0 -110 0 0 0.3 0.3 {}
-C {iopin.sym} 0 -40 0 0 {name=p1 lab=in1p}
-C {iopin.sym} 160 -40 0 0 {name=p2 lab=in1n}
-C {iopin.sym} 320 -40 0 0 {name=p3 lab=in2p}
-C {iopin.sym} 480 -40 0 0 {name=p4 lab=in2n}
-C {iopin.sym} 640 -40 0 0 {name=p5 lab=x}
-C {iopin.sym} 800 -40 0 0 {name=p6 lab=y}
-C {iopin.sym} 960 -40 0 0 {name=p7 lab=gca}
-C {iopin.sym} 1120 -40 0 0 {name=p8 lab=gcb}
-C {iopin.sym} 1280 -40 0 0 {name=p9 lab=vcmfb}
-C {iopin.sym} 1440 -40 0 0 {name=p10 lab=vbn}
-C {iopin.sym} 1600 -40 0 0 {name=p11 lab=vbpc}
-C {iopin.sym} 1760 -40 0 0 {name=p12 lab=vsrc}
-C {iopin.sym} 1920 -40 0 0 {name=p13 lab=vssf}
-C {iopin.sym} 2080 -40 0 0 {name=p14 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 120 0 0 {name=MA1
+T {Bulk-driven input cells} 0 -640 0 0 0.6 0.6 {}
+T {Two pseudo-differential cells without tail, 80 nA per main device. Cell A senses in1p and in1n, cell B in2p and in2n, and both feed x and y.} 0 -580 0 0 0.3 0.3 {}
+T {cell B, x side} 380 -480 0 0 0.3 0.3 {}
+T {cell A, x side} 830 -480 0 0 0.3 0.3 {}
+T {cell A replicas and sink} 1240 -480 0 0 0.3 0.3 {}
+T {cell B replicas and sink} 1830 -480 0 0 0.3 0.3 {}
+T {cell A, y side} 2450 -480 0 0 0.3 0.3 {}
+T {cell B, y side} 2900 -480 0 0 0.3 0.3 {}
+T {200 um2 bulk-driven,
+80 nA, sized as its
+replica} 160 -335 0 0 0.2 0.2 {}
+T {Cascode, holds the
+main drain near
+vsrc - 0.15 V} 160 -235 0 0 0.2 0.2 {}
+T {Steered x load, two in
+series of 2 fingers. 80 nA
+at balance from 40 nA in
+the CMFB diode. Half the
+stack keeps the vcmfb
+pole above the CM
+crossover.} 160 -40 0 0 0.2 0.2 {}
+T {Four of the eight load
+units are steered. The
+CMFB gain divides the
+sink-to-load Vds error
+at the output common
+mode.} 160 140 0 0 0.2 0.2 {}
+T {200 um2 bulk-driven,
+80 nA, sized as its
+replica} 610 -335 0 0 0.2 0.2 {}
+T {Cascode, holds the
+main drain near
+vsrc - 0.15 V} 610 -235 0 0 0.2 0.2 {}
+T {Fixed x load, four in
+series of 4 unit fingers,
+80 nA} 610 -20 0 0 0.2 0.2 {}
+T {Replica of MA1,
+sets gca from in1p} 1250 -185 0 0 0.2 0.2 {}
+T {Replica of MA2,
+sets gca from in1n} 1420 -185 0 0 0.2 0.2 {}
+T {2Ib sink, 160 nA,
+four in series of
+8 unit fingers} 1490 -40 0 0 0.2 0.2 {}
+T {Replica of MB1,
+sets gcb from in2p} 1885 -185 0 0 0.2 0.2 {}
+T {2Ib sink, 160 nA,
+four in series of
+8 unit fingers} 1730 -40 0 0 0.2 0.2 {}
+T {Replica of MB2,
+sets gcb from in2n} 2055 -185 0 0 0.2 0.2 {}
+T {200 um2 bulk-driven,
+80 nA, sized as its
+replica} 2620 -335 0 0 0.2 0.2 {}
+T {Cascode, holds the
+main drain near
+vsrc - 0.15 V} 2620 -235 0 0 0.2 0.2 {}
+T {Fixed y load, four in
+series of 4 unit fingers,
+80 nA} 2620 -20 0 0 0.2 0.2 {}
+T {200 um2 bulk-driven,
+80 nA, sized as its
+replica} 3070 -335 0 0 0.2 0.2 {}
+T {Cascode, holds the
+main drain near
+vsrc - 0.15 V} 3070 -235 0 0 0.2 0.2 {}
+T {Steered y load, two in
+series of 2 fingers. 80 nA
+at balance from 40 nA in
+the CMFB diode. Half the
+stack keeps the vcmfb
+pole above the CM
+crossover.} 3070 -40 0 0 0.2 0.2 {}
+N 150 -420 3260 -420 {}
+N 150 340 3260 340 {}
+N 150 400 3260 400 {}
+N 430 -340 430 -420 {}
+N 430 -310 425 -310 {}
+N 425 -310 425 -360 {}
+N 425 -360 345 -360 {}
+N 430 -280 430 -260 {}
+N 430 -260 430 -240 {}
+N 430 -210 425 -210 {}
+N 425 -210 425 -256 {}
+N 425 -256 345 -256 {}
+N 430 -180 430 -110 {}
+N 430 -110 430 -60 {}
+N 430 -110 655 -110 {}
+N 655 -110 880 -110 {}
+N 430 0 430 15 {}
+N 430 15 430 30 {}
+N 430 90 430 340 {}
+N 470 -30 470 60 {}
+N 430 -30 425 -30 {}
+N 430 60 425 60 {}
+N 425 -30 425 60 {}
+N 425 60 425 400 {}
+N 880 -340 880 -420 {}
+N 880 -310 875 -310 {}
+N 875 -310 875 -360 {}
+N 875 -360 795 -360 {}
+N 880 -280 880 -260 {}
+N 880 -260 880 -240 {}
+N 880 -210 875 -210 {}
+N 875 -210 875 -256 {}
+N 875 -256 795 -256 {}
+N 880 -180 880 -110 {}
+N 880 -110 880 -60 {}
+N 880 0 880 15 {}
+N 880 15 880 30 {}
+N 880 90 880 105 {}
+N 880 105 880 120 {}
+N 880 180 880 195 {}
+N 880 195 880 210 {}
+N 880 270 880 340 {}
+N 920 -30 920 60 {}
+N 920 60 920 150 {}
+N 920 150 920 240 {}
+N 880 -30 875 -30 {}
+N 880 60 875 60 {}
+N 880 150 875 150 {}
+N 880 240 875 240 {}
+N 875 -30 875 60 {}
+N 875 60 875 150 {}
+N 875 150 875 240 {}
+N 875 240 875 400 {}
+N 1280 -340 1280 -420 {}
+N 1520 -340 1520 -420 {}
+N 1280 -310 1275 -310 {}
+N 1275 -310 1275 -360 {}
+N 1275 -360 1195 -360 {}
+N 1520 -310 1525 -310 {}
+N 1525 -310 1525 -360 {}
+N 1525 -360 1605 -360 {}
+N 1320 -310 1360 -310 {}
+N 1360 -310 1480 -310 {}
+N 1360 -310 1360 -200 {}
+N 1280 -280 1280 -200 {}
+N 1520 -280 1520 -200 {}
+N 1280 -200 1360 -200 {}
+N 1360 -200 1400 -200 {}
+N 1400 -200 1520 -200 {}
+N 1400 -200 1400 -130 {}
+N 1400 -130 1400 -60 {}
+N 1400 0 1400 15 {}
+N 1400 15 1400 30 {}
+N 1400 90 1400 105 {}
+N 1400 105 1400 120 {}
+N 1400 180 1400 195 {}
+N 1400 195 1400 210 {}
+N 1400 270 1400 340 {}
+N 1360 -30 1360 60 {}
+N 1360 60 1360 150 {}
+N 1360 150 1360 240 {}
+N 1400 -30 1405 -30 {}
+N 1400 60 1405 60 {}
+N 1400 150 1405 150 {}
+N 1400 240 1405 240 {}
+N 1405 -30 1405 60 {}
+N 1405 60 1405 150 {}
+N 1405 150 1405 240 {}
+N 1405 240 1405 400 {}
+N 1880 -340 1880 -420 {}
+N 2120 -340 2120 -420 {}
+N 1880 -310 1875 -310 {}
+N 1875 -310 1875 -360 {}
+N 1875 -360 1795 -360 {}
+N 2120 -310 2125 -310 {}
+N 2125 -310 2125 -360 {}
+N 2125 -360 2205 -360 {}
+N 1920 -310 2040 -310 {}
+N 2040 -310 2080 -310 {}
+N 2040 -310 2040 -200 {}
+N 1880 -280 1880 -200 {}
+N 2120 -280 2120 -200 {}
+N 1880 -200 2000 -200 {}
+N 2000 -200 2040 -200 {}
+N 2040 -200 2120 -200 {}
+N 2000 -200 2000 -130 {}
+N 2000 -130 2000 -60 {}
+N 2000 0 2000 15 {}
+N 2000 15 2000 30 {}
+N 2000 90 2000 105 {}
+N 2000 105 2000 120 {}
+N 2000 180 2000 195 {}
+N 2000 195 2000 210 {}
+N 2000 270 2000 340 {}
+N 2040 -30 2040 60 {}
+N 2040 60 2040 150 {}
+N 2040 150 2040 240 {}
+N 2000 -30 1995 -30 {}
+N 2000 60 1995 60 {}
+N 2000 150 1995 150 {}
+N 2000 240 1995 240 {}
+N 1995 -30 1995 60 {}
+N 1995 60 1995 150 {}
+N 1995 150 1995 240 {}
+N 1995 240 1995 400 {}
+N 2520 -340 2520 -420 {}
+N 2520 -310 2525 -310 {}
+N 2525 -310 2525 -360 {}
+N 2525 -360 2605 -360 {}
+N 2520 -280 2520 -260 {}
+N 2520 -260 2520 -240 {}
+N 2520 -210 2525 -210 {}
+N 2525 -210 2525 -256 {}
+N 2525 -256 2605 -256 {}
+N 2520 -180 2520 -110 {}
+N 2520 -110 2520 -60 {}
+N 2520 -110 2745 -110 {}
+N 2745 -110 2970 -110 {}
+N 2520 0 2520 15 {}
+N 2520 15 2520 30 {}
+N 2520 90 2520 105 {}
+N 2520 105 2520 120 {}
+N 2520 180 2520 195 {}
+N 2520 195 2520 210 {}
+N 2520 270 2520 340 {}
+N 2480 -30 2480 60 {}
+N 2480 60 2480 150 {}
+N 2480 150 2480 240 {}
+N 2520 -30 2525 -30 {}
+N 2520 60 2525 60 {}
+N 2520 150 2525 150 {}
+N 2520 240 2525 240 {}
+N 2525 -30 2525 60 {}
+N 2525 60 2525 150 {}
+N 2525 150 2525 240 {}
+N 2525 240 2525 400 {}
+N 2970 -340 2970 -420 {}
+N 2970 -310 2975 -310 {}
+N 2975 -310 2975 -360 {}
+N 2975 -360 3055 -360 {}
+N 2970 -280 2970 -260 {}
+N 2970 -260 2970 -240 {}
+N 2970 -210 2975 -210 {}
+N 2975 -210 2975 -256 {}
+N 2975 -256 3055 -256 {}
+N 2970 -180 2970 -110 {}
+N 2970 -110 2970 -60 {}
+N 2970 0 2970 15 {}
+N 2970 15 2970 30 {}
+N 2970 90 2970 340 {}
+N 2930 -30 2930 60 {}
+N 2970 -30 2975 -30 {}
+N 2970 60 2975 60 {}
+N 2975 -30 2975 60 {}
+N 2975 60 2975 400 {}
+C {iopin.sym} 30 -300 0 0 {name=p1 lab=in1p}
+C {iopin.sym} 30 -260 0 0 {name=p2 lab=in1n}
+C {iopin.sym} 30 -220 0 0 {name=p3 lab=in2p}
+C {iopin.sym} 30 -180 0 0 {name=p4 lab=in2n}
+C {iopin.sym} 30 -140 0 0 {name=p5 lab=x}
+C {iopin.sym} 30 -100 0 0 {name=p6 lab=y}
+C {iopin.sym} 30 -60 0 0 {name=p7 lab=gca}
+C {iopin.sym} 30 -20 0 0 {name=p8 lab=gcb}
+C {iopin.sym} 30 20 0 0 {name=p9 lab=vcmfb}
+C {iopin.sym} 30 60 0 0 {name=p10 lab=vbn}
+C {iopin.sym} 30 100 0 0 {name=p11 lab=vbpc}
+C {iopin.sym} 150 -420 0 1 {name=p12 lab=vsrc}
+C {iopin.sym} 150 340 0 1 {name=p13 lab=vssf}
+C {iopin.sym} 150 400 0 1 {name=p14 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -310 0 1 {name=MA1
 model=sg13_lv_pmos
 spiceprefix=X
 w=20u
 l=10u
 ng=2
 m=1}
-C {lab_pin.sym} 20 150 0 1 {name=l43891518 sig_type=std_logic lab=da1}
-C {lab_pin.sym} -20 120 0 0 {name=l71940283 sig_type=std_logic lab=gca}
-C {lab_pin.sym} 20 90 0 1 {name=l91612817 sig_type=std_logic lab=vsrc}
-C {lab_pin.sym} 20 120 0 1 {name=l19595228 sig_type=std_logic lab=in1p}
-T {200 um2 bulk-driven, 80 nA, matches replica} -20 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 120 0 0 {name=MCA1
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -210 0 1 {name=MCA1
 model=sg13_lv_pmos
 spiceprefix=X
 w=4u
 l=2u
 ng=1
 m=1}
-C {lab_pin.sym} 440 150 0 1 {name=l39142572 sig_type=std_logic lab=x}
-C {lab_pin.sym} 400 120 0 0 {name=l73511076 sig_type=std_logic lab=vbpc}
-C {lab_pin.sym} 440 90 0 1 {name=l83273518 sig_type=std_logic lab=da1}
-C {lab_pin.sym} 440 120 0 1 {name=l72065473 sig_type=std_logic lab=vsrc}
-T {cascode, holds main drain near vsrc-0.15 V} 400 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 120 0 0 {name=MA2
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 -310 0 0 {name=MA2
 model=sg13_lv_pmos
 spiceprefix=X
 w=20u
 l=10u
 ng=2
 m=1}
-C {lab_pin.sym} 860 150 0 1 {name=l33981426 sig_type=std_logic lab=da2}
-C {lab_pin.sym} 820 120 0 0 {name=l67259167 sig_type=std_logic lab=gca}
-C {lab_pin.sym} 860 90 0 1 {name=l81702725 sig_type=std_logic lab=vsrc}
-C {lab_pin.sym} 860 120 0 1 {name=l29505320 sig_type=std_logic lab=in1n}
-T {200 um2 bulk-driven, 80 nA, matches replica} 820 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 120 0 0 {name=MCA2
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 -210 0 0 {name=MCA2
 model=sg13_lv_pmos
 spiceprefix=X
 w=4u
 l=2u
 ng=1
 m=1}
-C {lab_pin.sym} 1280 150 0 1 {name=l69318281 sig_type=std_logic lab=y}
-C {lab_pin.sym} 1240 120 0 0 {name=l5864831 sig_type=std_logic lab=vbpc}
-C {lab_pin.sym} 1280 90 0 1 {name=l87954634 sig_type=std_logic lab=da2}
-C {lab_pin.sym} 1280 120 0 1 {name=l58110236 sig_type=std_logic lab=vsrc}
-T {cascode, holds main drain near vsrc-0.15 V} 1240 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 120 0 0 {name=MRA1
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -310 0 1 {name=MRA1
 model=sg13_lv_pmos
 spiceprefix=X
 w=20u
 l=10u
 ng=2
 m=1}
-C {lab_pin.sym} 1700 150 0 1 {name=l24071334 sig_type=std_logic lab=gca}
-C {lab_pin.sym} 1660 120 0 0 {name=l97525532 sig_type=std_logic lab=gca}
-C {lab_pin.sym} 1700 90 0 1 {name=l71792633 sig_type=std_logic lab=vsrc}
-C {lab_pin.sym} 1700 120 0 1 {name=l74272237 sig_type=std_logic lab=in1p}
-T {replica of XMA1, sets gca from in1p} 1660 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 120 0 0 {name=MRA2
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -310 0 0 {name=MRA2
 model=sg13_lv_pmos
 spiceprefix=X
 w=20u
 l=10u
 ng=2
 m=1}
-C {lab_pin.sym} 2120 150 0 1 {name=l79228373 sig_type=std_logic lab=gca}
-C {lab_pin.sym} 2080 120 0 0 {name=l95954739 sig_type=std_logic lab=gca}
-C {lab_pin.sym} 2120 90 0 1 {name=l56812283 sig_type=std_logic lab=vsrc}
-C {lab_pin.sym} 2120 120 0 1 {name=l68020328 sig_type=std_logic lab=in1n}
-T {replica of XMA2, sets gca from in1n} 2080 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 380 0 0 {name=MSA1
+C {sg13g2_pr/sg13_lv_nmos.sym} 1380 -30 0 0 {name=MSA1
 model=sg13_lv_nmos
 spiceprefix=X
 w=20u
 l=10u
 ng=8
 m=1}
-C {lab_pin.sym} 20 350 0 1 {name=l22012173 sig_type=std_logic lab=gca}
-C {lab_pin.sym} -20 380 0 0 {name=l85565273 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 20 410 0 1 {name=l30266528 sig_type=std_logic lab=sa1}
-C {lab_pin.sym} 20 380 0 1 {name=l41474573 sig_type=std_logic lab=vss}
-T {8 unit fingers, 160 nA, top of stack} -20 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 380 0 0 {name=MSA2
+C {sg13g2_pr/sg13_lv_nmos.sym} 1380 60 0 0 {name=MSA2
 model=sg13_lv_nmos
 spiceprefix=X
 w=20u
 l=10u
 ng=8
 m=1}
-C {lab_pin.sym} 440 350 0 1 {name=l69648528 sig_type=std_logic lab=sa1}
-C {lab_pin.sym} 400 380 0 0 {name=l87136066 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 440 410 0 1 {name=l52767562 sig_type=std_logic lab=sa2}
-C {lab_pin.sym} 440 380 0 1 {name=l58440483 sig_type=std_logic lab=vss}
-T {8 unit fingers, 160 nA} 400 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 380 0 0 {name=MSA3
+C {sg13g2_pr/sg13_lv_nmos.sym} 1380 150 0 0 {name=MSA3
 model=sg13_lv_nmos
 spiceprefix=X
 w=20u
 l=10u
 ng=8
 m=1}
-C {lab_pin.sym} 860 350 0 1 {name=l31922265 sig_type=std_logic lab=sa2}
-C {lab_pin.sym} 820 380 0 0 {name=l9442506 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 860 410 0 1 {name=l20356436 sig_type=std_logic lab=sa3}
-C {lab_pin.sym} 860 380 0 1 {name=l31564481 sig_type=std_logic lab=vss}
-T {8 unit fingers, 160 nA} 820 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 380 0 0 {name=MSA4
+C {sg13g2_pr/sg13_lv_nmos.sym} 1380 240 0 0 {name=MSA4
 model=sg13_lv_nmos
 spiceprefix=X
 w=20u
 l=10u
 ng=8
 m=1}
-C {lab_pin.sym} 1280 350 0 1 {name=l60527181 sig_type=std_logic lab=sa3}
-C {lab_pin.sym} 1240 380 0 0 {name=l92128287 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1280 410 0 1 {name=l42240217 sig_type=std_logic lab=vssf}
-C {lab_pin.sym} 1280 380 0 1 {name=l53448262 sig_type=std_logic lab=vss}
-T {8 unit fingers, 160 nA, foot at vssf} 1240 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 380 0 0 {name=MB1
+C {sg13g2_pr/sg13_lv_pmos.sym} 450 -310 0 1 {name=MB1
 model=sg13_lv_pmos
 spiceprefix=X
 w=20u
 l=10u
 ng=2
 m=1}
-C {lab_pin.sym} 1700 410 0 1 {name=l10446344 sig_type=std_logic lab=db1}
-C {lab_pin.sym} 1660 380 0 0 {name=l99532414 sig_type=std_logic lab=gcb}
-C {lab_pin.sym} 1700 350 0 1 {name=l76689182 sig_type=std_logic lab=vsrc}
-C {lab_pin.sym} 1700 380 0 1 {name=l21654389 sig_type=std_logic lab=in2p}
-T {200 um2 bulk-driven, 80 nA, matches replica} 1660 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 380 0 0 {name=MCB1
+C {sg13g2_pr/sg13_lv_pmos.sym} 450 -210 0 1 {name=MCB1
 model=sg13_lv_pmos
 spiceprefix=X
 w=4u
 l=2u
 ng=1
 m=1}
-C {lab_pin.sym} 2120 410 0 1 {name=l2526700 sig_type=std_logic lab=x}
-C {lab_pin.sym} 2080 380 0 0 {name=l2038379 sig_type=std_logic lab=vbpc}
-C {lab_pin.sym} 2120 350 0 1 {name=l70437273 sig_type=std_logic lab=db1}
-C {lab_pin.sym} 2120 380 0 1 {name=l81645318 sig_type=std_logic lab=vsrc}
-T {cascode, holds main drain near vsrc-0.15 V} 2080 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 640 0 0 {name=MB2
+C {sg13g2_pr/sg13_lv_pmos.sym} 2950 -310 0 0 {name=MB2
 model=sg13_lv_pmos
 spiceprefix=X
 w=20u
 l=10u
 ng=2
 m=1}
-C {lab_pin.sym} 20 670 0 1 {name=l32273410 sig_type=std_logic lab=db2}
-C {lab_pin.sym} -20 640 0 0 {name=l83558391 sig_type=std_logic lab=gcb}
-C {lab_pin.sym} 20 610 0 1 {name=l35637163 sig_type=std_logic lab=vsrc}
-C {lab_pin.sym} 20 640 0 1 {name=l27849583 sig_type=std_logic lab=in2n}
-T {200 um2 bulk-driven, 80 nA, matches replica} -20 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 640 0 0 {name=MCB2
+C {sg13g2_pr/sg13_lv_pmos.sym} 2950 -210 0 0 {name=MCB2
 model=sg13_lv_pmos
 spiceprefix=X
 w=4u
 l=2u
 ng=1
 m=1}
-C {lab_pin.sym} 440 670 0 1 {name=l23934111 sig_type=std_logic lab=y}
-C {lab_pin.sym} 400 640 0 0 {name=l10434393 sig_type=std_logic lab=vbpc}
-C {lab_pin.sym} 440 610 0 1 {name=l56023538 sig_type=std_logic lab=db2}
-C {lab_pin.sym} 440 640 0 1 {name=l44815493 sig_type=std_logic lab=vsrc}
-T {cascode, holds main drain near vsrc-0.15 V} 400 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 640 0 0 {name=MRB1
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -310 0 1 {name=MRB1
 model=sg13_lv_pmos
 spiceprefix=X
 w=20u
 l=10u
 ng=2
 m=1}
-C {lab_pin.sym} 860 670 0 1 {name=l22363318 sig_type=std_logic lab=gcb}
-C {lab_pin.sym} 820 640 0 0 {name=l95817516 sig_type=std_logic lab=gcb}
-C {lab_pin.sym} 860 610 0 1 {name=l80404080 sig_type=std_logic lab=vsrc}
-C {lab_pin.sym} 860 640 0 1 {name=l17939491 sig_type=std_logic lab=in2p}
-T {replica of XMB1, sets gcb from in2p} 820 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 640 0 0 {name=MRB2
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -310 0 0 {name=MRB2
 model=sg13_lv_pmos
 spiceprefix=X
 w=20u
 l=10u
 ng=2
 m=1}
-C {lab_pin.sym} 1280 670 0 1 {name=l6241598 sig_type=std_logic lab=gcb}
-C {lab_pin.sym} 1240 640 0 0 {name=l5753277 sig_type=std_logic lab=gcb}
-C {lab_pin.sym} 1280 610 0 1 {name=l51031317 sig_type=std_logic lab=vsrc}
-C {lab_pin.sym} 1280 640 0 1 {name=l39823272 sig_type=std_logic lab=in2n}
-T {replica of XMB2, sets gcb from in2n} 1240 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 640 0 0 {name=MSB1
+C {sg13g2_pr/sg13_lv_nmos.sym} 2020 -30 0 1 {name=MSB1
 model=sg13_lv_nmos
 spiceprefix=X
 w=20u
 l=10u
 ng=8
 m=1}
-C {lab_pin.sym} 1700 610 0 1 {name=l90314172 sig_type=std_logic lab=gcb}
-C {lab_pin.sym} 1660 640 0 0 {name=l85907424 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1700 670 0 1 {name=l12453226 sig_type=std_logic lab=sb1}
-C {lab_pin.sym} 1700 640 0 1 {name=l8029399 sig_type=std_logic lab=vss}
-T {8 unit fingers, 160 nA, top of stack} 1660 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 640 0 0 {name=MSB2
+C {sg13g2_pr/sg13_lv_nmos.sym} 2020 60 0 1 {name=MSB2
 model=sg13_lv_nmos
 spiceprefix=X
 w=20u
 l=10u
 ng=8
 m=1}
-C {lab_pin.sym} 2120 610 0 1 {name=l41121225 sig_type=std_logic lab=sb1}
-C {lab_pin.sym} 2080 640 0 0 {name=l50520194 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 2120 670 0 1 {name=l16151690 sig_type=std_logic lab=sb2}
-C {lab_pin.sym} 2120 640 0 1 {name=l29913180 sig_type=std_logic lab=vss}
-T {8 unit fingers, 160 nA} 2080 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=MSB3
+C {sg13g2_pr/sg13_lv_nmos.sym} 2020 150 0 1 {name=MSB3
 model=sg13_lv_nmos
 spiceprefix=X
 w=20u
 l=10u
 ng=8
 m=1}
-C {lab_pin.sym} 20 870 0 1 {name=l41064510 sig_type=std_logic lab=sb2}
-C {lab_pin.sym} -20 900 0 0 {name=l97183381 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 20 930 0 1 {name=l18648420 sig_type=std_logic lab=sb3}
-C {lab_pin.sym} 20 900 0 1 {name=l29856465 sig_type=std_logic lab=vss}
-T {8 unit fingers, 160 nA} -20 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 900 0 0 {name=MSB4
+C {sg13g2_pr/sg13_lv_nmos.sym} 2020 240 0 1 {name=MSB4
 model=sg13_lv_nmos
 spiceprefix=X
 w=20u
 l=10u
 ng=8
 m=1}
-C {lab_pin.sym} 440 870 0 1 {name=l42398548 sig_type=std_logic lab=sb3}
-C {lab_pin.sym} 400 900 0 0 {name=l24059383 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 440 930 0 1 {name=l10309121 sig_type=std_logic lab=vssf}
-C {lab_pin.sym} 440 900 0 1 {name=l21517166 sig_type=std_logic lab=vss}
-T {8 unit fingers, 160 nA, foot at vssf} 400 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 900 0 0 {name=MLX1
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -30 0 1 {name=MLX1
 model=sg13_lv_nmos
 spiceprefix=X
 w=10u
 l=10u
 ng=4
 m=1}
-C {lab_pin.sym} 860 870 0 1 {name=l31154418 sig_type=std_logic lab=x}
-C {lab_pin.sym} 820 900 0 0 {name=l82192526 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 860 930 0 1 {name=l8738328 sig_type=std_logic lab=lx1}
-C {lab_pin.sym} 860 900 0 1 {name=l19946373 sig_type=std_logic lab=vss}
-T {4 unit fingers, 80 nA, top of stack} 820 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 900 0 0 {name=MLX2
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 60 0 1 {name=MLX2
 model=sg13_lv_nmos
 spiceprefix=X
 w=10u
 l=10u
 ng=4
 m=1}
-C {lab_pin.sym} 1280 870 0 1 {name=l37406327 sig_type=std_logic lab=lx1}
-C {lab_pin.sym} 1240 900 0 0 {name=l54235092 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1280 930 0 1 {name=l19866588 sig_type=std_logic lab=lx2}
-C {lab_pin.sym} 1280 900 0 1 {name=l8658543 sig_type=std_logic lab=vss}
-T {4 unit fingers, 80 nA} 1240 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 900 0 0 {name=MLX3
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 150 0 1 {name=MLX3
 model=sg13_lv_nmos
 spiceprefix=X
 w=10u
 l=10u
 ng=4
 m=1}
-C {lab_pin.sym} 1700 870 0 1 {name=l21244326 sig_type=std_logic lab=lx2}
-C {lab_pin.sym} 1660 900 0 0 {name=l72282434 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1700 930 0 1 {name=l36028589 sig_type=std_logic lab=lx3}
-C {lab_pin.sym} 1700 900 0 1 {name=l10036281 sig_type=std_logic lab=vss}
-T {4 unit fingers, 80 nA} 1660 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 900 0 0 {name=MLX4
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 240 0 1 {name=MLX4
 model=sg13_lv_nmos
 spiceprefix=X
 w=10u
 l=10u
 ng=4
 m=1}
-C {lab_pin.sym} 2120 870 0 1 {name=l27496235 sig_type=std_logic lab=lx3}
-C {lab_pin.sym} 2080 900 0 0 {name=l64145184 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 2120 930 0 1 {name=l29776680 sig_type=std_logic lab=vssf}
-C {lab_pin.sym} 2120 900 0 1 {name=l18568635 sig_type=std_logic lab=vss}
-T {4 unit fingers, 80 nA, foot at vssf} 2080 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1160 0 0 {name=MFX1
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 -30 0 1 {name=MFX1
 model=sg13_lv_nmos
 spiceprefix=X
 w=5u
 l=10u
 ng=2
 m=1}
-C {lab_pin.sym} 20 1130 0 1 {name=l27439520 sig_type=std_logic lab=x}
-C {lab_pin.sym} -20 1160 0 0 {name=l98743245 sig_type=std_logic lab=vcmfb}
-C {lab_pin.sym} 20 1190 0 1 {name=l29833395 sig_type=std_logic lab=fx1}
-C {lab_pin.sym} 20 1160 0 1 {name=l16231475 sig_type=std_logic lab=vss}
-T {two-high stack of 2 fingers, 80 nA at balance from 40 nA in the CMFB diode, CMFB control; half the stack keeps the vcmfb pole above the CM crossover} -20 1210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 1160 0 0 {name=MFX2
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 60 0 1 {name=MFX2
 model=sg13_lv_nmos
 spiceprefix=X
 w=5u
 l=10u
 ng=2
 m=1}
-C {lab_pin.sym} 440 1130 0 1 {name=l55594570 sig_type=std_logic lab=fx1}
-C {lab_pin.sym} 400 1160 0 0 {name=l37684373 sig_type=std_logic lab=vcmfb}
-C {lab_pin.sym} 440 1190 0 1 {name=l96684131 sig_type=std_logic lab=vssf}
-C {lab_pin.sym} 440 1160 0 1 {name=l7892176 sig_type=std_logic lab=vss}
-T {two-high stack of 2 fingers, 80 nA at balance, foot at vssf} 400 1210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 1160 0 0 {name=MLY1
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 -30 0 0 {name=MLY1
 model=sg13_lv_nmos
 spiceprefix=X
 w=10u
 l=10u
 ng=4
 m=1}
-C {lab_pin.sym} 860 1130 0 1 {name=l17529428 sig_type=std_logic lab=y}
-C {lab_pin.sym} 820 1160 0 0 {name=l68567536 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 860 1190 0 1 {name=l39743487 sig_type=std_logic lab=ly1}
-C {lab_pin.sym} 860 1160 0 1 {name=l6321383 sig_type=std_logic lab=vss}
-T {4 unit fingers, 80 nA, top of stack} 820 1210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1160 0 0 {name=MLY2
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 60 0 0 {name=MLY2
 model=sg13_lv_nmos
 spiceprefix=X
 w=10u
 l=10u
 ng=4
 m=1}
-C {lab_pin.sym} 1280 1130 0 1 {name=l23781337 sig_type=std_logic lab=ly1}
-C {lab_pin.sym} 1240 1160 0 0 {name=l57323406 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1280 1190 0 1 {name=l33491578 sig_type=std_logic lab=ly2}
-C {lab_pin.sym} 1280 1160 0 1 {name=l22283533 sig_type=std_logic lab=vss}
-T {4 unit fingers, 80 nA} 1240 1210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1160 0 0 {name=MLY3
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 150 0 0 {name=MLY3
 model=sg13_lv_nmos
 spiceprefix=X
 w=10u
 l=10u
 ng=4
 m=1}
-C {lab_pin.sym} 1700 1130 0 1 {name=l7619336 sig_type=std_logic lab=ly2}
-C {lab_pin.sym} 1660 1160 0 0 {name=l76199381 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1700 1190 0 1 {name=l49653579 sig_type=std_logic lab=ly3}
-C {lab_pin.sym} 1700 1160 0 1 {name=l38445534 sig_type=std_logic lab=vss}
-T {4 unit fingers, 80 nA} 1660 1210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1160 0 0 {name=MLY4
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 240 0 0 {name=MLY4
 model=sg13_lv_nmos
 spiceprefix=X
 w=10u
 l=10u
 ng=4
 m=1}
-C {lab_pin.sym} 2120 1130 0 1 {name=l20985580 sig_type=std_logic lab=ly3}
-C {lab_pin.sym} 2080 1160 0 0 {name=l31781442 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 2120 1190 0 1 {name=l43401670 sig_type=std_logic lab=vssf}
-C {lab_pin.sym} 2120 1160 0 1 {name=l32193625 sig_type=std_logic lab=vss}
-T {4 unit fingers, 80 nA, foot at vssf} 2080 1210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1420 0 0 {name=MFY1
+C {sg13g2_pr/sg13_lv_nmos.sym} 2950 -30 0 0 {name=MFY1
 model=sg13_lv_nmos
 spiceprefix=X
 w=5u
 l=10u
 ng=2
 m=1}
-C {lab_pin.sym} 20 1390 0 1 {name=l13814530 sig_type=std_logic lab=y}
-C {lab_pin.sym} -20 1420 0 0 {name=l50261430 sig_type=std_logic lab=vcmfb}
-C {lab_pin.sym} 20 1450 0 1 {name=l43458385 sig_type=std_logic lab=fy1}
-C {lab_pin.sym} 20 1420 0 1 {name=l2606485 sig_type=std_logic lab=vss}
-T {two-high stack of 2 fingers, 80 nA at balance from 40 nA in the CMFB diode, CMFB control; half the stack keeps the vcmfb pole above the CM crossover} -20 1470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 1420 0 0 {name=MFY2
+C {sg13g2_pr/sg13_lv_nmos.sym} 2950 60 0 0 {name=MFY2
 model=sg13_lv_nmos
 spiceprefix=X
 w=5u
 l=10u
 ng=2
 m=1}
-C {lab_pin.sym} 440 1390 0 1 {name=l5475231 sig_type=std_logic lab=fy1}
-C {lab_pin.sym} 400 1420 0 0 {name=l51309363 sig_type=std_logic lab=vcmfb}
-C {lab_pin.sym} 440 1450 0 1 {name=l83059141 sig_type=std_logic lab=vssf}
-C {lab_pin.sym} 440 1420 0 1 {name=l94267186 sig_type=std_logic lab=vss}
-T {two-high stack of 2 fingers, 80 nA at balance, foot at vssf} 400 1470 0 0 0.2 0.2 {}
+C {lab_pin.sym} 345 -360 0 0 {name=l1 lab=in2p}
+C {lab_pin.sym} 345 -256 0 0 {name=l2 lab=vsrc}
+C {lab_pin.sym} 470 -310 0 1 {name=l3 lab=gcb}
+C {lab_pin.sym} 470 -210 0 1 {name=l4 lab=vbpc}
+C {lab_wire.sym} 430 -260 0 1 {name=l5 lab=db1}
+C {lab_wire.sym} 655 -110 0 0 {name=l6 lab=x}
+C {lab_wire.sym} 430 15 0 1 {name=l7 lab=fx1}
+C {lab_pin.sym} 470 -30 0 1 {name=l8 lab=vcmfb}
+C {lab_pin.sym} 795 -360 0 0 {name=l9 lab=in1p}
+C {lab_pin.sym} 795 -256 0 0 {name=l10 lab=vsrc}
+C {lab_pin.sym} 920 -310 0 1 {name=l11 lab=gca}
+C {lab_pin.sym} 920 -210 0 1 {name=l12 lab=vbpc}
+C {lab_wire.sym} 880 -260 0 1 {name=l13 lab=da1}
+C {lab_wire.sym} 880 15 0 1 {name=l14 lab=lx1}
+C {lab_wire.sym} 880 105 0 1 {name=l15 lab=lx2}
+C {lab_wire.sym} 880 195 0 1 {name=l16 lab=lx3}
+C {lab_pin.sym} 920 -30 0 1 {name=l17 lab=vbn}
+C {lab_pin.sym} 1195 -360 0 0 {name=l18 lab=in1p}
+C {lab_pin.sym} 1605 -360 0 1 {name=l19 lab=in1n}
+C {lab_pin.sym} 1400 -130 0 0 {name=l20 lab=gca}
+C {lab_wire.sym} 1400 15 0 0 {name=l21 lab=sa1}
+C {lab_wire.sym} 1400 105 0 0 {name=l22 lab=sa2}
+C {lab_wire.sym} 1400 195 0 0 {name=l23 lab=sa3}
+C {lab_pin.sym} 1360 -30 0 0 {name=l24 lab=vbn}
+C {lab_pin.sym} 1795 -360 0 0 {name=l25 lab=in2p}
+C {lab_pin.sym} 2205 -360 0 1 {name=l26 lab=in2n}
+C {lab_pin.sym} 2000 -130 0 1 {name=l27 lab=gcb}
+C {lab_wire.sym} 2000 15 0 1 {name=l28 lab=sb1}
+C {lab_wire.sym} 2000 105 0 1 {name=l29 lab=sb2}
+C {lab_wire.sym} 2000 195 0 1 {name=l30 lab=sb3}
+C {lab_pin.sym} 2040 -30 0 1 {name=l31 lab=vbn}
+C {lab_pin.sym} 2605 -360 0 1 {name=l32 lab=in1n}
+C {lab_pin.sym} 2605 -256 0 1 {name=l33 lab=vsrc}
+C {lab_pin.sym} 2480 -310 0 0 {name=l34 lab=gca}
+C {lab_pin.sym} 2480 -210 0 0 {name=l35 lab=vbpc}
+C {lab_wire.sym} 2520 -260 0 0 {name=l36 lab=da2}
+C {lab_wire.sym} 2745 -110 0 0 {name=l37 lab=y}
+C {lab_wire.sym} 2520 15 0 0 {name=l38 lab=ly1}
+C {lab_wire.sym} 2520 105 0 0 {name=l39 lab=ly2}
+C {lab_wire.sym} 2520 195 0 0 {name=l40 lab=ly3}
+C {lab_pin.sym} 2480 -30 0 0 {name=l41 lab=vbn}
+C {lab_pin.sym} 3055 -360 0 1 {name=l42 lab=in2n}
+C {lab_pin.sym} 3055 -256 0 1 {name=l43 lab=vsrc}
+C {lab_pin.sym} 2930 -310 0 0 {name=l44 lab=gcb}
+C {lab_pin.sym} 2930 -210 0 0 {name=l45 lab=vbpc}
+C {lab_wire.sym} 2970 -260 0 0 {name=l46 lab=db2}
+C {lab_wire.sym} 2970 15 0 0 {name=l47 lab=fy1}
+C {lab_pin.sym} 2930 -30 0 0 {name=l48 lab=vcmfb}
