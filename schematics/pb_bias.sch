@@ -4,453 +4,542 @@ K {}
 V {}
 S {}
 E {}
-T {Bias generator} 0 -160 0 0 0.6 0.6 {}
-T {Typed out by tools/netlist_to_sch.py from the netlist of the same name in schematics/src; edit that netlist, not this file.} 0 -110 0 0 0.3 0.3 {}
-C {iopin.sym} 0 -40 0 0 {name=p1 lab=ibias_int}
-C {iopin.sym} 160 -40 0 0 {name=p2 lab=vbn}
-C {iopin.sym} 320 -40 0 0 {name=p3 lab=vbp}
-C {iopin.sym} 480 -40 0 0 {name=p4 lab=vbpc}
-C {iopin.sym} 640 -40 0 0 {name=p5 lab=vrc}
-C {iopin.sym} 800 -40 0 0 {name=p6 lab=vdd}
-C {iopin.sym} 960 -40 0 0 {name=p7 lab=vssf}
-C {iopin.sym} 1120 -40 0 0 {name=p8 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 120 0 0 {name=MR1
+T {Bias generator} 0 -920 0 0 0.6 0.6 {}
+T {Mirrors the 40 nA bench current from ibias_int into vbn, vbp and vbpc, and sets vrc with a replica of the output stage.} 0 -860 0 0 0.3 0.3 {}
+T {reference} 330 -770 0 0 0.3 0.3 {}
+T {vbp} 830 -770 0 0 0.3 0.3 {}
+T {vbpc, wide swing} 1220 -770 0 0 0.3 0.3 {}
+T {vrc, output stage replica} 1640 -770 0 0 0.3 0.3 {}
+T {wire estimates} 2140 480 0 0 0.3 0.3 {}
+T {Triode pass, keeps the
+vbn fan-out kickback
+off the diode} 520 170 0 0 0.2 0.2 {}
+T {Reference diode, 40 nA,
+four in series of 2 units,
+2.5 um fingers like
+one unit} 520 400 0 0 0.2 0.2 {}
+T {vbp diode, 40 nA. Two
+fingers of the ten in
+each output source.} 970 -620 0 0 0.2 0.2 {}
+T {Four in series of
+2 units, 40 nA} 970 400 0 0 0.2 0.2 {}
+T {Top device, two in series
+for 20 um length. Strong
+inversion sets the 0.15 V
+main device Vsd.} 1420 -610 0 0 0.2 0.2 {}
+T {Cascode copies. Four in
+series give the input
+cascode density. MBC4
+source sits at the main
+device drain level.} 1420 -380 0 0 0.2 0.2 {}
+T {Four in series of
+1 unit, 20 nA} 1420 400 0 0 0.2 0.2 {}
+T {20 nA, one finger of
+the vbp diode} 1870 -630 0 0 0.2 0.2 {}
+T {Rc replica. Three in
+series keep it saturated
+at fast_hot. MRC3 source
+sits at the driver Vgs.} 1870 -470 0 0 0.2 0.2 {}
+T {Driver replica, ten in
+series, 20 nA at the
+driver density} 1870 -150 0 0 0.2 0.2 {}
+T {PN   vbn, about 300 um of Metal2 to every mirror
+PP   vbp, about 200 um of Metal2 to both output stages
+PC   vbpc, about 200 um of Metal2 to the input and CMFB cascodes
+PR   vrc, about 200 um of Metal2 to both output stages} 2140 830 0 0 0.2 0.2 {}
+N 150 -700 1850 -700 {}
+N 150 740 1850 740 {}
+N 150 800 2640 800 {}
+N 420 170 420 100 {}
+N 380 200 340 200 {}
+N 420 230 420 300 {}
+N 420 300 420 330 {}
+N 380 300 420 300 {}
+N 380 300 320 300 {}
+N 380 300 380 360 {}
+N 380 360 380 450 {}
+N 380 450 380 540 {}
+N 380 540 380 630 {}
+N 420 390 420 405 {}
+N 420 405 420 420 {}
+N 420 480 420 495 {}
+N 420 495 420 510 {}
+N 420 570 420 585 {}
+N 420 585 420 600 {}
+N 420 660 420 740 {}
+N 420 200 425 200 {}
+N 420 360 425 360 {}
+N 420 450 425 450 {}
+N 420 540 425 540 {}
+N 420 630 425 630 {}
+N 425 200 425 360 {}
+N 425 360 425 450 {}
+N 425 450 425 540 {}
+N 425 540 425 630 {}
+N 425 630 425 800 {}
+N 870 -630 870 -700 {}
+N 870 -570 870 -540 {}
+N 830 -600 830 -540 {}
+N 830 -540 870 -540 {}
+N 870 -600 875 -600 {}
+N 875 -600 875 -700 {}
+N 870 -540 870 0 {}
+N 870 0 870 330 {}
+N 870 0 930 0 {}
+N 830 360 830 450 {}
+N 830 450 830 540 {}
+N 830 540 830 630 {}
+N 870 390 870 405 {}
+N 870 405 870 420 {}
+N 870 480 870 495 {}
+N 870 495 870 510 {}
+N 870 570 870 585 {}
+N 870 585 870 600 {}
+N 870 660 870 740 {}
+N 870 360 875 360 {}
+N 870 450 875 450 {}
+N 870 540 875 540 {}
+N 870 630 875 630 {}
+N 875 360 875 450 {}
+N 875 450 875 540 {}
+N 875 540 875 630 {}
+N 875 630 875 800 {}
+N 1320 -630 1320 -700 {}
+N 1320 -570 1320 -555 {}
+N 1320 -555 1320 -540 {}
+N 1320 -480 1320 -465 {}
+N 1320 -465 1320 -450 {}
+N 1320 -390 1320 -375 {}
+N 1320 -375 1320 -360 {}
+N 1320 -300 1320 -285 {}
+N 1320 -285 1320 -270 {}
+N 1320 -210 1320 -195 {}
+N 1320 -195 1320 -180 {}
+N 1320 -120 1320 -90 {}
+N 1320 -90 1320 100 {}
+N 1320 100 1320 330 {}
+N 1320 100 1380 100 {}
+N 1280 -600 1280 -510 {}
+N 1280 -510 1280 -420 {}
+N 1280 -420 1280 -330 {}
+N 1280 -330 1280 -240 {}
+N 1280 -240 1280 -150 {}
+N 1280 -150 1280 -90 {}
+N 1280 -90 1320 -90 {}
+N 1320 -600 1325 -600 {}
+N 1320 -510 1325 -510 {}
+N 1320 -420 1325 -420 {}
+N 1320 -330 1325 -330 {}
+N 1320 -240 1325 -240 {}
+N 1320 -150 1325 -150 {}
+N 1325 -150 1325 -240 {}
+N 1325 -240 1325 -330 {}
+N 1325 -330 1325 -420 {}
+N 1325 -420 1325 -510 {}
+N 1325 -510 1325 -600 {}
+N 1325 -600 1325 -700 {}
+N 1280 360 1280 450 {}
+N 1280 450 1280 540 {}
+N 1280 540 1280 630 {}
+N 1320 390 1320 405 {}
+N 1320 405 1320 420 {}
+N 1320 480 1320 495 {}
+N 1320 495 1320 510 {}
+N 1320 570 1320 585 {}
+N 1320 585 1320 600 {}
+N 1320 660 1320 740 {}
+N 1320 360 1325 360 {}
+N 1320 450 1325 450 {}
+N 1320 540 1325 540 {}
+N 1320 630 1325 630 {}
+N 1325 360 1325 450 {}
+N 1325 450 1325 540 {}
+N 1325 540 1325 630 {}
+N 1325 630 1325 800 {}
+N 1770 -630 1770 -700 {}
+N 1770 -600 1775 -600 {}
+N 1775 -600 1775 -700 {}
+N 1770 -570 1770 -555 {}
+N 1770 -555 1770 -540 {}
+N 1770 -540 1770 -510 {}
+N 1770 -555 1840 -555 {}
+N 1730 -540 1770 -540 {}
+N 1730 -540 1730 -480 {}
+N 1730 -480 1730 -390 {}
+N 1730 -390 1730 -300 {}
+N 1770 -450 1770 -435 {}
+N 1770 -435 1770 -420 {}
+N 1770 -360 1770 -345 {}
+N 1770 -345 1770 -330 {}
+N 1770 -270 1770 -255 {}
+N 1770 -255 1770 -240 {}
+N 1770 -240 1770 -210 {}
+N 1730 -240 1770 -240 {}
+N 1730 -240 1730 -180 {}
+N 1730 -180 1730 -90 {}
+N 1730 -90 1730 0 {}
+N 1730 0 1730 90 {}
+N 1730 90 1730 180 {}
+N 1730 180 1730 270 {}
+N 1730 270 1730 360 {}
+N 1730 360 1730 450 {}
+N 1730 450 1730 540 {}
+N 1730 540 1730 630 {}
+N 1770 -150 1770 -135 {}
+N 1770 -135 1770 -120 {}
+N 1770 -60 1770 -45 {}
+N 1770 -45 1770 -30 {}
+N 1770 30 1770 45 {}
+N 1770 45 1770 60 {}
+N 1770 120 1770 135 {}
+N 1770 135 1770 150 {}
+N 1770 210 1770 225 {}
+N 1770 225 1770 240 {}
+N 1770 300 1770 315 {}
+N 1770 315 1770 330 {}
+N 1770 390 1770 405 {}
+N 1770 405 1770 420 {}
+N 1770 480 1770 495 {}
+N 1770 495 1770 510 {}
+N 1770 570 1770 585 {}
+N 1770 585 1770 600 {}
+N 1770 660 1770 740 {}
+N 1770 -480 1775 -480 {}
+N 1770 -390 1775 -390 {}
+N 1770 -300 1775 -300 {}
+N 1770 -180 1775 -180 {}
+N 1770 -90 1775 -90 {}
+N 1770 0 1775 0 {}
+N 1770 90 1775 90 {}
+N 1770 180 1775 180 {}
+N 1770 270 1775 270 {}
+N 1770 360 1775 360 {}
+N 1770 450 1775 450 {}
+N 1770 540 1775 540 {}
+N 1770 630 1775 630 {}
+N 1775 -480 1775 -390 {}
+N 1775 -390 1775 -300 {}
+N 1775 -300 1775 -180 {}
+N 1775 -180 1775 -90 {}
+N 1775 -90 1775 0 {}
+N 1775 0 1775 90 {}
+N 1775 90 1775 180 {}
+N 1775 180 1775 270 {}
+N 1775 270 1775 360 {}
+N 1775 360 1775 450 {}
+N 1775 450 1775 540 {}
+N 1775 540 1775 630 {}
+N 1775 630 1775 800 {}
+N 2200 600 2200 560 {}
+N 2320 600 2320 560 {}
+N 2440 600 2440 560 {}
+N 2560 600 2560 560 {}
+N 2200 660 2200 800 {}
+N 2320 660 2320 800 {}
+N 2440 660 2440 800 {}
+N 2560 660 2560 800 {}
+C {iopin.sym} 30 -500 0 0 {name=p1 lab=ibias_int}
+C {iopin.sym} 30 -460 0 0 {name=p2 lab=vbn}
+C {iopin.sym} 30 -420 0 0 {name=p3 lab=vbp}
+C {iopin.sym} 30 -380 0 0 {name=p4 lab=vbpc}
+C {iopin.sym} 30 -340 0 0 {name=p5 lab=vrc}
+C {iopin.sym} 150 -700 0 1 {name=p6 lab=vdd}
+C {iopin.sym} 150 740 0 1 {name=p7 lab=vssf}
+C {iopin.sym} 150 800 0 1 {name=p8 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 360 0 0 {name=MR1
 model=sg13_lv_nmos
 spiceprefix=X
 w=5u
 l=10u
 ng=2
 m=1}
-C {lab_pin.sym} 20 90 0 1 {name=l91612817 sig_type=std_logic lab=ibias_int}
-C {lab_pin.sym} -20 120 0 0 {name=l71940283 sig_type=std_logic lab=ibias_int}
-C {lab_pin.sym} 20 150 0 1 {name=l43891518 sig_type=std_logic lab=r1}
-C {lab_pin.sym} 20 120 0 1 {name=l19595228 sig_type=std_logic lab=vss}
-T {2 units, 40 nA reference, 2.5 um fingers like one unit} -20 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 120 0 0 {name=MR2
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 450 0 0 {name=MR2
 model=sg13_lv_nmos
 spiceprefix=X
 w=5u
 l=10u
 ng=2
 m=1}
-C {lab_pin.sym} 440 90 0 1 {name=l83273518 sig_type=std_logic lab=r1}
-C {lab_pin.sym} 400 120 0 0 {name=l73511076 sig_type=std_logic lab=ibias_int}
-C {lab_pin.sym} 440 150 0 1 {name=l39142572 sig_type=std_logic lab=r2}
-C {lab_pin.sym} 440 120 0 1 {name=l72065473 sig_type=std_logic lab=vss}
-T {2 units} 400 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 120 0 0 {name=MR3
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 540 0 0 {name=MR3
 model=sg13_lv_nmos
 spiceprefix=X
 w=5u
 l=10u
 ng=2
 m=1}
-C {lab_pin.sym} 860 90 0 1 {name=l81702725 sig_type=std_logic lab=r2}
-C {lab_pin.sym} 820 120 0 0 {name=l67259167 sig_type=std_logic lab=ibias_int}
-C {lab_pin.sym} 860 150 0 1 {name=l33981426 sig_type=std_logic lab=r3}
-C {lab_pin.sym} 860 120 0 1 {name=l29505320 sig_type=std_logic lab=vss}
-T {2 units} 820 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 120 0 0 {name=MR4
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 630 0 0 {name=MR4
 model=sg13_lv_nmos
 spiceprefix=X
 w=5u
 l=10u
 ng=2
 m=1}
-C {lab_pin.sym} 1280 90 0 1 {name=l87954634 sig_type=std_logic lab=r3}
-C {lab_pin.sym} 1240 120 0 0 {name=l5864831 sig_type=std_logic lab=ibias_int}
-C {lab_pin.sym} 1280 150 0 1 {name=l69318281 sig_type=std_logic lab=vssf}
-C {lab_pin.sym} 1280 120 0 1 {name=l58110236 sig_type=std_logic lab=vss}
-T {2 units, foot at vssf} 1240 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 120 0 0 {name=MF
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=MF
 model=sg13_lv_nmos
 spiceprefix=X
 w=1u
 l=10u
 ng=1
 m=1}
-C {lab_pin.sym} 1700 90 0 1 {name=l71792633 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1660 120 0 0 {name=l97525532 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1700 150 0 1 {name=l24071334 sig_type=std_logic lab=ibias_int}
-C {lab_pin.sym} 1700 120 0 1 {name=l74272237 sig_type=std_logic lab=vss}
-T {triode pass, keeps vbn fan-out kickback off the diode} 1660 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 120 0 0 {name=MP
+C {sg13g2_pr/sg13_lv_pmos.sym} 850 -600 0 0 {name=MP
 model=sg13_lv_pmos
 spiceprefix=X
 w=2u
 l=2.5u
 ng=2
 m=1}
-C {lab_pin.sym} 2120 150 0 1 {name=l79228373 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 2080 120 0 0 {name=l95954739 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 2120 90 0 1 {name=l56812283 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2120 120 0 1 {name=l68020328 sig_type=std_logic lab=vdd}
-T {40 nA, two fingers of the ten in each output source} 2080 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 380 0 0 {name=MPN1
+C {sg13g2_pr/sg13_lv_nmos.sym} 850 360 0 0 {name=MPN1
 model=sg13_lv_nmos
 spiceprefix=X
 w=5u
 l=10u
 ng=2
 m=1}
-C {lab_pin.sym} 20 350 0 1 {name=l22012173 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} -20 380 0 0 {name=l85565273 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 20 410 0 1 {name=l30266528 sig_type=std_logic lab=pn1}
-C {lab_pin.sym} 20 380 0 1 {name=l41474573 sig_type=std_logic lab=vss}
-T {2 units, 40 nA} -20 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 380 0 0 {name=MPN2
+C {sg13g2_pr/sg13_lv_nmos.sym} 850 450 0 0 {name=MPN2
 model=sg13_lv_nmos
 spiceprefix=X
 w=5u
 l=10u
 ng=2
 m=1}
-C {lab_pin.sym} 440 350 0 1 {name=l69648528 sig_type=std_logic lab=pn1}
-C {lab_pin.sym} 400 380 0 0 {name=l87136066 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 440 410 0 1 {name=l52767562 sig_type=std_logic lab=pn2}
-C {lab_pin.sym} 440 380 0 1 {name=l58440483 sig_type=std_logic lab=vss}
-T {2 units} 400 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 380 0 0 {name=MPN3
+C {sg13g2_pr/sg13_lv_nmos.sym} 850 540 0 0 {name=MPN3
 model=sg13_lv_nmos
 spiceprefix=X
 w=5u
 l=10u
 ng=2
 m=1}
-C {lab_pin.sym} 860 350 0 1 {name=l31922265 sig_type=std_logic lab=pn2}
-C {lab_pin.sym} 820 380 0 0 {name=l9442506 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 860 410 0 1 {name=l20356436 sig_type=std_logic lab=pn3}
-C {lab_pin.sym} 860 380 0 1 {name=l31564481 sig_type=std_logic lab=vss}
-T {2 units} 820 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 380 0 0 {name=MPN4
+C {sg13g2_pr/sg13_lv_nmos.sym} 850 630 0 0 {name=MPN4
 model=sg13_lv_nmos
 spiceprefix=X
 w=5u
 l=10u
 ng=2
 m=1}
-C {lab_pin.sym} 1280 350 0 1 {name=l60527181 sig_type=std_logic lab=pn3}
-C {lab_pin.sym} 1240 380 0 0 {name=l92128287 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1280 410 0 1 {name=l42240217 sig_type=std_logic lab=vssf}
-C {lab_pin.sym} 1280 380 0 1 {name=l53448262 sig_type=std_logic lab=vss}
-T {2 units, foot at vssf} 1240 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 380 0 0 {name=MBT1
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -510 0 0 {name=MBT1
 model=sg13_lv_pmos
 spiceprefix=X
 w=0.25u
 l=10u
 ng=1
 m=1}
-C {lab_pin.sym} 1700 410 0 1 {name=l10446344 sig_type=std_logic lab=bt}
-C {lab_pin.sym} 1660 380 0 0 {name=l99532414 sig_type=std_logic lab=vbpc}
-C {lab_pin.sym} 1700 350 0 1 {name=l76689182 sig_type=std_logic lab=bt1}
-C {lab_pin.sym} 1700 380 0 1 {name=l21654389 sig_type=std_logic lab=vdd}
-T {strong inversion, sets the 0.15 V main device Vsd} 1660 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 380 0 0 {name=MBT2
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -600 0 0 {name=MBT2
 model=sg13_lv_pmos
 spiceprefix=X
 w=0.25u
 l=10u
 ng=1
 m=1}
-C {lab_pin.sym} 2120 410 0 1 {name=l2526700 sig_type=std_logic lab=bt1}
-C {lab_pin.sym} 2080 380 0 0 {name=l2038379 sig_type=std_logic lab=vbpc}
-C {lab_pin.sym} 2120 350 0 1 {name=l70437273 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2120 380 0 1 {name=l81645318 sig_type=std_logic lab=vdd}
-T {second half of the 20 um long top device} 2080 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 640 0 0 {name=MBC1
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -150 0 0 {name=MBC1
 model=sg13_lv_pmos
 spiceprefix=X
 w=4u
 l=2u
 ng=1
 m=1}
-C {lab_pin.sym} 20 670 0 1 {name=l32273410 sig_type=std_logic lab=vbpc}
-C {lab_pin.sym} -20 640 0 0 {name=l83558391 sig_type=std_logic lab=vbpc}
-C {lab_pin.sym} 20 610 0 1 {name=l35637163 sig_type=std_logic lab=bc1}
-C {lab_pin.sym} 20 640 0 1 {name=l27849583 sig_type=std_logic lab=vdd}
-T {cascode copy, four in series give the input cascode density} -20 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 640 0 0 {name=MBC2
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -240 0 0 {name=MBC2
 model=sg13_lv_pmos
 spiceprefix=X
 w=4u
 l=2u
 ng=1
 m=1}
-C {lab_pin.sym} 440 670 0 1 {name=l23934111 sig_type=std_logic lab=bc1}
-C {lab_pin.sym} 400 640 0 0 {name=l10434393 sig_type=std_logic lab=vbpc}
-C {lab_pin.sym} 440 610 0 1 {name=l56023538 sig_type=std_logic lab=bc2}
-C {lab_pin.sym} 440 640 0 1 {name=l44815493 sig_type=std_logic lab=vdd}
-T {cascode copy} 400 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 640 0 0 {name=MBC3
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -330 0 0 {name=MBC3
 model=sg13_lv_pmos
 spiceprefix=X
 w=4u
 l=2u
 ng=1
 m=1}
-C {lab_pin.sym} 860 670 0 1 {name=l22363318 sig_type=std_logic lab=bc2}
-C {lab_pin.sym} 820 640 0 0 {name=l95817516 sig_type=std_logic lab=vbpc}
-C {lab_pin.sym} 860 610 0 1 {name=l80404080 sig_type=std_logic lab=bc3}
-C {lab_pin.sym} 860 640 0 1 {name=l17939491 sig_type=std_logic lab=vdd}
-T {cascode copy} 820 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 640 0 0 {name=MBC4
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -420 0 0 {name=MBC4
 model=sg13_lv_pmos
 spiceprefix=X
 w=4u
 l=2u
 ng=1
 m=1}
-C {lab_pin.sym} 1280 670 0 1 {name=l6241598 sig_type=std_logic lab=bc3}
-C {lab_pin.sym} 1240 640 0 0 {name=l5753277 sig_type=std_logic lab=vbpc}
-C {lab_pin.sym} 1280 610 0 1 {name=l51031317 sig_type=std_logic lab=bt}
-C {lab_pin.sym} 1280 640 0 1 {name=l39823272 sig_type=std_logic lab=vdd}
-T {cascode copy, source at the main device drain level} 1240 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 640 0 0 {name=MBN1
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 360 0 0 {name=MBN1
 model=sg13_lv_nmos
 spiceprefix=X
 w=2.5u
 l=10u
 ng=1
 m=1}
-C {lab_pin.sym} 1700 610 0 1 {name=l90314172 sig_type=std_logic lab=vbpc}
-C {lab_pin.sym} 1660 640 0 0 {name=l85907424 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1700 670 0 1 {name=l12453226 sig_type=std_logic lab=bn1}
-C {lab_pin.sym} 1700 640 0 1 {name=l8029399 sig_type=std_logic lab=vss}
-T {1 unit, 20 nA} 1660 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 640 0 0 {name=MBN2
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 450 0 0 {name=MBN2
 model=sg13_lv_nmos
 spiceprefix=X
 w=2.5u
 l=10u
 ng=1
 m=1}
-C {lab_pin.sym} 2120 610 0 1 {name=l41121225 sig_type=std_logic lab=bn1}
-C {lab_pin.sym} 2080 640 0 0 {name=l50520194 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 2120 670 0 1 {name=l16151690 sig_type=std_logic lab=bn2}
-C {lab_pin.sym} 2120 640 0 1 {name=l29913180 sig_type=std_logic lab=vss}
-T {1 unit} 2080 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=MBN3
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 540 0 0 {name=MBN3
 model=sg13_lv_nmos
 spiceprefix=X
 w=2.5u
 l=10u
 ng=1
 m=1}
-C {lab_pin.sym} 20 870 0 1 {name=l41064510 sig_type=std_logic lab=bn2}
-C {lab_pin.sym} -20 900 0 0 {name=l97183381 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 20 930 0 1 {name=l18648420 sig_type=std_logic lab=bn3}
-C {lab_pin.sym} 20 900 0 1 {name=l29856465 sig_type=std_logic lab=vss}
-T {1 unit} -20 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 900 0 0 {name=MBN4
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 630 0 0 {name=MBN4
 model=sg13_lv_nmos
 spiceprefix=X
 w=2.5u
 l=10u
 ng=1
 m=1}
-C {lab_pin.sym} 440 870 0 1 {name=l42398548 sig_type=std_logic lab=bn3}
-C {lab_pin.sym} 400 900 0 0 {name=l24059383 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 440 930 0 1 {name=l10309121 sig_type=std_logic lab=vssf}
-C {lab_pin.sym} 440 900 0 1 {name=l21517166 sig_type=std_logic lab=vss}
-T {1 unit, foot at vssf} 400 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 900 0 0 {name=MRS
+C {sg13g2_pr/sg13_lv_pmos.sym} 1750 -600 0 0 {name=MRS
 model=sg13_lv_pmos
 spiceprefix=X
 w=1u
 l=2.5u
 ng=1
 m=1}
-C {lab_pin.sym} 860 930 0 1 {name=l8738328 sig_type=std_logic lab=vrc}
-C {lab_pin.sym} 820 900 0 0 {name=l82192526 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 860 870 0 1 {name=l31154418 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 860 900 0 1 {name=l19946373 sig_type=std_logic lab=vdd}
-T {20 nA, one finger of the vbp diode} 820 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 900 0 0 {name=MRC1
+C {sg13g2_pr/sg13_lv_nmos.sym} 1750 -480 0 0 {name=MRC1
 model=sg13_lv_nmos
 spiceprefix=X
 w=3u
 l=2u
 ng=1
 m=1}
-C {lab_pin.sym} 1280 870 0 1 {name=l37406327 sig_type=std_logic lab=vrc}
-C {lab_pin.sym} 1240 900 0 0 {name=l54235092 sig_type=std_logic lab=vrc}
-C {lab_pin.sym} 1280 930 0 1 {name=l19866588 sig_type=std_logic lab=rc1}
-C {lab_pin.sym} 1280 900 0 1 {name=l8658543 sig_type=std_logic lab=vss}
-T {Rc replica, three in series keep it saturated at fast_hot} 1240 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 900 0 0 {name=MRC2
+C {sg13g2_pr/sg13_lv_nmos.sym} 1750 -390 0 0 {name=MRC2
 model=sg13_lv_nmos
 spiceprefix=X
 w=3u
 l=2u
 ng=1
 m=1}
-C {lab_pin.sym} 1700 870 0 1 {name=l21244326 sig_type=std_logic lab=rc1}
-C {lab_pin.sym} 1660 900 0 0 {name=l72282434 sig_type=std_logic lab=vrc}
-C {lab_pin.sym} 1700 930 0 1 {name=l36028589 sig_type=std_logic lab=rc2}
-C {lab_pin.sym} 1700 900 0 1 {name=l10036281 sig_type=std_logic lab=vss}
-T {Rc replica} 1660 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 900 0 0 {name=MRC3
+C {sg13g2_pr/sg13_lv_nmos.sym} 1750 -300 0 0 {name=MRC3
 model=sg13_lv_nmos
 spiceprefix=X
 w=3u
 l=2u
 ng=1
 m=1}
-C {lab_pin.sym} 2120 870 0 1 {name=l27496235 sig_type=std_logic lab=rc2}
-C {lab_pin.sym} 2080 900 0 0 {name=l64145184 sig_type=std_logic lab=vrc}
-C {lab_pin.sym} 2120 930 0 1 {name=l29776680 sig_type=std_logic lab=xr}
-C {lab_pin.sym} 2120 900 0 1 {name=l18568635 sig_type=std_logic lab=vss}
-T {Rc replica, source at the driver Vgs} 2080 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1160 0 0 {name=MD1
+C {sg13g2_pr/sg13_lv_nmos.sym} 1750 -180 0 0 {name=MD1
 model=sg13_lv_nmos
 spiceprefix=X
 w=3u
 l=10u
 ng=1
 m=1}
-C {lab_pin.sym} 20 1130 0 1 {name=l27439520 sig_type=std_logic lab=xr}
-C {lab_pin.sym} -20 1160 0 0 {name=l98743245 sig_type=std_logic lab=xr}
-C {lab_pin.sym} 20 1190 0 1 {name=l29833395 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 20 1160 0 1 {name=l16231475 sig_type=std_logic lab=vss}
-T {driver replica, 20 nA at the driver density} -20 1210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 1160 0 0 {name=MD2
+C {sg13g2_pr/sg13_lv_nmos.sym} 1750 -90 0 0 {name=MD2
 model=sg13_lv_nmos
 spiceprefix=X
 w=3u
 l=10u
 ng=1
 m=1}
-C {lab_pin.sym} 440 1130 0 1 {name=l55594570 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 400 1160 0 0 {name=l37684373 sig_type=std_logic lab=xr}
-C {lab_pin.sym} 440 1190 0 1 {name=l96684131 sig_type=std_logic lab=d2}
-C {lab_pin.sym} 440 1160 0 1 {name=l7892176 sig_type=std_logic lab=vss}
-T {driver replica} 400 1210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 1160 0 0 {name=MD3
+C {sg13g2_pr/sg13_lv_nmos.sym} 1750 0 0 0 {name=MD3
 model=sg13_lv_nmos
 spiceprefix=X
 w=3u
 l=10u
 ng=1
 m=1}
-C {lab_pin.sym} 860 1130 0 1 {name=l17529428 sig_type=std_logic lab=d2}
-C {lab_pin.sym} 820 1160 0 0 {name=l68567536 sig_type=std_logic lab=xr}
-C {lab_pin.sym} 860 1190 0 1 {name=l39743487 sig_type=std_logic lab=d3}
-C {lab_pin.sym} 860 1160 0 1 {name=l6321383 sig_type=std_logic lab=vss}
-T {driver replica} 820 1210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1160 0 0 {name=MD4
+C {sg13g2_pr/sg13_lv_nmos.sym} 1750 90 0 0 {name=MD4
 model=sg13_lv_nmos
 spiceprefix=X
 w=3u
 l=10u
 ng=1
 m=1}
-C {lab_pin.sym} 1280 1130 0 1 {name=l23781337 sig_type=std_logic lab=d3}
-C {lab_pin.sym} 1240 1160 0 0 {name=l57323406 sig_type=std_logic lab=xr}
-C {lab_pin.sym} 1280 1190 0 1 {name=l33491578 sig_type=std_logic lab=d4}
-C {lab_pin.sym} 1280 1160 0 1 {name=l22283533 sig_type=std_logic lab=vss}
-T {driver replica} 1240 1210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1160 0 0 {name=MD5
+C {sg13g2_pr/sg13_lv_nmos.sym} 1750 180 0 0 {name=MD5
 model=sg13_lv_nmos
 spiceprefix=X
 w=3u
 l=10u
 ng=1
 m=1}
-C {lab_pin.sym} 1700 1130 0 1 {name=l7619336 sig_type=std_logic lab=d4}
-C {lab_pin.sym} 1660 1160 0 0 {name=l76199381 sig_type=std_logic lab=xr}
-C {lab_pin.sym} 1700 1190 0 1 {name=l49653579 sig_type=std_logic lab=d5}
-C {lab_pin.sym} 1700 1160 0 1 {name=l38445534 sig_type=std_logic lab=vss}
-T {driver replica} 1660 1210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1160 0 0 {name=MD6
+C {sg13g2_pr/sg13_lv_nmos.sym} 1750 270 0 0 {name=MD6
 model=sg13_lv_nmos
 spiceprefix=X
 w=3u
 l=10u
 ng=1
 m=1}
-C {lab_pin.sym} 2120 1130 0 1 {name=l20985580 sig_type=std_logic lab=d5}
-C {lab_pin.sym} 2080 1160 0 0 {name=l31781442 sig_type=std_logic lab=xr}
-C {lab_pin.sym} 2120 1190 0 1 {name=l43401670 sig_type=std_logic lab=d6}
-C {lab_pin.sym} 2120 1160 0 1 {name=l32193625 sig_type=std_logic lab=vss}
-T {driver replica} 2080 1210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1420 0 0 {name=MD7
+C {sg13g2_pr/sg13_lv_nmos.sym} 1750 360 0 0 {name=MD7
 model=sg13_lv_nmos
 spiceprefix=X
 w=3u
 l=10u
 ng=1
 m=1}
-C {lab_pin.sym} 20 1390 0 1 {name=l13814530 sig_type=std_logic lab=d6}
-C {lab_pin.sym} -20 1420 0 0 {name=l50261430 sig_type=std_logic lab=xr}
-C {lab_pin.sym} 20 1450 0 1 {name=l43458385 sig_type=std_logic lab=d7}
-C {lab_pin.sym} 20 1420 0 1 {name=l2606485 sig_type=std_logic lab=vss}
-T {driver replica} -20 1470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 1420 0 0 {name=MD8
+C {sg13g2_pr/sg13_lv_nmos.sym} 1750 450 0 0 {name=MD8
 model=sg13_lv_nmos
 spiceprefix=X
 w=3u
 l=10u
 ng=1
 m=1}
-C {lab_pin.sym} 440 1390 0 1 {name=l5475231 sig_type=std_logic lab=d7}
-C {lab_pin.sym} 400 1420 0 0 {name=l51309363 sig_type=std_logic lab=xr}
-C {lab_pin.sym} 440 1450 0 1 {name=l83059141 sig_type=std_logic lab=d8}
-C {lab_pin.sym} 440 1420 0 1 {name=l94267186 sig_type=std_logic lab=vss}
-T {driver replica} 400 1470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 1420 0 0 {name=MD9
+C {sg13g2_pr/sg13_lv_nmos.sym} 1750 540 0 0 {name=MD9
 model=sg13_lv_nmos
 spiceprefix=X
 w=3u
 l=10u
 ng=1
 m=1}
-C {lab_pin.sym} 860 1390 0 1 {name=l3904438 sig_type=std_logic lab=d8}
-C {lab_pin.sym} 820 1420 0 0 {name=l45269209 sig_type=std_logic lab=xr}
-C {lab_pin.sym} 860 1450 0 1 {name=l53368477 sig_type=std_logic lab=d9}
-C {lab_pin.sym} 860 1420 0 1 {name=l42160432 sig_type=std_logic lab=vss}
-T {driver replica} 820 1470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1420 0 0 {name=MD10
+C {sg13g2_pr/sg13_lv_nmos.sym} 1750 630 0 0 {name=MD10
 model=sg13_lv_nmos
 spiceprefix=X
 w=3u
 l=10u
 ng=1
 m=1}
-C {lab_pin.sym} 1280 1390 0 1 {name=l24700478 sig_type=std_logic lab=d9}
-C {lab_pin.sym} 1240 1420 0 0 {name=l43698416 sig_type=std_logic lab=xr}
-C {lab_pin.sym} 1280 1450 0 1 {name=l78066920 sig_type=std_logic lab=vssf}
-C {lab_pin.sym} 1280 1420 0 1 {name=l20276651 sig_type=std_logic lab=vss}
-T {driver replica, foot at vssf} 1240 1470 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1680 1420 0 0 {name=PN
+C {sg13g2_pr/cap_cpara.sym} 2200 630 0 0 {name=PN
 model=cparasitic
 spiceprefix=X
 C=30f
 m=1}
-C {lab_pin.sym} 1680 1390 0 0 {name=l89303645 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1680 1450 0 0 {name=l67969270 sig_type=std_logic lab=vss}
-T {vbn, about 300 um of Metal2 to every mirror} 1660 1470 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2100 1420 0 0 {name=PP
+C {sg13g2_pr/cap_cpara.sym} 2320 630 0 0 {name=PP
 model=cparasitic
 spiceprefix=X
 C=20f
 m=1}
-C {lab_pin.sym} 2100 1390 0 0 {name=l57509772 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 2100 1450 0 0 {name=l84131271 sig_type=std_logic lab=vss}
-T {vbp, about 200 um of Metal2 to both output stages} 2080 1470 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1680 0 0 {name=PC
+C {sg13g2_pr/cap_cpara.sym} 2440 630 0 0 {name=PC
 model=cparasitic
 spiceprefix=X
 C=20f
 m=1}
-C {lab_pin.sym} 0 1650 0 0 {name=l57453057 sig_type=std_logic lab=vbpc}
-C {lab_pin.sym} 0 1710 0 0 {name=l49331161 sig_type=std_logic lab=vss}
-T {vbpc, about 200 um of Metal2 to the input and CMFB cascodes} -20 1730 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 420 1680 0 0 {name=PR
+C {sg13g2_pr/cap_cpara.sym} 2560 630 0 0 {name=PR
 model=cparasitic
 spiceprefix=X
 C=20f
 m=1}
-C {lab_pin.sym} 420 1650 0 0 {name=l79336838 sig_type=std_logic lab=vrc}
-C {lab_pin.sym} 420 1710 0 0 {name=l77936077 sig_type=std_logic lab=vss}
-T {vrc, about 200 um of Metal2 to both output stages} 400 1730 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 100 0 1 {name=l1 lab=vbn}
+C {lab_pin.sym} 340 200 0 0 {name=l2 lab=vdd}
+C {lab_pin.sym} 320 300 0 0 {name=l3 lab=ibias_int}
+C {lab_wire.sym} 420 405 0 0 {name=l4 lab=r1}
+C {lab_wire.sym} 420 495 0 0 {name=l5 lab=r2}
+C {lab_wire.sym} 420 585 0 0 {name=l6 lab=r3}
+C {lab_pin.sym} 930 0 0 1 {name=l7 lab=vbp}
+C {lab_pin.sym} 830 360 0 0 {name=l8 lab=vbn}
+C {lab_wire.sym} 870 405 0 0 {name=l9 lab=pn1}
+C {lab_wire.sym} 870 495 0 0 {name=l10 lab=pn2}
+C {lab_wire.sym} 870 585 0 0 {name=l11 lab=pn3}
+C {lab_wire.sym} 1320 -555 0 0 {name=l12 lab=bt1}
+C {lab_wire.sym} 1320 -465 0 0 {name=l13 lab=bt}
+C {lab_wire.sym} 1320 -375 0 0 {name=l14 lab=bc3}
+C {lab_wire.sym} 1320 -285 0 0 {name=l15 lab=bc2}
+C {lab_wire.sym} 1320 -195 0 0 {name=l16 lab=bc1}
+C {lab_pin.sym} 1380 100 0 1 {name=l17 lab=vbpc}
+C {lab_pin.sym} 1280 360 0 0 {name=l18 lab=vbn}
+C {lab_wire.sym} 1320 405 0 0 {name=l19 lab=bn1}
+C {lab_wire.sym} 1320 495 0 0 {name=l20 lab=bn2}
+C {lab_wire.sym} 1320 585 0 0 {name=l21 lab=bn3}
+C {lab_pin.sym} 1730 -600 0 0 {name=l22 lab=vbp}
+C {lab_pin.sym} 1840 -555 0 1 {name=l23 lab=vrc}
+C {lab_wire.sym} 1770 -435 0 0 {name=l24 lab=rc1}
+C {lab_wire.sym} 1770 -345 0 0 {name=l25 lab=rc2}
+C {lab_wire.sym} 1770 -255 0 0 {name=l26 lab=xr}
+C {lab_wire.sym} 1770 -135 0 0 {name=l27 lab=d1}
+C {lab_wire.sym} 1770 -45 0 0 {name=l28 lab=d2}
+C {lab_wire.sym} 1770 45 0 0 {name=l29 lab=d3}
+C {lab_wire.sym} 1770 135 0 0 {name=l30 lab=d4}
+C {lab_wire.sym} 1770 225 0 0 {name=l31 lab=d5}
+C {lab_wire.sym} 1770 315 0 0 {name=l32 lab=d6}
+C {lab_wire.sym} 1770 405 0 0 {name=l33 lab=d7}
+C {lab_wire.sym} 1770 495 0 0 {name=l34 lab=d8}
+C {lab_wire.sym} 1770 585 0 0 {name=l35 lab=d9}
+C {lab_pin.sym} 2200 560 0 0 {name=l36 lab=vbn}
+C {lab_pin.sym} 2320 560 0 0 {name=l37 lab=vbp}
+C {lab_pin.sym} 2440 560 0 0 {name=l38 lab=vbpc}
+C {lab_pin.sym} 2560 560 0 0 {name=l39 lab=vrc}

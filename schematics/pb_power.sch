@@ -4,603 +4,802 @@ K {}
 V {}
 S {}
 E {}
-T {Power sequencing and clamps} 0 -160 0 0 0.6 0.6 {}
-T {Typed out by tools/netlist_to_sch.py from the netlist of the same name in schematics/src; edit that netlist, not this file.} 0 -110 0 0 0.3 0.3 {}
-C {iopin.sym} 0 -40 0 0 {name=p1 lab=en}
-C {iopin.sym} 160 -40 0 0 {name=p2 lab=ibias}
-C {iopin.sym} 320 -40 0 0 {name=p3 lab=ibias_int}
-C {iopin.sym} 480 -40 0 0 {name=p4 lab=vbn}
-C {iopin.sym} 640 -40 0 0 {name=p5 lab=vbp}
-C {iopin.sym} 800 -40 0 0 {name=p6 lab=vrc}
-C {iopin.sym} 960 -40 0 0 {name=p7 lab=vsrc}
-C {iopin.sym} 1120 -40 0 0 {name=p8 lab=vssf}
-C {iopin.sym} 1280 -40 0 0 {name=p9 lab=gca}
-C {iopin.sym} 1440 -40 0 0 {name=p10 lab=gcb}
-C {iopin.sym} 1600 -40 0 0 {name=p11 lab=gcc}
-C {iopin.sym} 1760 -40 0 0 {name=p12 lab=x}
-C {iopin.sym} 1920 -40 0 0 {name=p13 lab=y}
-C {iopin.sym} 2080 -40 0 0 {name=p14 lab=vcmfb}
-C {iopin.sym} 2240 -40 0 0 {name=p15 lab=outp}
-C {iopin.sym} 2400 -40 0 0 {name=p16 lab=outn}
-C {iopin.sym} 2560 -40 0 0 {name=p17 lab=vcm}
-C {iopin.sym} 2720 -40 0 0 {name=p18 lab=vdd}
-C {iopin.sym} 2880 -40 0 0 {name=p19 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 120 0 0 {name=MEA1
+T {Power sequencing and clamps} 0 -920 0 0 0.6 0.6 {}
+T {en switches the bias in at once through early_b and early. Once the detector sees vbn valid, enable, enable_b and release open the header, the clamps and the vcmfb seed.} 0 -860 0 0 0.3 0.3 {}
+T {early enable buffer} 380 -770 0 0 0.3 0.3 {}
+T {bias switch, vbn clamp, foot switch} 1150 -770 0 0 0.3 0.3 {}
+T {bias-valid detector} 1900 -770 0 0 0.3 0.3 {}
+T {internal enable buffer} 3050 -770 0 0 0.3 0.3 {}
+T {header} 3870 -770 0 0 0.3 0.3 {}
+T {clamps to vdd, clamps to vss, vcmfb seed} 4300 -770 0 0 0.3 0.3 {}
+T {output clamps to vcm} 5250 -770 0 0 0.3 0.3 {}
+T {MEA1 holds early_b low
+during a slow vdd ramp.
+MEA2 L = 0.2 um cuts
+its leakage 3x.} 510 -450 0 0 0.2 0.2 {}
+T {Drive the foot
+switch gate} 910 -450 0 0 0.2 0.2 {}
+T {ibias 0.37 V at slow_cold,
+0.6 nA off at fast_hot} 1360 -330 0 0 0.2 0.2 {}
+T {Discharges 7 pF
+within a few us} 1160 400 0 0 0.2 0.2 {}
+T {Foot switch, 1.3 uA,
+under 10 mV at
+slow_cold} 1420 520 0 0 0.2 0.2 {}
+T {Enables the pull-up,
+small gate load
+on early_b} 1560 -690 0 0 0.2 0.2 {}
+T {Pull-up, 14 in series
+with gates at vss,
+about 4 nA at tt} 1560 -480 0 0 0.2 0.2 {}
+T {Detector unit, four in
+series, a copy of one
+NMOS unit. Foot on vssf
+like the bias diode.} 1860 280 0 0 0.2 0.2 {}
+T {Holds sense at
+not-valid while
+en is low} 2470 -600 0 0 0.2 0.2 {}
+T {54 fF, sense tracks
+vdd during power-up} 2720 -250 0 0 0.2 0.2 {}
+T {MIA1 holds enable low
+during a slow vdd ramp.
+MIA2 L = 0.2 um cuts
+its leakage.} 3040 -400 0 0 0.2 0.2 {}
+T {96 fF, enable starts
+low during a vdd ramp} 3135 300 0 0 0.2 0.2 {}
+T {MIB1 minimum L leaks
+least. MIB2 L = 0.2 um
+cuts its leakage.} 3440 -450 0 0 0.2 0.2 {}
+T {96 fF, header gate
+follows vdd during
+a ramp} 3440 -300 0 0 0.2 0.2 {}
+T {MIC1 has its own
+driver, keeping vcm
+leakage off enable.
+MIC2 drives the output
+clamp gates.} 3640 -450 0 0 0.2 0.2 {}
+T {Header, 0.75 uA, under
+10 mV at slow_cold} 3990 -650 0 0 0.2 0.2 {}
+T {Holds gca at vdd
+until enable} 4260 -490 0 0 0.2 0.2 {}
+T {Holds gcb at vdd
+until enable} 4460 -490 0 0 0.2 0.2 {}
+T {Holds gcc at vdd
+until enable} 4660 -490 0 0 0.2 0.2 {}
+T {Fed from early. Holds
+Rc on from en to
+enable, so Cc slows x
+from the first moment,
+and lets the Rc replica
+go dark while en is low.} 4860 -490 0 0 0.2 0.2 {}
+T {Holds vbp at vdd
+while en is low} 5060 -490 0 0 0.2 0.2 {}
+T {Copy of the vbp diode fed
+from early. 40 nA into the
+CMFB diode sets vcmfb at its
+balance until enable, dark
+while en is low.} 4820 -140 0 0 0.2 0.2 {}
+T {Opens at enable, when
+the CMFB sense pair
+takes over} 4820 -10 0 0 0.2 0.2 {}
+T {Holds vcmfb at vss while
+en is low, so the steered
+loads stay off} 4820 150 0 0 0.2 0.2 {}
+T {Holds x at vss
+until enable} 4260 400 0 0 0.2 0.2 {}
+T {Holds y at vss
+until enable} 4460 400 0 0 0.2 0.2 {}
+T {Gate at 0 V, holds
+200 nA within 8 mV
+at slow_cold} 5260 -490 0 0 0.2 0.2 {}
+T {Gate at 0 V, holds
+200 nA within 8 mV
+at slow_cold} 5460 -490 0 0 0.2 0.2 {}
+N 150 -700 5650 -700 {}
+N 150 620 5650 620 {}
+N 150 720 5650 720 {}
+N 420 -630 420 -645 {}
+N 420 -645 420 -700 {}
+N 420 -600 425 -600 {}
+N 425 -600 425 -645 {}
+N 425 -645 420 -645 {}
+N 420 -570 420 -530 {}
+N 420 -530 420 -490 {}
+N 420 -430 420 -415 {}
+N 420 -415 420 720 {}
+N 420 -460 425 -460 {}
+N 425 -460 425 -415 {}
+N 425 -415 420 -415 {}
+N 380 -600 380 -530 {}
+N 380 -530 380 -460 {}
+N 320 -530 380 -530 {}
+N 420 -530 500 -530 {}
+N 500 -530 780 -530 {}
+N 820 -630 820 -645 {}
+N 820 -645 820 -700 {}
+N 820 -600 825 -600 {}
+N 825 -600 825 -645 {}
+N 825 -645 820 -645 {}
+N 820 -570 820 -530 {}
+N 820 -530 820 -490 {}
+N 820 -430 820 -415 {}
+N 820 -415 820 720 {}
+N 820 -460 825 -460 {}
+N 825 -460 825 -415 {}
+N 825 -415 820 -415 {}
+N 780 -600 780 -530 {}
+N 780 -530 780 -460 {}
+N 820 -530 880 -530 {}
+N 1270 -330 1270 -380 {}
+N 1270 -270 1270 -220 {}
+N 1270 -300 1275 -300 {}
+N 1275 -300 1275 -700 {}
+N 1270 530 1270 480 {}
+N 1270 590 1270 605 {}
+N 1270 605 1270 720 {}
+N 1270 560 1275 560 {}
+N 1275 560 1275 605 {}
+N 1275 605 1270 605 {}
+N 1470 640 1470 620 {}
+N 1470 700 1470 710 {}
+N 1470 710 1470 720 {}
+N 1470 670 1475 670 {}
+N 1475 670 1475 710 {}
+N 1475 710 1470 710 {}
+N 1820 -630 1820 -645 {}
+N 1820 -645 1820 -700 {}
+N 1820 -600 1825 -600 {}
+N 1825 -600 1825 -645 {}
+N 1825 -645 1820 -645 {}
+N 1820 -570 1820 -560 {}
+N 1820 -560 1820 -550 {}
+N 1820 -490 1820 -480 {}
+N 1820 -480 1820 -470 {}
+N 1820 -410 1820 -400 {}
+N 1820 -400 1820 -390 {}
+N 1820 -330 1820 -320 {}
+N 1820 -320 1820 -310 {}
+N 1820 -250 1820 -240 {}
+N 1820 -240 1820 -230 {}
+N 1820 -170 1820 -160 {}
+N 1820 -160 1820 -150 {}
+N 1820 -90 1820 -80 {}
+N 1820 -80 1820 -70 {}
+N 1780 -520 1780 -440 {}
+N 1780 -440 1780 -360 {}
+N 1780 -360 1780 -280 {}
+N 1780 -280 1780 -200 {}
+N 1780 -200 1780 -120 {}
+N 1780 -120 1780 -40 {}
+N 1780 -40 1780 20 {}
+N 1820 -520 1825 -520 {}
+N 1820 -440 1825 -440 {}
+N 1820 -360 1825 -360 {}
+N 1820 -280 1825 -280 {}
+N 1820 -200 1825 -200 {}
+N 1820 -120 1825 -120 {}
+N 1820 -40 1825 -40 {}
+N 1825 -40 1825 -120 {}
+N 1825 -120 1825 -200 {}
+N 1825 -200 1825 -280 {}
+N 1825 -280 1825 -360 {}
+N 1825 -360 1825 -440 {}
+N 1825 -440 1825 -520 {}
+N 1825 -520 1825 -600 {}
+N 1820 -10 1820 30 {}
+N 1820 30 1910 30 {}
+N 1910 30 2000 30 {}
+N 2000 30 2000 -580 {}
+N 2000 -580 2120 -580 {}
+N 2120 -580 2120 -550 {}
+N 2120 -490 2120 -480 {}
+N 2120 -480 2120 -470 {}
+N 2120 -410 2120 -400 {}
+N 2120 -400 2120 -390 {}
+N 2120 -330 2120 -320 {}
+N 2120 -320 2120 -310 {}
+N 2120 -250 2120 -240 {}
+N 2120 -240 2120 -230 {}
+N 2120 -170 2120 -160 {}
+N 2120 -160 2120 -150 {}
+N 2120 -90 2120 -80 {}
+N 2120 -80 2120 -70 {}
+N 2080 -520 2080 -440 {}
+N 2080 -440 2080 -360 {}
+N 2080 -360 2080 -280 {}
+N 2080 -280 2080 -200 {}
+N 2080 -200 2080 -120 {}
+N 2080 -120 2080 -40 {}
+N 2080 -40 2080 20 {}
+N 2120 -520 2125 -520 {}
+N 2120 -440 2125 -440 {}
+N 2120 -360 2125 -360 {}
+N 2120 -280 2125 -280 {}
+N 2120 -200 2125 -200 {}
+N 2120 -120 2125 -120 {}
+N 2120 -40 2125 -40 {}
+N 2125 -40 2125 -120 {}
+N 2125 -120 2125 -200 {}
+N 2125 -200 2125 -280 {}
+N 2125 -280 2125 -360 {}
+N 2125 -360 2125 -440 {}
+N 2125 -440 2125 -520 {}
+N 2125 -520 2125 -700 {}
+N 2120 -10 2120 60 {}
+N 2120 60 2120 210 {}
+N 2120 60 2270 60 {}
+N 2270 60 2370 60 {}
+N 2370 60 2700 60 {}
+N 2700 60 2980 60 {}
+N 2120 270 2120 280 {}
+N 2120 280 2120 290 {}
+N 2120 350 2120 360 {}
+N 2120 360 2120 370 {}
+N 2120 430 2120 440 {}
+N 2120 440 2120 450 {}
+N 2120 510 2120 620 {}
+N 2080 240 2080 320 {}
+N 2080 320 2080 400 {}
+N 2080 400 2080 480 {}
+N 2120 240 2125 240 {}
+N 2120 320 2125 320 {}
+N 2120 400 2125 400 {}
+N 2120 480 2125 480 {}
+N 2125 240 2125 320 {}
+N 2125 320 2125 400 {}
+N 2125 400 2125 480 {}
+N 2125 480 2125 720 {}
+N 2370 -630 2370 -645 {}
+N 2370 -645 2370 -700 {}
+N 2370 -600 2375 -600 {}
+N 2375 -600 2375 -645 {}
+N 2375 -645 2370 -645 {}
+N 2370 -570 2370 60 {}
+N 2700 -330 2700 -700 {}
+N 2700 -270 2700 60 {}
+N 3020 -40 3020 -55 {}
+N 3020 -55 3020 -700 {}
+N 3020 -10 3025 -10 {}
+N 3025 -10 3025 -55 {}
+N 3025 -55 3020 -55 {}
+N 3020 20 3020 60 {}
+N 3020 60 3020 100 {}
+N 3020 160 3020 175 {}
+N 3020 175 3020 720 {}
+N 3020 130 3025 130 {}
+N 3025 130 3025 175 {}
+N 3025 175 3020 175 {}
+N 2980 -10 2980 60 {}
+N 2980 60 2980 130 {}
+N 3020 60 3120 60 {}
+N 3120 60 3200 60 {}
+N 3200 60 3280 60 {}
+N 3120 60 3120 220 {}
+N 3120 280 3120 720 {}
+N 3320 -40 3320 -55 {}
+N 3320 -55 3320 -700 {}
+N 3320 -10 3325 -10 {}
+N 3325 -10 3325 -55 {}
+N 3325 -55 3320 -55 {}
+N 3320 20 3320 60 {}
+N 3320 60 3320 100 {}
+N 3320 160 3320 175 {}
+N 3320 175 3320 720 {}
+N 3320 130 3325 130 {}
+N 3325 130 3325 175 {}
+N 3325 175 3320 175 {}
+N 3280 -10 3280 60 {}
+N 3280 60 3280 130 {}
+N 3320 60 3420 60 {}
+N 3420 60 3500 60 {}
+N 3500 60 3580 60 {}
+N 3420 60 3420 -120 {}
+N 3420 -180 3420 -700 {}
+N 3620 -40 3620 -55 {}
+N 3620 -55 3620 -700 {}
+N 3620 -10 3625 -10 {}
+N 3625 -10 3625 -55 {}
+N 3625 -55 3620 -55 {}
+N 3620 20 3620 60 {}
+N 3620 60 3620 100 {}
+N 3620 160 3620 175 {}
+N 3620 175 3620 720 {}
+N 3620 130 3625 130 {}
+N 3625 130 3625 175 {}
+N 3625 175 3620 175 {}
+N 3580 -10 3580 60 {}
+N 3580 60 3580 130 {}
+N 3620 60 3700 60 {}
+N 3920 -630 3920 -645 {}
+N 3920 -645 3920 -700 {}
+N 3920 -600 3925 -600 {}
+N 3925 -600 3925 -645 {}
+N 3925 -645 3920 -645 {}
+N 3920 -570 3920 -520 {}
+N 4320 -630 4320 -645 {}
+N 4320 -645 4320 -700 {}
+N 4320 -600 4325 -600 {}
+N 4325 -600 4325 -645 {}
+N 4325 -645 4320 -645 {}
+N 4320 -570 4320 -520 {}
+N 4520 -630 4520 -645 {}
+N 4520 -645 4520 -700 {}
+N 4520 -600 4525 -600 {}
+N 4525 -600 4525 -645 {}
+N 4525 -645 4520 -645 {}
+N 4520 -570 4520 -520 {}
+N 4720 -630 4720 -645 {}
+N 4720 -645 4720 -700 {}
+N 4720 -600 4725 -600 {}
+N 4725 -600 4725 -645 {}
+N 4725 -645 4720 -645 {}
+N 4720 -570 4720 -520 {}
+N 4920 -630 4920 -660 {}
+N 4920 -600 4925 -600 {}
+N 4925 -600 4925 -700 {}
+N 4920 -570 4920 -520 {}
+N 5120 -630 5120 -645 {}
+N 5120 -645 5120 -700 {}
+N 5120 -600 5125 -600 {}
+N 5125 -600 5125 -645 {}
+N 5125 -645 5120 -645 {}
+N 5120 -570 5120 -520 {}
+N 4320 530 4320 480 {}
+N 4320 590 4320 605 {}
+N 4320 605 4320 720 {}
+N 4320 560 4325 560 {}
+N 4325 560 4325 605 {}
+N 4325 605 4320 605 {}
+N 4520 530 4520 480 {}
+N 4520 590 4520 605 {}
+N 4520 605 4520 720 {}
+N 4520 560 4525 560 {}
+N 4525 560 4525 605 {}
+N 4525 605 4520 605 {}
+N 4720 -130 4720 -170 {}
+N 4720 -70 4720 -40 {}
+N 4720 -40 4720 -10 {}
+N 4720 50 4720 100 {}
+N 4720 100 4720 150 {}
+N 4720 100 4800 100 {}
+N 4720 210 4720 225 {}
+N 4720 225 4720 720 {}
+N 4720 -100 4725 -100 {}
+N 4720 20 4725 20 {}
+N 4725 20 4725 -100 {}
+N 4725 -100 4725 -140 {}
+N 4720 180 4725 180 {}
+N 4725 180 4725 225 {}
+N 4725 225 4720 225 {}
+N 5320 -630 5320 -660 {}
+N 5320 -600 5325 -600 {}
+N 5325 -600 5325 -700 {}
+N 5320 -570 5320 -520 {}
+N 5520 -630 5520 -660 {}
+N 5520 -600 5525 -600 {}
+N 5525 -600 5525 -700 {}
+N 5520 -570 5520 -520 {}
+C {iopin.sym} 30 -600 0 0 {name=p1 lab=en}
+C {iopin.sym} 30 -560 0 0 {name=p2 lab=ibias}
+C {iopin.sym} 30 -520 0 0 {name=p3 lab=ibias_int}
+C {iopin.sym} 30 -480 0 0 {name=p4 lab=vbn}
+C {iopin.sym} 30 -440 0 0 {name=p5 lab=vbp}
+C {iopin.sym} 30 -400 0 0 {name=p6 lab=vrc}
+C {iopin.sym} 30 -360 0 0 {name=p7 lab=vsrc}
+C {iopin.sym} 150 620 0 1 {name=p8 lab=vssf}
+C {iopin.sym} 30 -320 0 0 {name=p9 lab=gca}
+C {iopin.sym} 30 -280 0 0 {name=p10 lab=gcb}
+C {iopin.sym} 30 -240 0 0 {name=p11 lab=gcc}
+C {iopin.sym} 30 -200 0 0 {name=p12 lab=x}
+C {iopin.sym} 30 -160 0 0 {name=p13 lab=y}
+C {iopin.sym} 30 -120 0 0 {name=p14 lab=vcmfb}
+C {iopin.sym} 30 -80 0 0 {name=p15 lab=outp}
+C {iopin.sym} 30 -40 0 0 {name=p16 lab=outn}
+C {iopin.sym} 30 0 0 0 {name=p17 lab=vcm}
+C {iopin.sym} 150 -700 0 1 {name=p18 lab=vdd}
+C {iopin.sym} 150 720 0 1 {name=p19 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -460 0 0 {name=MEA1
 model=sg13_lv_nmos
 spiceprefix=X
 w=0.5u
 l=0.13u
 ng=1
 m=1}
-C {lab_pin.sym} 20 90 0 1 {name=l91612817 sig_type=std_logic lab=early_b}
-C {lab_pin.sym} -20 120 0 0 {name=l71940283 sig_type=std_logic lab=en}
-C {lab_pin.sym} 20 150 0 1 {name=l43891518 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 120 0 1 {name=l19595228 sig_type=std_logic lab=vss}
-T {holds early_b low during a slow vdd ramp} -20 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 120 0 0 {name=MEA2
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -600 0 0 {name=MEA2
 model=sg13_lv_pmos
 spiceprefix=X
 w=0.6u
 l=0.2u
 ng=1
 m=1}
-C {lab_pin.sym} 440 150 0 1 {name=l39142572 sig_type=std_logic lab=early_b}
-C {lab_pin.sym} 400 120 0 0 {name=l73511076 sig_type=std_logic lab=en}
-C {lab_pin.sym} 440 90 0 1 {name=l83273518 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 440 120 0 1 {name=l72065473 sig_type=std_logic lab=vdd}
-T {L=0.2u cuts off leakage 3x} 400 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 120 0 0 {name=MEB1
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -460 0 0 {name=MEB1
 model=sg13_lv_nmos
 spiceprefix=X
 w=0.3u
 l=0.13u
 ng=1
 m=1}
-C {lab_pin.sym} 860 90 0 1 {name=l81702725 sig_type=std_logic lab=early}
-C {lab_pin.sym} 820 120 0 0 {name=l67259167 sig_type=std_logic lab=early_b}
-C {lab_pin.sym} 860 150 0 1 {name=l33981426 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 860 120 0 1 {name=l29505320 sig_type=std_logic lab=vss}
-T {drives foot switch gate} 820 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 120 0 0 {name=MEB2
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -600 0 0 {name=MEB2
 model=sg13_lv_pmos
 spiceprefix=X
 w=0.6u
 l=0.2u
 ng=1
 m=1}
-C {lab_pin.sym} 1280 150 0 1 {name=l69318281 sig_type=std_logic lab=early}
-C {lab_pin.sym} 1240 120 0 0 {name=l5864831 sig_type=std_logic lab=early_b}
-C {lab_pin.sym} 1280 90 0 1 {name=l87954634 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1280 120 0 1 {name=l58110236 sig_type=std_logic lab=vdd}
-T {drives foot switch gate} 1240 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 120 0 0 {name=MSW
+C {sg13g2_pr/sg13_lv_pmos.sym} 1250 -300 0 0 {name=MSW
 model=sg13_lv_pmos
 spiceprefix=X
 w=4u
 l=0.5u
 ng=1
 m=1}
-C {lab_pin.sym} 1700 150 0 1 {name=l24071334 sig_type=std_logic lab=ibias_int}
-C {lab_pin.sym} 1660 120 0 0 {name=l97525532 sig_type=std_logic lab=early_b}
-C {lab_pin.sym} 1700 90 0 1 {name=l71792633 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 1700 120 0 1 {name=l74272237 sig_type=std_logic lab=vdd}
-T {ibias 0.37 V at slow_cold, 0.6 nA off at fast_hot} 1660 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 120 0 0 {name=MCN
+C {sg13g2_pr/sg13_lv_nmos.sym} 1250 560 0 0 {name=MCN
 model=sg13_lv_nmos
 spiceprefix=X
 w=0.3u
 l=0.13u
 ng=1
 m=1}
-C {lab_pin.sym} 2120 90 0 1 {name=l56812283 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 2080 120 0 0 {name=l95954739 sig_type=std_logic lab=early_b}
-C {lab_pin.sym} 2120 150 0 1 {name=l79228373 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2120 120 0 1 {name=l68020328 sig_type=std_logic lab=vss}
-T {discharges 7 pF within a few us} 2080 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 380 0 0 {name=MFT
+C {sg13g2_pr/sg13_lv_nmos.sym} 1450 670 0 0 {name=MFT
 model=sg13_lv_nmos
 spiceprefix=X
 w=2u
 l=0.13u
 ng=1
 m=1}
-C {lab_pin.sym} 20 350 0 1 {name=l22012173 sig_type=std_logic lab=vssf}
-C {lab_pin.sym} -20 380 0 0 {name=l85565273 sig_type=std_logic lab=early}
-C {lab_pin.sym} 20 410 0 1 {name=l30266528 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 380 0 1 {name=l41474573 sig_type=std_logic lab=vss}
-T {1.3 uA, under 10 mV at slow_cold} -20 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 380 0 0 {name=MDU1
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 240 0 0 {name=MDU1
 model=sg13_lv_nmos
 spiceprefix=X
 w=2.5u
 l=10u
 ng=1
 m=1}
-C {lab_pin.sym} 440 350 0 1 {name=l69648528 sig_type=std_logic lab=sense}
-C {lab_pin.sym} 400 380 0 0 {name=l87136066 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 440 410 0 1 {name=l52767562 sig_type=std_logic lab=unit1}
-C {lab_pin.sym} 440 380 0 1 {name=l58440483 sig_type=std_logic lab=vss}
-T {copy of one NMOS unit} 400 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 380 0 0 {name=MDU2
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 320 0 0 {name=MDU2
 model=sg13_lv_nmos
 spiceprefix=X
 w=2.5u
 l=10u
 ng=1
 m=1}
-C {lab_pin.sym} 860 350 0 1 {name=l31922265 sig_type=std_logic lab=unit1}
-C {lab_pin.sym} 820 380 0 0 {name=l9442506 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 860 410 0 1 {name=l20356436 sig_type=std_logic lab=unit2}
-C {lab_pin.sym} 860 380 0 1 {name=l31564481 sig_type=std_logic lab=vss}
-T {copy of one NMOS unit} 820 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 380 0 0 {name=MDU3
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 400 0 0 {name=MDU3
 model=sg13_lv_nmos
 spiceprefix=X
 w=2.5u
 l=10u
 ng=1
 m=1}
-C {lab_pin.sym} 1280 350 0 1 {name=l60527181 sig_type=std_logic lab=unit2}
-C {lab_pin.sym} 1240 380 0 0 {name=l92128287 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1280 410 0 1 {name=l42240217 sig_type=std_logic lab=unit3}
-C {lab_pin.sym} 1280 380 0 1 {name=l53448262 sig_type=std_logic lab=vss}
-T {copy of one NMOS unit} 1240 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 380 0 0 {name=MDU4
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 480 0 0 {name=MDU4
 model=sg13_lv_nmos
 spiceprefix=X
 w=2.5u
 l=10u
 ng=1
 m=1}
-C {lab_pin.sym} 1700 350 0 1 {name=l76689182 sig_type=std_logic lab=unit3}
-C {lab_pin.sym} 1660 380 0 0 {name=l99532414 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1700 410 0 1 {name=l10446344 sig_type=std_logic lab=vssf}
-C {lab_pin.sym} 1700 380 0 1 {name=l21654389 sig_type=std_logic lab=vss}
-T {source on vssf like the bias diode} 1660 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 380 0 0 {name=MDS
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -600 0 0 {name=MDS
 model=sg13_lv_pmos
 spiceprefix=X
 w=0.15u
 l=0.2u
 ng=1
 m=1}
-C {lab_pin.sym} 2120 410 0 1 {name=l2526700 sig_type=std_logic lab=pull0}
-C {lab_pin.sym} 2080 380 0 0 {name=l2038379 sig_type=std_logic lab=early_b}
-C {lab_pin.sym} 2120 350 0 1 {name=l70437273 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2120 380 0 1 {name=l81645318 sig_type=std_logic lab=vdd}
-T {enables the pull-up, small gate load on early_b} 2080 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 640 0 0 {name=MDP1
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -520 0 0 {name=MDP1
 model=sg13_lv_pmos
 spiceprefix=X
 w=0.15u
 l=10u
 ng=1
 m=1}
-C {lab_pin.sym} 20 670 0 1 {name=l32273410 sig_type=std_logic lab=pull1}
-C {lab_pin.sym} -20 640 0 0 {name=l83558391 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 610 0 1 {name=l35637163 sig_type=std_logic lab=pull0}
-C {lab_pin.sym} 20 640 0 1 {name=l27849583 sig_type=std_logic lab=vdd}
-T {14 in series, about 4 nA at tt, gates at vss} -20 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 640 0 0 {name=MDP2
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -440 0 0 {name=MDP2
 model=sg13_lv_pmos
 spiceprefix=X
 w=0.15u
 l=10u
 ng=1
 m=1}
-C {lab_pin.sym} 440 670 0 1 {name=l23934111 sig_type=std_logic lab=pull2}
-C {lab_pin.sym} 400 640 0 0 {name=l10434393 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 440 610 0 1 {name=l56023538 sig_type=std_logic lab=pull1}
-C {lab_pin.sym} 440 640 0 1 {name=l44815493 sig_type=std_logic lab=vdd}
-T {pull-up stack} 400 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 640 0 0 {name=MDP3
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -360 0 0 {name=MDP3
 model=sg13_lv_pmos
 spiceprefix=X
 w=0.15u
 l=10u
 ng=1
 m=1}
-C {lab_pin.sym} 860 670 0 1 {name=l22363318 sig_type=std_logic lab=pull3}
-C {lab_pin.sym} 820 640 0 0 {name=l95817516 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 860 610 0 1 {name=l80404080 sig_type=std_logic lab=pull2}
-C {lab_pin.sym} 860 640 0 1 {name=l17939491 sig_type=std_logic lab=vdd}
-T {pull-up stack} 820 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 640 0 0 {name=MDP4
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -280 0 0 {name=MDP4
 model=sg13_lv_pmos
 spiceprefix=X
 w=0.15u
 l=10u
 ng=1
 m=1}
-C {lab_pin.sym} 1280 670 0 1 {name=l6241598 sig_type=std_logic lab=pull4}
-C {lab_pin.sym} 1240 640 0 0 {name=l5753277 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1280 610 0 1 {name=l51031317 sig_type=std_logic lab=pull3}
-C {lab_pin.sym} 1280 640 0 1 {name=l39823272 sig_type=std_logic lab=vdd}
-T {pull-up stack} 1240 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 640 0 0 {name=MDP5
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -200 0 0 {name=MDP5
 model=sg13_lv_pmos
 spiceprefix=X
 w=0.15u
 l=10u
 ng=1
 m=1}
-C {lab_pin.sym} 1700 670 0 1 {name=l12453226 sig_type=std_logic lab=pull5}
-C {lab_pin.sym} 1660 640 0 0 {name=l85907424 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1700 610 0 1 {name=l90314172 sig_type=std_logic lab=pull4}
-C {lab_pin.sym} 1700 640 0 1 {name=l8029399 sig_type=std_logic lab=vdd}
-T {pull-up stack} 1660 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 640 0 0 {name=MDP6
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -120 0 0 {name=MDP6
 model=sg13_lv_pmos
 spiceprefix=X
 w=0.15u
 l=10u
 ng=1
 m=1}
-C {lab_pin.sym} 2120 670 0 1 {name=l16151690 sig_type=std_logic lab=pull6}
-C {lab_pin.sym} 2080 640 0 0 {name=l50520194 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2120 610 0 1 {name=l41121225 sig_type=std_logic lab=pull5}
-C {lab_pin.sym} 2120 640 0 1 {name=l29913180 sig_type=std_logic lab=vdd}
-T {pull-up stack} 2080 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=MDP7
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -40 0 0 {name=MDP7
 model=sg13_lv_pmos
 spiceprefix=X
 w=0.15u
 l=10u
 ng=1
 m=1}
-C {lab_pin.sym} 20 930 0 1 {name=l18648420 sig_type=std_logic lab=pull7}
-C {lab_pin.sym} -20 900 0 0 {name=l97183381 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 870 0 1 {name=l41064510 sig_type=std_logic lab=pull6}
-C {lab_pin.sym} 20 900 0 1 {name=l29856465 sig_type=std_logic lab=vdd}
-T {pull-up stack} -20 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 900 0 0 {name=MDP8
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -520 0 0 {name=MDP8
 model=sg13_lv_pmos
 spiceprefix=X
 w=0.15u
 l=10u
 ng=1
 m=1}
-C {lab_pin.sym} 440 930 0 1 {name=l10309121 sig_type=std_logic lab=pull8}
-C {lab_pin.sym} 400 900 0 0 {name=l24059383 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 440 870 0 1 {name=l42398548 sig_type=std_logic lab=pull7}
-C {lab_pin.sym} 440 900 0 1 {name=l21517166 sig_type=std_logic lab=vdd}
-T {pull-up stack} 400 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 900 0 0 {name=MDP9
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -440 0 0 {name=MDP9
 model=sg13_lv_pmos
 spiceprefix=X
 w=0.15u
 l=10u
 ng=1
 m=1}
-C {lab_pin.sym} 860 930 0 1 {name=l8738328 sig_type=std_logic lab=pull9}
-C {lab_pin.sym} 820 900 0 0 {name=l82192526 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 860 870 0 1 {name=l31154418 sig_type=std_logic lab=pull8}
-C {lab_pin.sym} 860 900 0 1 {name=l19946373 sig_type=std_logic lab=vdd}
-T {pull-up stack} 820 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 900 0 0 {name=MDP10
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -360 0 0 {name=MDP10
 model=sg13_lv_pmos
 spiceprefix=X
 w=0.15u
 l=10u
 ng=1
 m=1}
-C {lab_pin.sym} 1280 930 0 1 {name=l19866588 sig_type=std_logic lab=pull10}
-C {lab_pin.sym} 1240 900 0 0 {name=l54235092 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1280 870 0 1 {name=l37406327 sig_type=std_logic lab=pull9}
-C {lab_pin.sym} 1280 900 0 1 {name=l8658543 sig_type=std_logic lab=vdd}
-T {pull-up stack} 1240 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 900 0 0 {name=MDP11
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -280 0 0 {name=MDP11
 model=sg13_lv_pmos
 spiceprefix=X
 w=0.15u
 l=10u
 ng=1
 m=1}
-C {lab_pin.sym} 1700 930 0 1 {name=l36028589 sig_type=std_logic lab=pull11}
-C {lab_pin.sym} 1660 900 0 0 {name=l72282434 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1700 870 0 1 {name=l21244326 sig_type=std_logic lab=pull10}
-C {lab_pin.sym} 1700 900 0 1 {name=l10036281 sig_type=std_logic lab=vdd}
-T {pull-up stack} 1660 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 900 0 0 {name=MDP12
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -200 0 0 {name=MDP12
 model=sg13_lv_pmos
 spiceprefix=X
 w=0.15u
 l=10u
 ng=1
 m=1}
-C {lab_pin.sym} 2120 930 0 1 {name=l29776680 sig_type=std_logic lab=pull12}
-C {lab_pin.sym} 2080 900 0 0 {name=l64145184 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2120 870 0 1 {name=l27496235 sig_type=std_logic lab=pull11}
-C {lab_pin.sym} 2120 900 0 1 {name=l18568635 sig_type=std_logic lab=vdd}
-T {pull-up stack} 2080 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1160 0 0 {name=MDP13
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -120 0 0 {name=MDP13
 model=sg13_lv_pmos
 spiceprefix=X
 w=0.15u
 l=10u
 ng=1
 m=1}
-C {lab_pin.sym} 20 1190 0 1 {name=l29833395 sig_type=std_logic lab=pull13}
-C {lab_pin.sym} -20 1160 0 0 {name=l98743245 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 1130 0 1 {name=l27439520 sig_type=std_logic lab=pull12}
-C {lab_pin.sym} 20 1160 0 1 {name=l16231475 sig_type=std_logic lab=vdd}
-T {pull-up stack} -20 1210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 1160 0 0 {name=MDP14
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -40 0 0 {name=MDP14
 model=sg13_lv_pmos
 spiceprefix=X
 w=0.15u
 l=10u
 ng=1
 m=1}
-C {lab_pin.sym} 440 1190 0 1 {name=l96684131 sig_type=std_logic lab=sense}
-C {lab_pin.sym} 400 1160 0 0 {name=l37684373 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 440 1130 0 1 {name=l55594570 sig_type=std_logic lab=pull13}
-C {lab_pin.sym} 440 1160 0 1 {name=l7892176 sig_type=std_logic lab=vdd}
-T {last of pull-up stack} 400 1210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 1160 0 0 {name=MDR
+C {sg13g2_pr/sg13_lv_pmos.sym} 2350 -600 0 0 {name=MDR
 model=sg13_lv_pmos
 spiceprefix=X
 w=0.3u
 l=0.2u
 ng=1
 m=1}
-C {lab_pin.sym} 860 1190 0 1 {name=l39743487 sig_type=std_logic lab=sense}
-C {lab_pin.sym} 820 1160 0 0 {name=l68567536 sig_type=std_logic lab=early}
-C {lab_pin.sym} 860 1130 0 1 {name=l17529428 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 860 1160 0 1 {name=l6321383 sig_type=std_logic lab=vdd}
-T {holds sense at not-valid while en is low} 820 1210 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1260 1160 0 0 {name=CDC
+C {sg13g2_pr/cap_cmim.sym} 2700 -300 2 0 {name=CDC
 model=cap_cmim
 spiceprefix=X
 w=6u
 l=6u
 m=1}
-C {lab_pin.sym} 1260 1130 0 0 {name=l81044854 sig_type=std_logic lab=sense}
-C {lab_pin.sym} 1260 1190 0 0 {name=l58628764 sig_type=std_logic lab=vdd}
-T {54 fF, sense tracks vdd during power-up} 1240 1210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1160 0 0 {name=MIA1
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 130 0 0 {name=MIA1
 model=sg13_lv_nmos
 spiceprefix=X
 w=1u
 l=0.13u
 ng=1
 m=1}
-C {lab_pin.sym} 1700 1130 0 1 {name=l7619336 sig_type=std_logic lab=enable}
-C {lab_pin.sym} 1660 1160 0 0 {name=l76199381 sig_type=std_logic lab=sense}
-C {lab_pin.sym} 1700 1190 0 1 {name=l49653579 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1700 1160 0 1 {name=l38445534 sig_type=std_logic lab=vss}
-T {holds enable low during a slow vdd ramp} 1660 1210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1160 0 0 {name=MIA2
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -10 0 0 {name=MIA2
 model=sg13_lv_pmos
 spiceprefix=X
 w=0.6u
 l=0.2u
 ng=1
 m=1}
-C {lab_pin.sym} 2120 1190 0 1 {name=l43401670 sig_type=std_logic lab=enable}
-C {lab_pin.sym} 2080 1160 0 0 {name=l31781442 sig_type=std_logic lab=sense}
-C {lab_pin.sym} 2120 1130 0 1 {name=l20985580 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2120 1160 0 1 {name=l32193625 sig_type=std_logic lab=vdd}
-T {L=0.2u cuts off leakage} 2080 1210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1420 0 0 {name=MIB1
+C {sg13g2_pr/sg13_lv_nmos.sym} 3300 130 0 0 {name=MIB1
 model=sg13_lv_nmos
 spiceprefix=X
 w=0.3u
 l=0.13u
 ng=1
 m=1}
-C {lab_pin.sym} 20 1390 0 1 {name=l13814530 sig_type=std_logic lab=enable_b}
-C {lab_pin.sym} -20 1420 0 0 {name=l50261430 sig_type=std_logic lab=enable}
-C {lab_pin.sym} 20 1450 0 1 {name=l43458385 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 1420 0 1 {name=l2606485 sig_type=std_logic lab=vss}
-T {minimum L leaks least} -20 1470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 1420 0 0 {name=MIB2
+C {sg13g2_pr/sg13_lv_pmos.sym} 3300 -10 0 0 {name=MIB2
 model=sg13_lv_pmos
 spiceprefix=X
 w=0.6u
 l=0.2u
 ng=1
 m=1}
-C {lab_pin.sym} 440 1450 0 1 {name=l83059141 sig_type=std_logic lab=enable_b}
-C {lab_pin.sym} 400 1420 0 0 {name=l51309363 sig_type=std_logic lab=enable}
-C {lab_pin.sym} 440 1390 0 1 {name=l5475231 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 440 1420 0 1 {name=l94267186 sig_type=std_logic lab=vdd}
-T {L=0.2u cuts off leakage} 400 1470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 1420 0 0 {name=MIC1
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 130 0 0 {name=MIC1
 model=sg13_lv_nmos
 spiceprefix=X
 w=0.3u
 l=0.13u
 ng=1
 m=1}
-C {lab_pin.sym} 860 1390 0 1 {name=l3904438 sig_type=std_logic lab=release}
-C {lab_pin.sym} 820 1420 0 0 {name=l45269209 sig_type=std_logic lab=enable_b}
-C {lab_pin.sym} 860 1450 0 1 {name=l53368477 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 860 1420 0 1 {name=l42160432 sig_type=std_logic lab=vss}
-T {own driver keeps vcm leakage off enable} 820 1470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1420 0 0 {name=MIC2
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -10 0 0 {name=MIC2
 model=sg13_lv_pmos
 spiceprefix=X
 w=0.6u
 l=0.2u
 ng=1
 m=1}
-C {lab_pin.sym} 1280 1450 0 1 {name=l78066920 sig_type=std_logic lab=release}
-C {lab_pin.sym} 1240 1420 0 0 {name=l43698416 sig_type=std_logic lab=enable_b}
-C {lab_pin.sym} 1280 1390 0 1 {name=l24700478 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1280 1420 0 1 {name=l20276651 sig_type=std_logic lab=vdd}
-T {drives the output clamp gates} 1240 1470 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1680 1420 0 0 {name=CEN
+C {sg13g2_pr/cap_cmim.sym} 3120 250 0 0 {name=CEN
 model=cap_cmim
 spiceprefix=X
 w=8u
 l=8u
 m=1}
-C {lab_pin.sym} 1680 1390 0 0 {name=l89303645 sig_type=std_logic lab=enable}
-C {lab_pin.sym} 1680 1450 0 0 {name=l67969270 sig_type=std_logic lab=vss}
-T {96 fF, enable starts low during a vdd ramp} 1660 1470 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2100 1420 0 0 {name=CENB
+C {sg13g2_pr/cap_cmim.sym} 3420 -150 2 0 {name=CENB
 model=cap_cmim
 spiceprefix=X
 w=8u
 l=8u
 m=1}
-C {lab_pin.sym} 2100 1390 0 0 {name=l57509772 sig_type=std_logic lab=enable_b}
-C {lab_pin.sym} 2100 1450 0 0 {name=l84131271 sig_type=std_logic lab=vdd}
-T {96 fF, header gate follows vdd during a ramp} 2080 1470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1680 0 0 {name=MHD
+C {sg13g2_pr/sg13_lv_pmos.sym} 3900 -600 0 0 {name=MHD
 model=sg13_lv_pmos
 spiceprefix=X
 w=4u
 l=0.2u
 ng=1
 m=1}
-C {lab_pin.sym} 20 1710 0 1 {name=l68100113 sig_type=std_logic lab=vsrc}
-C {lab_pin.sym} -20 1680 0 0 {name=l47731688 sig_type=std_logic lab=enable_b}
-C {lab_pin.sym} 20 1650 0 1 {name=l189540 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 1680 0 1 {name=l79308158 sig_type=std_logic lab=vdd}
-T {0.75 uA, under 10 mV at slow_cold} -20 1730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 1680 0 0 {name=MKGCA
+C {sg13g2_pr/sg13_lv_pmos.sym} 4300 -600 0 0 {name=MKGCA
 model=sg13_lv_pmos
 spiceprefix=X
 w=0.3u
 l=0.2u
 ng=1
 m=1}
-C {lab_pin.sym} 440 1710 0 1 {name=l59760814 sig_type=std_logic lab=gca}
-C {lab_pin.sym} 400 1680 0 0 {name=l49302481 sig_type=std_logic lab=enable}
-C {lab_pin.sym} 440 1650 0 1 {name=l91850241 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 440 1680 0 1 {name=l80642196 sig_type=std_logic lab=vdd}
-T {holds gca at vdd until enable} 400 1730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 1680 0 0 {name=MKGCB
+C {sg13g2_pr/sg13_lv_pmos.sym} 4500 -600 0 0 {name=MKGCB
 model=sg13_lv_pmos
 spiceprefix=X
 w=0.3u
 l=0.2u
 ng=1
 m=1}
-C {lab_pin.sym} 860 1710 0 1 {name=l58190021 sig_type=std_logic lab=gcb}
-C {lab_pin.sym} 820 1680 0 0 {name=l31644219 sig_type=std_logic lab=enable}
-C {lab_pin.sym} 860 1650 0 1 {name=l44577377 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 860 1680 0 1 {name=l55785422 sig_type=std_logic lab=vdd}
-T {holds gcb at vdd until enable} 820 1730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1680 0 0 {name=MKGCC
+C {sg13g2_pr/sg13_lv_pmos.sym} 4700 -600 0 0 {name=MKGCC
 model=sg13_lv_pmos
 spiceprefix=X
 w=0.3u
 l=0.2u
 ng=1
 m=1}
-C {lab_pin.sym} 1280 1710 0 1 {name=l29585105 sig_type=std_logic lab=gcc}
-C {lab_pin.sym} 1240 1680 0 0 {name=l30073426 sig_type=std_logic lab=enable}
-C {lab_pin.sym} 1280 1650 0 1 {name=l22693596 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1280 1680 0 1 {name=l33901641 sig_type=std_logic lab=vdd}
-T {holds gcc at vdd until enable} 1240 1730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1680 0 0 {name=MKVRC
+C {sg13g2_pr/sg13_lv_pmos.sym} 4900 -600 0 0 {name=MKVRC
 model=sg13_lv_pmos
 spiceprefix=X
 w=0.3u
 l=0.2u
 ng=1
 m=1}
-C {lab_pin.sym} 1700 1710 0 1 {name=l48279929 sig_type=std_logic lab=vrc}
-C {lab_pin.sym} 1660 1680 0 0 {name=l21734127 sig_type=std_logic lab=enable}
-C {lab_pin.sym} 1700 1650 0 1 {name=l54487469 sig_type=std_logic lab=early}
-C {lab_pin.sym} 1700 1680 0 1 {name=l65695514 sig_type=std_logic lab=vdd}
-T {fed from early: holds Rc on from en to enable, so Cc slows x from the first moment, and lets the Rc replica go dark while en is low} 1660 1730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1680 0 0 {name=MKVBP
+C {sg13g2_pr/sg13_lv_pmos.sym} 5100 -600 0 0 {name=MKVBP
 model=sg13_lv_pmos
 spiceprefix=X
 w=0.3u
 l=0.2u
 ng=1
 m=1}
-C {lab_pin.sym} 2120 1710 0 1 {name=l19675013 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 2080 1680 0 0 {name=l14693491 sig_type=std_logic lab=early}
-C {lab_pin.sym} 2120 1650 0 1 {name=l32603688 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2120 1680 0 1 {name=l43811733 sig_type=std_logic lab=vdd}
-T {holds vbp at vdd while en is low} 2080 1730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1940 0 0 {name=MKX
+C {sg13g2_pr/sg13_lv_nmos.sym} 4300 560 0 0 {name=MKX
 model=sg13_lv_nmos
 spiceprefix=X
 w=0.3u
 l=0.13u
 ng=1
 m=1}
-C {lab_pin.sym} 20 1910 0 1 {name=l76891213 sig_type=std_logic lab=x}
-C {lab_pin.sym} -20 1940 0 0 {name=l61356678 sig_type=std_logic lab=enable_b}
-C {lab_pin.sym} 20 1970 0 1 {name=l54475123 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 1940 0 1 {name=l65683168 sig_type=std_logic lab=vss}
-T {holds x at vss until enable} -20 1990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 1940 0 0 {name=MKY
+C {sg13g2_pr/sg13_lv_nmos.sym} 4500 560 0 0 {name=MKY
 model=sg13_lv_nmos
 spiceprefix=X
 w=0.3u
 l=0.13u
 ng=1
 m=1}
-C {lab_pin.sym} 440 1910 0 1 {name=l93857123 sig_type=std_logic lab=y}
-C {lab_pin.sym} 400 1940 0 0 {name=l11767320 sig_type=std_logic lab=enable_b}
-C {lab_pin.sym} 440 1970 0 1 {name=l46135824 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 440 1940 0 1 {name=l17350922 sig_type=std_logic lab=vss}
-T {holds y at vss until enable} 400 1990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 1940 0 0 {name=MKCS
+C {sg13g2_pr/sg13_lv_pmos.sym} 4700 -100 0 0 {name=MKCS
 model=sg13_lv_pmos
 spiceprefix=X
 w=2u
 l=2.5u
 ng=2
 m=1}
-C {lab_pin.sym} 860 1970 0 1 {name=l44565031 sig_type=std_logic lab=vseed}
-C {lab_pin.sym} 820 1940 0 0 {name=l18019229 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 860 1910 0 1 {name=l66981121 sig_type=std_logic lab=early}
-C {lab_pin.sym} 860 1940 0 1 {name=l55773076 sig_type=std_logic lab=vdd}
-T {copy of the vbp diode fed from early, 40 nA into the CMFB diode sets vcmfb at its balance until enable, dark while en is low} 820 1990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1940 0 0 {name=MKCW
+C {sg13g2_pr/sg13_lv_pmos.sym} 4700 20 0 0 {name=MKCW
 model=sg13_lv_pmos
 spiceprefix=X
 w=0.3u
 l=0.2u
 ng=1
 m=1}
-C {lab_pin.sym} 1280 1970 0 1 {name=l84039885 sig_type=std_logic lab=vcmfb}
-C {lab_pin.sym} 1240 1940 0 0 {name=l18408389 sig_type=std_logic lab=enable}
-C {lab_pin.sym} 1280 1910 0 1 {name=l36318586 sig_type=std_logic lab=vseed}
-C {lab_pin.sym} 1280 1940 0 1 {name=l62024985 sig_type=std_logic lab=vdd}
-T {opens at enable, when the CMFB sense pair takes over} 1240 1990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1940 0 0 {name=MKCG
+C {sg13g2_pr/sg13_lv_nmos.sym} 4700 180 0 0 {name=MKCG
 model=sg13_lv_nmos
 spiceprefix=X
 w=0.3u
 l=0.13u
 ng=1
 m=1}
-C {lab_pin.sym} 1700 1910 0 1 {name=l57071029 sig_type=std_logic lab=vcmfb}
-C {lab_pin.sym} 1660 1940 0 0 {name=l8109137 sig_type=std_logic lab=early_b}
-C {lab_pin.sym} 1700 1970 0 1 {name=l201886 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1700 1940 0 1 {name=l45862984 sig_type=std_logic lab=vss}
-T {holds vcmfb at vss while en is low, so the steered loads stay off} 1660 1990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1940 0 0 {name=MKOUTP
+C {sg13g2_pr/sg13_lv_pmos.sym} 5300 -600 0 0 {name=MKOUTP
 model=sg13_lv_pmos
 spiceprefix=X
 w=20u
 l=0.5u
 ng=2
 m=1}
-C {lab_pin.sym} 2120 1970 0 1 {name=l93949977 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 2080 1940 0 0 {name=l28318481 sig_type=std_logic lab=release}
-C {lab_pin.sym} 2120 1910 0 1 {name=l46228678 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 2120 1940 0 1 {name=l17258068 sig_type=std_logic lab=vdd}
-T {gate at 0 V, holds 200 nA within 8 mV at slow_cold} 2080 1990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2200 0 0 {name=MKOUTN
+C {sg13g2_pr/sg13_lv_pmos.sym} 5500 -600 0 0 {name=MKOUTN
 model=sg13_lv_pmos
 spiceprefix=X
 w=20u
 l=0.5u
 ng=2
 m=1}
-C {lab_pin.sym} 20 2230 0 1 {name=l40850133 sig_type=std_logic lab=outn}
-C {lab_pin.sym} -20 2200 0 0 {name=l74981668 sig_type=std_logic lab=release}
-C {lab_pin.sym} 20 2170 0 1 {name=l63266223 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 20 2200 0 1 {name=l52058178 sig_type=std_logic lab=vdd}
-T {gate at 0 V, holds 200 nA within 8 mV at slow_cold} -20 2250 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 -530 0 0 {name=l1 lab=en}
+C {lab_wire.sym} 500 -530 0 0 {name=l2 lab=early_b}
+C {lab_pin.sym} 880 -530 0 1 {name=l3 lab=early}
+C {lab_pin.sym} 1270 -380 0 0 {name=l4 lab=ibias}
+C {lab_pin.sym} 1270 -220 0 1 {name=l5 lab=ibias_int}
+C {lab_pin.sym} 1230 -300 0 0 {name=l6 lab=early_b}
+C {lab_pin.sym} 1270 480 0 1 {name=l7 lab=vbn}
+C {lab_pin.sym} 1230 560 0 0 {name=l8 lab=early_b}
+C {lab_pin.sym} 1430 670 0 0 {name=l9 lab=early}
+C {lab_pin.sym} 1780 -600 0 0 {name=l10 lab=early_b}
+C {lab_wire.sym} 1820 -560 0 0 {name=l11 lab=pull0}
+C {lab_wire.sym} 1820 -480 0 0 {name=l12 lab=pull1}
+C {lab_wire.sym} 1820 -400 0 0 {name=l13 lab=pull2}
+C {lab_wire.sym} 1820 -320 0 0 {name=l14 lab=pull3}
+C {lab_wire.sym} 1820 -240 0 0 {name=l15 lab=pull4}
+C {lab_wire.sym} 1820 -160 0 0 {name=l16 lab=pull5}
+C {lab_wire.sym} 1820 -80 0 0 {name=l17 lab=pull6}
+C {lab_pin.sym} 1780 20 0 0 {name=l18 lab=vss}
+C {lab_wire.sym} 1910 30 0 0 {name=l19 lab=pull7}
+C {lab_wire.sym} 2120 -480 0 0 {name=l20 lab=pull8}
+C {lab_wire.sym} 2120 -400 0 0 {name=l21 lab=pull9}
+C {lab_wire.sym} 2120 -320 0 0 {name=l22 lab=pull10}
+C {lab_wire.sym} 2120 -240 0 0 {name=l23 lab=pull11}
+C {lab_wire.sym} 2120 -160 0 0 {name=l24 lab=pull12}
+C {lab_wire.sym} 2120 -80 0 0 {name=l25 lab=pull13}
+C {lab_pin.sym} 2080 20 0 0 {name=l26 lab=vss}
+C {lab_wire.sym} 2270 60 0 0 {name=l27 lab=sense}
+C {lab_wire.sym} 2120 280 0 0 {name=l28 lab=unit1}
+C {lab_wire.sym} 2120 360 0 0 {name=l29 lab=unit2}
+C {lab_wire.sym} 2120 440 0 0 {name=l30 lab=unit3}
+C {lab_pin.sym} 2080 240 0 0 {name=l31 lab=vbn}
+C {lab_pin.sym} 2330 -600 0 0 {name=l32 lab=early}
+C {lab_wire.sym} 3200 60 0 0 {name=l33 lab=enable}
+C {lab_wire.sym} 3500 60 0 0 {name=l34 lab=enable_b}
+C {lab_pin.sym} 3700 60 0 1 {name=l35 lab=release}
+C {lab_pin.sym} 3920 -520 0 1 {name=l36 lab=vsrc}
+C {lab_pin.sym} 3880 -600 0 0 {name=l37 lab=enable_b}
+C {lab_pin.sym} 4280 -600 0 0 {name=l38 lab=enable}
+C {lab_pin.sym} 4320 -520 0 1 {name=l39 lab=gca}
+C {lab_pin.sym} 4480 -600 0 0 {name=l40 lab=enable}
+C {lab_pin.sym} 4520 -520 0 1 {name=l41 lab=gcb}
+C {lab_pin.sym} 4680 -600 0 0 {name=l42 lab=enable}
+C {lab_pin.sym} 4720 -520 0 1 {name=l43 lab=gcc}
+C {lab_pin.sym} 4880 -600 0 0 {name=l44 lab=enable}
+C {lab_pin.sym} 4920 -660 0 0 {name=l45 lab=early}
+C {lab_pin.sym} 4920 -520 0 1 {name=l46 lab=vrc}
+C {lab_pin.sym} 5080 -600 0 0 {name=l47 lab=early}
+C {lab_pin.sym} 5120 -520 0 1 {name=l48 lab=vbp}
+C {lab_pin.sym} 4280 560 0 0 {name=l49 lab=enable_b}
+C {lab_pin.sym} 4320 480 0 1 {name=l50 lab=x}
+C {lab_pin.sym} 4480 560 0 0 {name=l51 lab=enable_b}
+C {lab_pin.sym} 4520 480 0 1 {name=l52 lab=y}
+C {lab_pin.sym} 4720 -170 0 0 {name=l53 lab=early}
+C {lab_pin.sym} 4725 -140 0 1 {name=l54 lab=vdd}
+C {lab_pin.sym} 4680 -100 0 0 {name=l55 lab=vbp}
+C {lab_wire.sym} 4720 -40 0 0 {name=l56 lab=vseed}
+C {lab_pin.sym} 4680 20 0 0 {name=l57 lab=enable}
+C {lab_pin.sym} 4800 100 0 1 {name=l58 lab=vcmfb}
+C {lab_pin.sym} 4680 180 0 0 {name=l59 lab=early_b}
+C {lab_pin.sym} 5320 -660 0 0 {name=l60 lab=vcm}
+C {lab_pin.sym} 5280 -600 0 0 {name=l61 lab=release}
+C {lab_pin.sym} 5320 -520 0 1 {name=l62 lab=outp}
+C {lab_pin.sym} 5520 -660 0 0 {name=l63 lab=vcm}
+C {lab_pin.sym} 5480 -600 0 0 {name=l64 lab=release}
+C {lab_pin.sym} 5520 -520 0 1 {name=l65 lab=outn}
