@@ -8,20 +8,14 @@ PYTHON ?= python3
 SIM := signoff sim $(CONFIG)
 
 NETLISTS := $(CELLS:%=build/%.spice)
-SCHEMATICS := $(CELLS:%=schematics/%.sch)
+SCHEMATIC_PNGS := $(CELLS:%=doc/plots/%_schematic.png)
 
-.PHONY: all netlists schematics layout rules layout-png test check signoff typical gmb op wake-long follow-cm \
+.PHONY: all netlists layout rules layout-png schematic-png test check signoff typical gmb op wake-long follow-cm \
 	schematic-figures crossings mismatch clean
 
 all: netlists layout
 
-# type out schematics from their netlists
-schematics: $(SCHEMATICS)
-
-schematics/%.sch: schematics/src/%.cir tools/netlist_to_sch.py
-	$(PYTHON) tools/netlist_to_sch.py $< $@
-
-# netlist the schematics with xschem
+# netlist the drawn schematics with xschem
 netlists: $(NETLISTS)
 
 build/%.spice: schematics/%.sch
@@ -46,6 +40,12 @@ rules: layout
 # picture of the drawn input stage
 layout-png: layout
 	$(PYTHON) tools/plot_layout.py build/pb_input.gds doc/plots/pb_input_layout.png
+
+# pictures of the leaf schematics; xschem draws them through X, so this needs xvfb-run (Debian package xvfb) and Pillow
+schematic-png: $(SCHEMATIC_PNGS)
+
+doc/plots/%_schematic.png: schematics/%.sch tools/schematic_png.py
+	$(PYTHON) tools/schematic_png.py $< $@
 
 test:
 	$(PYTHON) -m pytest -q
