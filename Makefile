@@ -10,7 +10,7 @@ SIM := signoff sim $(CONFIG)
 NETLISTS := $(CELLS:%=build/%.spice)
 SCHEMATIC_PNGS := $(CELLS:%=doc/plots/%_schematic.png)
 
-.PHONY: all netlists layout rules layout-png schematic-png test check signoff typical gmb op wake-long follow-cm \
+.PHONY: all netlists layout rules layout-png schematic-png example test check signoff typical gmb op wake-long follow-cm \
 	schematic-figures crossings mismatch clean
 
 all: netlists layout
@@ -46,6 +46,10 @@ schematic-png: $(SCHEMATIC_PNGS)
 
 doc/plots/%_schematic.png: schematics/%.sch tools/schematic_png.py
 	$(PYTHON) tools/schematic_png.py $< $@
+
+# example testbench of the buffer's symbol, run from the root because pb_fdda includes the drawn wells by a relative path
+example: netlists layout build/pocketbuffer_tb.spice
+	ngspice -b build/pocketbuffer_tb.spice
 
 test:
 	$(PYTHON) -m pytest -q

@@ -156,12 +156,12 @@ runs the LU.b and wide-spacing scripts on it, and `make layout-png` renders its 
 
 | Path | Contents |
 |---|---|
-| `schematics/` | leaf cells as xschem schematics, typed out from `schematics/src/` by `tools/netlist_to_sch.py` |
+| `schematics/` | the leaf cells drawn in xschem (the sources of `build/*.spice`), the buffer's symbol and an example testbench |
 | `layout/` | the Magic script that draws pb_input and writes its well junctions |
 | `spice/` | the two levels above the leaves, pb_fdda and pocketbuffer |
 | `benches/` | ngspice testbenches, one a row, and the bench fixtures |
 | `pbmeas/` | measurements that need more than `.meas`, run as each bench's post script |
-| `tools/` | the rule scripts, the layout picture, the mismatch summary and the schematic writer |
+| `tools/` | the rule scripts, the layout and schematic pictures and the mismatch summary |
 | `tests/` | known-answer tests, their cases and the planted faults |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
 | `crossings/` | the configuration of the two passive-against-MOS corners that only `make crossings` uses |
