@@ -8,20 +8,14 @@ PYTHON ?= python3
 SIM := signoff sim $(CONFIG)
 
 NETLISTS := $(CELLS:%=build/%.spice)
-SCHEMATICS := $(CELLS:%=schematics/%.sch)
+SCHEMATIC_PNGS := $(CELLS:%=doc/plots/%_schematic.png)
 
-.PHONY: all netlists schematics layout model rules layout-png test check signoff typical gmb op wake-long follow-cm \
-	schematic-figures crossings mismatch model-follow model-records datasheet-plots clean
+.PHONY: all netlists layout model rules layout-png schematic-png example test check signoff typical gmb op wake-long \
+	follow-cm schematic-figures crossings mismatch model-follow model-records datasheet-plots clean
 
 all: netlists layout model
 
-# type out schematics from their netlists
-schematics: $(SCHEMATICS)
-
-schematics/%.sch: schematics/src/%.cir tools/netlist_to_sch.py
-	$(PYTHON) tools/netlist_to_sch.py $< $@
-
-# netlist the schematics with xschem
+# netlist the drawn schematics with xschem
 netlists: $(NETLISTS)
 
 build/%.spice: schematics/%.sch
@@ -54,6 +48,16 @@ rules: layout
 # picture of the drawn input stage
 layout-png: layout
 	$(PYTHON) tools/plot_layout.py build/pb_input.gds doc/plots/pb_input_layout.png
+
+# pictures of the leaf schematics; xschem draws them through X, so this needs xvfb-run (Debian package xvfb) and Pillow
+schematic-png: $(SCHEMATIC_PNGS)
+
+doc/plots/%_schematic.png: schematics/%.sch tools/schematic_png.py
+	$(PYTHON) tools/schematic_png.py $< $@
+
+# example testbench of the buffer's symbol, run from the root because pb_fdda includes the drawn wells by a relative path
+example: netlists layout build/pocketbuffer_tb.spice
+	ngspice -b build/pocketbuffer_tb.spice
 
 test:
 	$(PYTHON) -m pytest -q

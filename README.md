@@ -176,14 +176,14 @@ different run than `values.csv` is not drawn, and the target then fails and name
 
 | Path | Contents |
 |---|---|
-| `schematics/` | leaf cells as xschem schematics, typed out from `schematics/src/` by `tools/netlist_to_sch.py` |
+| `schematics/` | the leaf cells drawn in xschem (the sources of `build/*.spice`), the buffer's symbol and an example testbench |
 | `layout/` | the Magic script that draws pb_input and writes its well junctions |
 | `spice/` | the two levels above the leaves, pb_fdda and pocketbuffer, and the model's wrapper |
 | `benches/` | ngspice testbenches, one a row, and the bench fixtures |
 | `model/` | the Verilog-A model of the FD-DDA |
 | `pbmeas/` | measurements that need more than `.meas`, run as each bench's post script |
 | `pbmodel/` | the model's fitting bench, its follow check and records |
-| `tools/` | the rule scripts, the layout picture, the datasheet plots, the mismatch summary and the schematic writer |
+| `tools/` | the rule scripts, the layout and schematic pictures, the datasheet plots and the mismatch summary |
 | `tests/` | known-answer tests, their cases and the planted faults |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
 | `crossings/` | the configuration of the two passive-against-MOS corners that only `make crossings` uses |
