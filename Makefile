@@ -112,7 +112,7 @@ follow-cm: netlists layout
 	  done; } | tee doc/results/follow_cm.txt
 
 # schematic column: every row's bench at its corners with pb_input's wire estimates in place
-ROW_BENCHES := closed_loop loop_dm loop_cm cmrr wake input_current powerdown quiescent follow powerup noise offset duty
+ROW_BENCHES := closed_loop loop_dm loop_cm cmrr wake input_current powerdown quiescent follow powerup noise offset duty model
 schematic-figures: netlists layout
 	@mkdir -p doc/results
 	{ echo "# written by make schematic-figures"; \
