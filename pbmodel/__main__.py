@@ -245,15 +245,24 @@ def compare(setup):
     freq = response["frequency"].real
     transistor = response["outp"] - response["outn"]
     model = response["outpm"] - response["outnm"]
-    bw_transistor = measure.bandwidth(freq, transistor)
     bw_model = measure.bandwidth(freq, model)
     op = plot(setup, "model_op")
     show("transistor_gain_lf", abs(transistor[0]))
     show("model_gain_lf", abs(model[0]))
     show("transistor_ocm_mv", (0.5 * (op["outp"][0] + op["outn"][0]).real - VCM) * 1e3)
     show("model_ocm_mv", (0.5 * (op["outpm"][0] + op["outnm"][0]).real - VCM) * 1e3)
-    show("transistor_bw_khz", bw_transistor / 1e3)
     show("model_bw_khz", bw_model / 1e3)
+
+    # Print the model's own figures even when the transistor buffer has no -3 dB point (one
+    # that never wakes), so that the model's row is still judged; the missing bw_err_pct then
+    # fails the agreement row at this corner.
+    try:
+        bw_transistor = measure.bandwidth(freq, transistor)
+    except measure.MeasureError as error:
+        print(f"pbmodel: transistor bandwidth not measured, so bw_err_pct is not given: {error}",
+              file=sys.stderr)
+        return
+    show("transistor_bw_khz", bw_transistor / 1e3)
     show("bw_err_pct", fit.error_pct(bw_model, bw_transistor))
 
 

@@ -164,6 +164,15 @@ def test_compare(capsys, case, model_khz):
     assert figures["model_ocm_mv"] == pytest.approx(5.0, abs=1e-6)
 
 
+def test_compare_dead_transistors_leave_out_the_error(capsys):
+    bench.compare(setup_of("model_dead"))
+    captured = capsys.readouterr()
+    figures = figures_of(captured.out)
+    assert figures["model_bw_khz"] == pytest.approx(18.0, rel=0.01)
+    assert "bw_err_pct" not in figures and "transistor_bw_khz" not in figures
+    assert "transistor bandwidth not measured" in captured.err
+
+
 def test_compare_missing_run_fails():
     with pytest.raises(raw.RawError):
         bench.compare(setup_of("one_pole"))

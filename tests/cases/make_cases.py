@@ -17,8 +17,9 @@ DUTY = (100e-6, 400e-6, 0.1)
 DUTY_CASES = {"duty": (10e-6, 30e-6, 20e-6), "duty_reversed": (30e-6, 20e-6, 10e-6)}
 # follow tone: 1 kHz, 100 mV, second harmonic 1 % and third 0.1 %
 TONE = (1e3, 0.1, 0.01, 0.001)
-# model against transistors: one-pole responses, transistors at 20 kHz, the model above and below
-MODEL_CASES = {"model_above": (20e3, 22e3), "model_below": (20e3, 18e3)}
+# model against transistors: one-pole responses, transistors at 20 kHz, the model above and below;
+# in the last, the transistor buffer never wakes and its response is a flat 1e-6
+MODEL_CASES = {"model_above": (20e3, 22e3), "model_below": (20e3, 18e3), "model_dead": (None, 18e3)}
 # noise at 1 kHz: 1 uV/rtHz in all, shared 60, 30 and 10 % in power
 NOISE = (1e-6, 0.6, 0.3, 0.1)
 
@@ -126,7 +127,7 @@ def main():
     for case, (transistor, model) in MODEL_CASES.items():
         columns = [freq]
         for corner in (transistor, model):
-            response = 1 / (1 + 1j * freq.real / corner)
+            response = 1e-6 + 0 * freq if corner is None else 1 / (1 + 1j * freq.real / corner)
             columns += [response / 2, -response / 2]
         write(HERE / case / "model_ac.raw", "AC Analysis", ["frequency", "outp", "outn", "outpm", "outnm"],
               columns, True)
