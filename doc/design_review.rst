@@ -166,17 +166,21 @@ Layout, extraction and model plan
      - a slip the model can't follow is caught by the model's agreement row even when every
        model parameter is a constant
      - medium
-     - not built yet: a slip that changes a parameter the model reads, failing a row on the
-       model's own bandwidth
-     - listed in ``signoff/pending``
+     - the fault ``bias_diode_fingers`` gives the reference diode of pb_bias the sinks' eight
+       fingers, which moves vbn and every current the model reads, and fails the project's row
+       on the model's own bandwidth (at least 10 kHz at every corner)
+     - the fault entry, run by ``signoff run`` on every landing
    * - 17
      - A small-signal model can't give the linearity records
      - one gm and one output conductance per stage give a flat gain against common mode and
        no harmonics
      - medium
-     - not built yet: the model carries each cell's large-signal law and is checked against
-       follow at two common modes
-     - listed in ``signoff/pending``
+     - the model carries each cell's current law against its well voltage, fitted per corner
+       from a DC sweep of pb_input, and the CMFB sense pair's law, so it makes the gain
+       against common mode and the third harmonic
+     - ``make model-follow``: at 0.36 and 0.44 V and four corners the model's gain error is
+       within 0.26 points and its THD within 0.91 dB of the transistors'
+       (``doc/results/model_follow.txt``)
    * - 18
      - The schematic column loses its wire loads
      - LVS needs the wire estimates out of pb_input's schematic, so its figures would run
@@ -218,5 +222,7 @@ Review of the first landing
      - Leaf schematics are device grids typed out from netlists
      - a designer who opens pb_input.sch can't see the cells, stacks or current paths
      - medium
-     - not built yet: the leaves are to be drawn in xschem and become the sources
-     - not built yet
+     - the five leaves are drawn in xschem with supplies at top and bottom, stacks as wired
+       columns and the halves mirrored; the .sch files are the sources and the writer is gone
+     - netgen compared each new netlist with the one it replaced, once
+       (``doc/results/schematic_redraw.txt``), and LVS of pb_input still matches

@@ -207,6 +207,30 @@ def model_parameters(p):
     return chosen
 
 
+# fitted parameters as printed: name, parameter, scale to the printed unit
+SCALED = [
+    ("go1_ns", "gox", 1e9),
+    ("gm2_us", "gm2", 1e6),
+    ("go2_ns", "go2", 1e9),
+    ("cc_pf", "cc", 1e12),
+    ("rc_kohm", "rc", 1e-3),
+    ("cx_ff", "cx", 1e15),
+    ("cout_ff", "cout", 1e15),
+    ("cin_ff", "cin", 1e15),
+    ("cfb_ff", "cfb", 1e15),
+    ("ib_a_na", "ib_a", 1e9),
+    ("ib_b_na", "ib_b", 1e9),
+    ("i2_na", "i2", 1e9),
+    ("vx0_mv", "vx0", 1e3),
+    ("vfb0_mv", "vfb0", 1e3),
+    ("gst_us", "gst", 1e6),
+    ("gsense_us", "gsense", 1e6),
+    ("gd_us", "gd", 1e6),
+    ("iin_pa", "iin0", 1e12),
+    ("tau_us", "tau", 1e6),
+]
+
+
 def report(p):
     gain_a, gain_b = p["g_a"], p["g_b"]
     show("gm_a_us", abs(gain_a) * 1e6)
@@ -217,27 +241,10 @@ def report(p):
     show("mirror", p["mirror"])
     show("law_a2", p["la2"])
     show("law_a3", p["la3"])
-    show("go1_ns", p["gox"] * 1e9)
-    show("gm2_us", p["gm2"] * 1e6)
-    show("go2_ns", p["go2"] * 1e9)
-    show("cc_pf", p["cc"] * 1e12)
-    show("rc_kohm", p["rc"] * 1e-3)
     show("rc_gm2", p["rc"] * p["gm2"])
-    show("cx_ff", p["cx"] * 1e15)
-    show("cout_ff", p["cout"] * 1e15)
-    show("cin_ff", p["cin"] * 1e15)
-    show("cfb_ff", p["cfb"] * 1e15)
-    show("ib_a_na", p["ib_a"] * 1e9)
-    show("ib_b_na", p["ib_b"] * 1e9)
-    show("i2_na", p["i2"] * 1e9)
-    show("vx0_mv", p["vx0"] * 1e3)
-    show("vfb0_mv", p["vfb0"] * 1e3)
-    show("gst_us", p["gst"] * 1e6)
-    show("gsense_us", p["gsense"] * 1e6)
-    show("gd_us", p["gd"] * 1e6)
     show("law_c1", p["lc1"])
-    show("iin_pa", p["iin0"] * 1e12)
-    show("tau_us", p["tau"] * 1e6)
+    for name, key, scale in SCALED:
+        show(name, p[key] * scale)
 
 
 def compare(setup):

@@ -62,32 +62,36 @@ The schematic column is `make schematic-figures` (`signoff sim signoff/pocketbuf
 --schematic --at schematic_wires=1`, pb_input from its schematic with its wire estimates in
 pb_fdda), recorded in `doc/results/schematic.txt`. The extracted column is `signoff run
 signoff/pocketbuffer.toml`, with pb_input from its capacitance extraction and the drawn wells'
-junctions; the other four blocks are schematics in both columns.
+junctions; the other four blocks are schematics in both columns. The model column is the
+Verilog-A model, with its parameters measured on the blocks at the same corner: the bandwidth
+comes from the `model` bench of the sign-off run, and the gain error and THD at 0.40 V from
+`make model-records`. [The datasheet](doc/datasheet.md) gives the same table with the curves.
 
-| Row | Limit | Schematic | Extracted |
-|---|---|---|---|
-| closed-loop bandwidth | at least 10 kHz | 19.3 kHz, slow_cold | 19.4 kHz, slow_cold |
-| phase margin, differential loop | at least 50 deg | 79.4 deg, fast_hot | 78.8 deg, fast_hot |
-| phase margin, common-mode loop | at least 50 deg | 62.2 deg, fast_hot | 58.6 deg, fast_hot |
-| DC CMRR, worst of 30 samples | at least 30 dB | 38.4 dB, tt | 38.6 dB, tt |
-| wake time to 1 mV | at most 300 us | 91.3 us, slow_cold | 101.5 us, slow_cold |
-| wake time in duty cycling, every edge | at most 300 us | 91.4 us, slow_cold | 101.4 us, slow_cold |
-| input current at 0.35 V | at most 1 nA | 0.600 nA, fast_hot | 0.600 nA, fast_hot |
-| power-down current | at most 20 nA | 14.9 nA, fast_hot | 14.8 nA, fast_hot |
-| quiescent power | at most 1.2 uW | 0.750 uW, tt | 0.750 uW, tt |
-| gain error, 1 kHz full scale | at most 1 % | 0.54 %, fast_hot | 0.54 %, fast_hot |
-| THD, 1 kHz full scale | at most -50 dB | -57.1 dB, tt | -57.1 dB, tt |
-| power-up time to 1 mV | at most 300 us | 98.6 us, slow_cold | 107.2 us, slow_cold |
-| model against transistors, closed-loop bandwidth | at most 15 % | 5.03 %, slow_cold | 4.73 %, slow_cold |
-| model's own closed-loop bandwidth | at least 10 kHz | 20.2 kHz, slow_hot | 20.3 kHz, slow_hot |
-| input noise at 1 kHz (stretch) | at most 2 uV/rtHz | 1.23 uV/rtHz, tt | 1.23 uV/rtHz, tt |
-| offset sigma, 30 samples (stretch) | at most 10 mV | 3.35 mV, tt | 2.95 mV, tt |
+| Row | Limit | Schematic | Extracted | Model |
+|---|---|---|---|---|
+| closed-loop bandwidth | at least 10 kHz | 19.3 kHz, slow_cold | 19.4 kHz, slow_cold | 20.3 kHz, slow_hot |
+| phase margin, differential loop | at least 50 deg | 79.4 deg, fast_hot | 78.8 deg, fast_hot | not run |
+| phase margin, common-mode loop | at least 50 deg | 62.2 deg, fast_hot | 58.6 deg, fast_hot | not run |
+| DC CMRR, worst of 30 samples | at least 30 dB | 38.4 dB, tt | 38.6 dB, tt | not run |
+| wake time to 1 mV | at most 300 us | 91.3 us, slow_cold | 101.5 us, slow_cold | not run |
+| wake time in duty cycling, every edge | at most 300 us | 91.4 us, slow_cold | 101.4 us, slow_cold | not run |
+| input current at 0.35 V | at most 1 nA | 0.600 nA, fast_hot | 0.600 nA, fast_hot | not run |
+| power-down current | at most 20 nA | 14.9 nA, fast_hot | 14.8 nA, fast_hot | not run |
+| quiescent power | at most 1.2 uW | 0.750 uW, tt | 0.750 uW, tt | not run |
+| gain error, 1 kHz full scale | at most 1 % | 0.54 %, fast_hot | 0.54 %, fast_hot | 0.56 %, fast_hot |
+| THD, 1 kHz full scale | at most -50 dB | -57.1 dB, tt | -57.1 dB, tt | -57.2 dB, tt |
+| power-up time to 1 mV | at most 300 us | 98.6 us, slow_cold | 107.2 us, slow_cold | not run |
+| model against transistors, bandwidth | at most 15 % | 5.03 %, slow_cold | 4.73 %, slow_cold | |
+| input noise at 1 kHz (stretch) | at most 2 uV/rtHz | 1.23 uV/rtHz, tt | 1.23 uV/rtHz, tt | not run |
+| offset sigma, 30 samples (stretch) | at most 10 mV | 3.35 mV, tt | 2.95 mV, tt | not run |
 
-The model rows' extracted figures are `signoff sim signoff/pocketbuffer.toml model --corner
-CORNER` at each corner, on the same netlists as `signoff run`. The model's own bandwidth row
-is the project's own, and so is the duty-cycle row, whose bench `duty` runs four cycles of
-100 us off and 400 us on, with the input's sign swapped while the buffer is off, and takes
-the longest settling to 1 mV after any enable edge.
+The agreement row compares the model with the transistor buffer in one closed-loop deck at
+each corner, so its schematic and extracted figures differ only in the input stage under the
+transistors. Two rows are the project's own. The model's own bandwidth must be at least
+10 kHz at every corner, like the transistors' (20.2 kHz at slow_hot with the schematic input
+stage under the block runs, 20.3 kHz with the extracted one). The duty-cycle row runs four
+cycles of 100 us off and 400 us on in the bench `duty`, with the input's sign swapped while
+the buffer is off, and takes the longest settling to 1 mV after any enable edge.
 
 Mismatch beyond the sign-off's 30 samples, `make mismatch` (300 samples at tt on the extracted
 core, `doc/results/mismatch.txt`): CMRR worst 35.1 dB (sample 295), mean 49.1 dB, sigma
@@ -145,25 +149,21 @@ scripts on the drawn input stage, then `signoff run` on every configuration in `
 
 The last line of `signoff run` is its verdict, and only SIGNOFF PASS means signed off.
 SIGNOFF OPEN means that every check that failed stands in `signoff/pending`, with its reason.
-The pending list also names what is not built yet (the planted fault that the model must
-catch, and the datasheet) and the two runs outside the sign-off that stopped.
-
-## Model
-
-`model/pocketbuffer.va` is a Verilog-A model of the FD-DDA, with the large-signal law of each
-bulk-driven cell and of the CMFB sense pair, and `spice/pocketbuffer_model.sp` wraps it with
-the pins of `pocketbuffer`. `make model` compiles it with OpenVAF. The bench `model` measures
-its parameters on the blocks at each corner and compares it with the transistors on
-closed-loop bandwidth. `doc/model.md` describes the equations, the fit and the results.
+The pending list also names the two runs outside the sign-off that stopped (a quiescent
+crossing and one offset sample of `make mismatch`), with the three attempts recorded in the
+note on vsrc well junctions in `doc/notes/`. The sign-off also runs the three planted faults (a replica bulk on the wrong input,
+a layout with the bottom wells untapped, and the bias mirror's reference diode at the sinks'
+finger count) and requires each to be caught.
 
 Other targets, each writing its result to `doc/results/`: `make schematic-figures` (every
 row's bench on the schematic with wire estimates), `make crossings`, `make mismatch`, `make
 gmb` (body transconductance of one input device at tt and slow_hot), `make op` (headroom
 margins at slow_hot, fast_hot and slow_cold), `make wake-long` (wake after 10 ms of
 power-down), `make follow-cm`, `make model-follow` (the model against the transistors' follow
-record at 0.36 and 0.44 V) and `make model-records` (gain against input common mode, distortion
-against amplitude and a long spectrum, from the model). `make layout` draws pb_input into `build/`, `make rules`
-runs the LU.b and wide-spacing scripts on it, and `make layout-png` renders its picture.
+record at 0.36 and 0.44 V) and `make model-records` (gain against input common mode,
+distortion against amplitude and the harmonics of a long full-scale run, from the model).
+`make layout` draws pb_input into `build/`, `make rules` runs the LU.b and wide-spacing
+scripts on it, and `make layout-png` renders its picture.
 
 `make datasheet-plots` draws the datasheet's plots into `doc/plots/` from runs that are
 already made: the closed-loop response, both loop gains, wake and power-up from the sign-off
@@ -171,6 +171,26 @@ run (`make signoff`), the CMRR histogram from `make mismatch`, and the gain agai
 common mode from the model's records (`make model-records`). Each plot's caption names the
 run and corners it was drawn from. A plot whose input is missing, unreadable or from a
 different run than `values.csv` is not drawn, and the target then fails and names the file.
+`make schematic-png` exports the leaf schematics' pictures with xschem, which needs an X
+display, so it runs under `xvfb-run` (Debian package xvfb) and also needs Pillow.
+
+## Model
+
+`model/pocketbuffer.va` is a Verilog-A model of the FD-DDA, with the large-signal law of each
+bulk-driven cell and of the CMFB sense pair, and `spice/pocketbuffer_model.sp` wraps it with
+the pins of `pocketbuffer`. `make model` compiles it with OpenVAF into
+`build/pocketbuffer.osdi`. The bench `model` measures its parameters on the blocks at each
+corner and compares it with the transistors on closed-loop bandwidth. Checked once against
+the transistors' follow record at input common modes of 0.36 and 0.44 V at every corner
+(`make model-follow`, `doc/results/model_follow.txt`), its gain error is within 0.26 points
+and its THD within 0.91 dB. `doc/model.md` describes the equations, the fit and the records.
+
+## Using the buffer in a schematic
+
+`schematics/pocketbuffer.sym` is an xschem symbol whose netlist line calls the subcircuit
+`pocketbuffer` of `spice/pocketbuffer.sp`, and `schematics/pocketbuffer_tb.sch` is a small
+testbench that places it with 1 MOhm sources and 10 pF loads. `make example` netlists it and
+runs it with ngspice from the project's root.
 
 ## Files
 
@@ -187,4 +207,4 @@ different run than `values.csv` is not drawn, and the target then fails and name
 | `tests/` | known-answer tests, their cases and the planted faults |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
 | `crossings/` | the configuration of the two passive-against-MOS corners that only `make crossings` uses |
-| `doc/` | design review, notes on each design failure, recorded results, the layout picture and datasheet plots |
+| `doc/` | the datasheet, the model's description, design review, notes on each design failure, recorded results, and the plots and pictures |

@@ -32,8 +32,18 @@ iteration itself was not traced, so the cause is not pinned down.
    14.9 to 18.4 nA (the open header's full drain voltage) and duty at slow_cold then stopped
    at an enable edge on the same dummy junction. Dropped: it costs power-down margin and does
    not remove the stops.
+3. One junction a net, summed over its wells, in place of one a well (five on vsrc, four on
+   each input): the same diode and capacitor law, written once by the layout script. Offset
+   sample 104 ran (0.60 mV) and the quiescent crossing ran (0.774 uW), and so did the two decks
+   with only the four dummy junctions left out. But the sign-off's own loop_cm at slow_cold
+   then found no operating point (in its AC operating point, with en high and the header
+   closed), and the powerdown crossing at slow_cold and 0.63 V, which had met, found none with
+   en low, both naming the summed vsrc junction. Dropped: it trades the two stopped runs for
+   a stopped row of the sign-off. The stop is not confined to the floating rail, since loop_cm
+   stopped with vsrc driven, and points at ngspice's diode element on vsrc rather than at
+   the circuit.
 
 ## State
-The circuit and the junction model are as before these attempts. Every run of the sign-off
+The circuit and the junction model are as before these three attempts. Every run of the sign-off
 itself ran (`signoff run signoff/pocketbuffer.toml`); the two stopped runs are recorded in
 `doc/results/mismatch.txt` and `doc/results/crossings.txt` and listed in `signoff/pending`.

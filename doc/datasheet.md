@@ -1,0 +1,183 @@
+# pocketbuffer datasheet
+
+pocketbuffer is a fully differential unity-gain buffer on IHP SG13G2. It sits between a
+biopotential front end of 1 MOhm source impedance and the 10 pF sampling capacitors of an ADC
+on the same die. It runs from 0.6 V on 0.75 uW, bias current included, and settles within
+about 100 us of enable, so the host can power it down between conversions.
+
+The amplifier is a two-stage Miller fully differential difference amplifier (FD-DDA). Its two
+input cells and its common-mode feedback cell are bulk-driven pseudo-differential cells
+without a tail, on long sg13_lv_pmos devices, each in its own n-well. The inputs drive only
+wells, so they draw junction current alone, and the input range is set by the forward bias of
+the source-well junctions rather than by a gate headroom. Cell A compares inp with outp and
+cell B compares outn with inn, which closes the buffer at a gain of one. Each output is a
+class-A stage with a MOS nulling resistor and a 3.3 pF MIM Miller capacitor.
+
+| Block | Contents |
+|---|---|
+| pb_bias | cascoded bias mirror fed by the 40 nA reference, replica of the output driver that sets the nulling resistor's gate |
+| pb_input | cells A and B (main devices with cascodes, replicas, 2Ib sinks) and the first-stage NMOS loads, half of them steered by the CMFB |
+| pb_cmfb | pseudo-differential CMFB cell sensing outp and outn against vcm |
+| pb_output | class-A output stage with Rc and Cc, placed twice |
+| pb_power | bias switch, bias-valid detector, header, foot switch and clamps |
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| inp, inn | input | signal inputs, 0.35 to 0.45 V each |
+| outp, outn | output | outputs into 10 pF each, common mode held to vcm |
+| vcm | input | output common-mode reference, 0.40 V |
+| ibias | input | bias current, 40 nA into the pin |
+| en | input | enable, active high, 0.6 V logic |
+| vdd | supply | 0.57 to 0.63 V |
+| vss | supply | ground and substrate |
+
+## Operating conditions
+
+| Quantity | Range |
+|---|---|
+| supply | 0.57 to 0.63 V |
+| temperature | 0 to 70 C |
+| input voltage, each input | 0.35 to 0.45 V |
+| vcm | 0.40 V, the front end's own common mode |
+| source impedance | 1 MOhm per input |
+| load | 10 pF MIM capacitor per output |
+| bias current | 40 nA from a host mirror on vdd |
+
+Each input's well junction is forward-biased by vdd less the input voltage, so an input below
+0.35 V raises the input current steeply. vcm must be the front end's own common mode, because
+the gain is exactly one only where the input common mode equals vcm (see the gain curve below).
+
+The corners are tt (typical MOS, 0.60 V, 27 C, typical passives), slow_cold (ss, 0.57 V, 0 C,
+worst-case passives), slow_hot (ss, 0.57 V, 70 C, worst-case passives) and fast_hot (ff,
+0.63 V, 70 C, best-case passives).
+
+## Performance
+
+Each figure is the worst over the corners that its row names, with the corner where it falls.
+The columns come from three runs:
+
+- Schematic: `make schematic-figures`, every row's bench with pb_input from its schematic and
+  its wire estimates (`doc/results/schematic.txt`).
+- Extracted: `signoff run signoff/pocketbuffer.toml`, with pb_input from its capacitance
+  extraction and the drawn wells' junctions. The other four blocks are schematics with their
+  wire estimates in both columns.
+- Model: the Verilog-A model with its parameters from the same corner's block runs, in the
+  `model` bench of the sign-off run (bandwidth) and in `make model-records` (gain error and
+  THD at 0.40 V and 100 mV amplitude, `doc/results/model/distortion_CORNER.csv`). The model
+  has no mismatch, no noise and no power-down leakage, so those rows are not run on it.
+
+### Normal operation
+
+| Row | Limit | Schematic | Extracted | Model |
+|---|---|---|---|---|
+| closed-loop bandwidth, 10 pF | at least 10 kHz | 19.3 kHz, slow_cold | 19.4 kHz, slow_cold | 20.3 kHz, slow_hot |
+| phase margin, differential loop | at least 50 deg | 79.4 deg, fast_hot | 78.8 deg, fast_hot | not run |
+| phase margin, common-mode loop | at least 50 deg | 62.2 deg, fast_hot | 58.6 deg, fast_hot | not run |
+| gain error, 1 kHz, 100 mV differential | at most 1 % | 0.54 %, fast_hot | 0.54 %, fast_hot | 0.56 %, fast_hot |
+| THD, 1 kHz, 100 mV differential | at most -50 dB | -57.1 dB, tt | -57.1 dB, tt | -57.2 dB, tt |
+| input current at 0.35 V | at most 1 nA | 0.600 nA, fast_hot | 0.600 nA, fast_hot | not run |
+| quiescent power, bias included | at most 1.2 uW | 0.750 uW, tt | 0.750 uW, tt | not run |
+| model bandwidth against transistors | at most 15 % | 5.0 %, slow_cold | 4.7 %, slow_cold | |
+
+The model's bandwidth row compares the model with the transistor buffer in one closed-loop
+deck at each corner; its schematic figure is the same bench run with `--schematic --at
+schematic_wires=1`. The model's own bandwidth is held to the transistors' limit of 10 kHz at
+every corner as a row of the project's own.
+
+### Power-down, wake and power-up
+
+| Row | Limit | Schematic | Extracted |
+|---|---|---|---|
+| power-down current, vdd, ibias and vcm, 0.63 V | at most 20 nA | 14.9 nA, fast_hot | 14.8 nA, fast_hot |
+| wake time to 1 mV after enable | at most 300 us | 91.3 us, slow_cold | 101.5 us, slow_cold |
+| wake time in duty cycling, every edge | at most 300 us | 91.4 us, slow_cold | 101.4 us, slow_cold |
+| power-up time to 1 mV, 10 us supply ramp | at most 300 us | 98.6 us, slow_cold | 107.2 us, slow_cold |
+
+en closes the bias switch at once. The bias-valid detector then waits until vbn is within
+about 80 mV of its final level before it turns on the header and the foot switch and releases
+the clamps, so the outputs only move up from vcm. Most of the wake time is the 40 nA
+reference charging vbn. The duty-cycling row runs four cycles of 100 us off and 400 us on,
+with the input's sign swapped while the buffer is off.
+
+### Matching and noise
+
+| Row | Limit | Schematic | Extracted |
+|---|---|---|---|
+| DC CMRR, 0.35 to 0.45 V, worst of 30 samples | at least 30 dB | 38.4 dB, tt | 38.6 dB, tt |
+| input offset sigma, 30 samples (stretch) | at most 10 mV | 3.35 mV, tt | 2.95 mV, tt |
+| input noise at 1 kHz, source resistors excluded (stretch) | at most 2 uV/rtHz | 1.23 uV/rtHz, tt | 1.23 uV/rtHz, tt |
+
+Over 300 samples at tt on the extracted input stage (`make mismatch`), the CMRR is at least
+35.1 dB (mean 49.1 dB, every sample at least 30 dB), and the offset sigma is 2.88 mV over 299
+samples. One offset sample stopped at its enable edge with 'timestep too small' and gave no
+value; it is listed in `signoff/pending`.
+
+## Curves
+
+![Closed-loop response](plots/closed_loop.png)
+
+The closed-loop response at each corner, from the sign-off run, pb_input extracted.
+
+![Differential loop gain](plots/loop_dm.png)
+![Common-mode loop gain](plots/loop_cm.png)
+
+Loop gain and phase of the differential and common-mode loops, each opened at the outputs of
+pb_fdda, from the sign-off run.
+
+![CMRR over 300 samples](plots/cmrr_histogram.png)
+
+The DC CMRR over 300 mismatch samples at tt (`make mismatch`).
+
+![Wake](plots/wake.png)
+![Power-up](plots/powerup.png)
+
+Wake from power-down with the inputs at 0.45 and 0.35 V, and power-up from a 10 us supply
+ramp with en high, from the sign-off run.
+
+![Gain error against input common mode](plots/gain_cm.png)
+
+The gain error against the input common mode, with the outputs held to vcm = 0.40 V, from the
+model records (`make model-records`). The gain follows the ratio of the body transconductance
+at the input bulks to that at the feedback bulks, so it is above one below vcm and below one
+above it.
+
+![pb_input layout](plots/pb_input_layout.png)
+
+pb_input as drawn, 13 752 um2: the sixteen bulk-driven PMOS units in a common-centroid array
+of two rows, each in its own n-well, above the NMOS sinks and loads.
+
+The plots are drawn by `tools/plot_datasheet.py` (`make datasheet-plots`) from the runs'
+own output files, and the layout by `tools/plot_layout.py` (`make layout-png`).
+
+## Schematics
+
+The five leaves as drawn in xschem, exported by `make schematic-png`.
+
+![pb_input](plots/pb_input_schematic.png)
+![pb_cmfb](plots/pb_cmfb_schematic.png)
+![pb_output](plots/pb_output_schematic.png)
+![pb_bias](plots/pb_bias_schematic.png)
+![pb_power](plots/pb_power_schematic.png)
+
+## Using the buffer
+
+The buffer is the SPICE subcircuit `pocketbuffer` in `spice/pocketbuffer.sp`, with the pins
+in the order inp, inn, outp, outn, vcm, en, ibias, vdd, vss. It needs `spice/pb_fdda.sp`, the
+leaf netlists that `make` writes into `build/` and the drawn wells' junctions in
+`build/pb_input_wells.sp`. The Verilog-A model has the same pins as `pocketbuffer_model` in
+`spice/pocketbuffer_model.sp`, after `make model` has compiled `build/pocketbuffer.osdi`.
+Its equations and fitted parameters are described in `doc/model.md`.
+
+To place the buffer in a schematic of your own, use the xschem symbol
+`schematics/pocketbuffer.sym`, whose netlist line calls `pocketbuffer`. The testbench
+`schematics/pocketbuffer_tb.sch` shows it with 1 MOhm sources and 10 pF loads (`make
+example`).
+
+## Open items
+
+Two runs outside the sign-off stopped and are listed in `signoff/pending`: quiescent power at
+slow_cold and 0.63 V finds no operating point with en low, and offset sample 104 of 300 stops at
+its enable edge. Both stop on a well junction of vsrc while the header is open; the note on
+vsrc well junctions in `doc/notes/` gives what was tried.
