@@ -132,7 +132,7 @@ input pair. `make follow-cm` records the gain at input common modes of 0.36 and 
 
 ## Running it
 
-You need ngspice 45, xschem, Magic, Netgen, KLayout with its Python module, the IHP SG13G2 PDK
+You need ngspice 45, xschem, Magic, Netgen, KLayout with its Python module, OpenVAF, the IHP SG13G2 PDK
 under `PDK_ROOT`, Python 3 with numpy, scipy, pytest and matplotlib, make and patch. The
 sign-off tool `signoff` must also be installed, because the test command ends in it.
 
