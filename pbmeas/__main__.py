@@ -111,13 +111,11 @@ def follow(args):
     time = plot["time"].real
     output = (plot["outp"] - plot["outn"]).real
     source = (plot["sp"] - plot["sn"]).real
-    out_amplitude = measure.harmonics(time, output, args.frequency, count=1)[0]
-    in_amplitude = measure.harmonics(time, source, args.frequency, count=1)[0]
-    show("gain_err_pct", abs(out_amplitude / in_amplitude - 1) * 100)
-    show("thd_db", measure.thd_db(time, output, args.frequency))
+    error, distortion = measure.tone_gain(time, output, source, args.frequency)
+    show("gain_err_pct", abs(error))
+    show("thd_db", distortion)
     common = 0.5 * (plot["outp"] + plot["outn"]).real - plot["vcm"].real
-    last = time >= time[-1] - 4 / args.frequency
-    show("ocm_dev_mv", measure.worst(np.abs(common[last]), "max") * 1e3)
+    show("ocm_dev_mv", measure.tail_peak(time, common, args.frequency) * 1e3)
 
 
 def input_current(args):

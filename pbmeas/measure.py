@@ -110,17 +110,26 @@ def _cycles(time, wave, frequency, cycles, points):
     return np.interp(grid, time, wave)
 
 
-def harmonics(time, wave, frequency, cycles=4, count=9, points=4096):
-    """Amplitudes of the fundamental and its harmonics over the last whole cycles."""
+def spectrum(time, wave, frequency, cycles, points):
+    """Amplitude spectrum of the last whole cycles of a run, resampled evenly.
+
+    Bin k lies at k frequency / cycles; a tone of amplitude A reads A in its bin.
+    """
     time = np.asarray(time, dtype=float)
     wave = np.asarray(wave, dtype=float)
     _finite(time, wave)
     samples = _cycles(time, wave, frequency, cycles, points)
-    spectrum = fft.rfft(samples - samples.mean()) * 2 / points
+    amplitude = np.abs(fft.rfft(samples - samples.mean())) * 2 / points
+    return np.arange(amplitude.size) * frequency / cycles, amplitude
+
+
+def harmonics(time, wave, frequency, cycles=4, count=9, points=4096):
+    """Amplitudes of the fundamental and its harmonics over the last whole cycles."""
+    _, amplitude = spectrum(time, wave, frequency, cycles, points)
     bins = [cycles * n for n in range(1, count + 1)]
-    if bins[-1] >= len(spectrum):
+    if bins[-1] >= len(amplitude):
         raise MeasureError("too few points for the harmonics asked")
-    return np.abs(spectrum[bins])
+    return amplitude[bins]
 
 
 def thd_db(time, wave, frequency, cycles=4, count=9):
@@ -128,6 +137,21 @@ def thd_db(time, wave, frequency, cycles=4, count=9):
     if amplitudes[0] == 0:
         raise MeasureError("no fundamental")
     return 20 * np.log10(np.sqrt(np.sum(amplitudes[1:] ** 2)) / amplitudes[0])
+
+
+def tone_gain(time, output, source, frequency, cycles=4):
+    """Gain error of a tone from source to output in percent, signed, and the output's THD in dB."""
+    out_amplitude = harmonics(time, output, frequency, cycles=cycles, count=1)[0]
+    in_amplitude = harmonics(time, source, frequency, cycles=cycles, count=1)[0]
+    if in_amplitude == 0:
+        raise MeasureError("the source carries no tone")
+    return (out_amplitude / in_amplitude - 1) * 100, thd_db(time, output, frequency, cycles=cycles)
+
+
+def tail_peak(time, wave, frequency, cycles=4):
+    """Largest magnitude of a waveform over its last whole cycles."""
+    last = np.asarray(time) >= time[-1] - cycles / frequency
+    return worst(np.abs(np.asarray(wave)[last]), "max")
 
 
 def worst(values, kind):

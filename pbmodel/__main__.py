@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from pbmeas import measure, raw
+from pbmeas.__main__ import show
 
 from . import decks, fit
 from .decks import AC_FREQUENCY, VCM
@@ -79,10 +80,6 @@ def admittance(setup, source):
     """Admittance that a driving source sees at the AC frequency."""
     sweep = plot(setup, f"admittance_{source}")
     return -complex(sweep[f"i({source})"][0])
-
-
-def show(name, value):
-    print(f"{name} = {value:.6g}")
 
 
 def fit_bias_output(setup):
@@ -292,23 +289,18 @@ def bandwidth(setup, args):
     compare(setup)
 
 
-def tone(plot_, frequency, cycles=4):
+def tone(plot_, frequency):
     """Signed gain error in percent and THD in dB of a follow run."""
     time = plot_["time"].real
     output = (plot_["outp"] - plot_["outn"]).real
     source = (plot_["sp"] - plot_["sn"]).real
-    out_amplitude = measure.harmonics(time, output, frequency, cycles=cycles, count=1)[0]
-    in_amplitude = measure.harmonics(time, source, frequency, cycles=cycles, count=1)[0]
-    if in_amplitude == 0:
-        raise measure.MeasureError("the source carries no tone")
-    return (out_amplitude / in_amplitude - 1) * 100, measure.thd_db(time, output, frequency, cycles=cycles)
+    return measure.tone_gain(time, output, source, frequency)
 
 
-def common_mode_mv(plot_, frequency, cycles=4):
+def common_mode_mv(plot_, frequency):
     """Largest output common-mode deviation from vcm over the last cycles."""
-    time = plot_["time"].real
     common = 0.5 * (plot_["outp"] + plot_["outn"]).real - VCM
-    return measure.worst(np.abs(common[time >= time[-1] - cycles / frequency]), "max") * 1e3
+    return measure.tail_peak(plot_["time"].real, common, frequency) * 1e3
 
 
 def label_of(value):
@@ -324,11 +316,12 @@ def follow(setup, args):
                                                  model_parameters(parameters)))
     figures = {}
     for case in ("transistor", "model"):
-        error, distortion = tone(plot(setup, f"{case}_{runs[0][0]}"), TONE)
+        run = plot(setup, f"{case}_{runs[0][0]}")
+        error, distortion = tone(run, TONE)
         figures[case] = (abs(error), distortion)
         show(f"{case}_gain_err_pct", abs(error))
         show(f"{case}_thd_db", distortion)
-        show(f"{case}_ocm_dev_mv", common_mode_mv(plot(setup, f"{case}_{runs[0][0]}"), TONE))
+        show(f"{case}_ocm_dev_mv", common_mode_mv(run, TONE))
     show("gain_err_diff_pct", abs(figures["model"][0] - figures["transistor"][0]))
     show("thd_diff_db", abs(figures["model"][1] - figures["transistor"][1]))
 
@@ -372,7 +365,7 @@ def records(setup, args):
     simulate(setup, "record_spectrum", decks.follow(setup, "spectrum", runs, stop, FOLLOW_STEP, parameters))
     run = plot(setup, "spectrum_long")
     time, output = run["time"].real, (run["outp"] - run["outn"]).real
-    freq, amplitude = fit.spectrum(time, output, TONE, SPECTRUM_CYCLES, SPECTRUM_POINTS)
+    freq, amplitude = measure.spectrum(time, output, TONE, SPECTRUM_CYCLES, SPECTRUM_POINTS)
     fundamental = amplitude[SPECTRUM_CYCLES]
     if not fundamental > 0:
         raise measure.MeasureError("no fundamental in the long run")

@@ -115,21 +115,6 @@ def series_rc(frequency, admittance):
     return float(impedance.real), float(-1 / (2 * np.pi * frequency * impedance.imag))
 
 
-def spectrum(time, wave, frequency, cycles, points):
-    """Amplitude spectrum of the last whole cycles of a run, resampled evenly.
-
-    Bin k lies at k frequency / cycles; a tone of amplitude A reads A in its bin.
-    """
-    time, wave = _checked(time, wave)
-    begin = time[-1] - cycles / frequency
-    if begin < time[0]:
-        raise FitError(f"run holds fewer than {cycles} cycles")
-    grid = begin + np.arange(points) * (cycles / frequency / points)
-    samples = np.interp(grid, time, wave)
-    amplitude = np.abs(np.fft.rfft(samples - samples.mean())) * 2 / points
-    return np.arange(amplitude.size) * frequency / cycles, amplitude
-
-
 def error_pct(model, reference):
     """Unsigned error of model against reference, in percent."""
     if not np.isfinite(model) or not np.isfinite(reference) or reference == 0:

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from pbmeas import raw
+from pbmeas import measure, raw
 from pbmodel import __main__ as bench
 from pbmodel import collect, decks, fit
 
@@ -134,13 +134,13 @@ def test_series_rc_refuses_other_branches():
 def test_spectrum_reads_tone_and_harmonic():
     time = np.linspace(0, 10e-3, 20001)
     wave = 0.05 * np.sin(2 * np.pi * 1e3 * time) + 0.0005 * np.sin(2 * np.pi * 3e3 * time)
-    freq, amplitude = fit.spectrum(time, wave, 1e3, 8, 4096)
+    freq, amplitude = measure.spectrum(time, wave, 1e3, 8, 4096)
     assert freq[8] == pytest.approx(1e3)
     assert amplitude[8] == pytest.approx(0.05, rel=1e-3)
     assert amplitude[24] == pytest.approx(0.0005, rel=1e-2)
     assert amplitude[16] < 1e-7
-    with pytest.raises(fit.FitError):
-        fit.spectrum(time, wave, 1e3, 20, 4096)
+    with pytest.raises(measure.MeasureError):
+        measure.spectrum(time, wave, 1e3, 20, 4096)
 
 
 @pytest.mark.parametrize("model, reference", [(22.0, 20.0), (18.0, 20.0)])
