@@ -1,6 +1,5 @@
 """Known-answer tests of the measurement package"""
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -8,11 +7,9 @@ import pytest
 from pbmeas import __main__ as post
 from pbmeas import measure, raw
 
-CASES = Path(__file__).resolve().parent / "cases"
 
-
-def run_post(monkeypatch, capsys, case, *argv):
-    monkeypatch.setenv("SIGNOFF_DIR", str(CASES / case))
+def run_post(monkeypatch, capsys, folder, *argv):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     status = post.main(list(argv))
     out, err = capsys.readouterr()
     figures = {}
@@ -31,17 +28,17 @@ def loop_answer():
 
 
 # bandwidth and loop gain
-def test_one_pole_bandwidth(monkeypatch, capsys):
-    status, figures, _ = run_post(monkeypatch, capsys, "one_pole", "closed_loop")
+def test_one_pole_bandwidth(cases, monkeypatch, capsys):
+    status, figures, _ = run_post(monkeypatch, capsys, cases / "one_pole", "closed_loop")
     assert status == 0
     assert figures["bw_khz"] == pytest.approx(12.0, rel=0.01)
     assert figures["gain_lf"] == pytest.approx(1.0, rel=1e-3)
 
 
 @pytest.mark.parametrize("bench", ["loop_dm", "loop_cm"])
-def test_two_pole_margin(monkeypatch, capsys, bench):
+def test_two_pole_margin(cases, monkeypatch, capsys, bench):
     f_unity, margin = loop_answer()
-    status, figures, _ = run_post(monkeypatch, capsys, "two_pole", bench)
+    status, figures, _ = run_post(monkeypatch, capsys, cases / "two_pole", bench)
     assert status == 0
     assert figures["ugf_khz"] == pytest.approx(f_unity / 1e3, rel=0.01)
     assert figures["pm_deg"] == pytest.approx(margin, abs=0.5)
@@ -63,15 +60,15 @@ def test_positive_feedback_is_refused():
 
 # settling
 @pytest.mark.parametrize("case", ["rise", "fall"])
-def test_step_settling(monkeypatch, capsys, case):
-    status, figures, _ = run_post(monkeypatch, capsys, case, "wake", "--start", "100e-6")
+def test_step_settling(cases, monkeypatch, capsys, case):
+    status, figures, _ = run_post(monkeypatch, capsys, cases / case, "wake", "--start", "100e-6")
     assert status == 0
     assert figures["settle_us"] == pytest.approx(10 * math.log(100), rel=0.01)
     assert figures["final_mv"] == pytest.approx(100, abs=0.01)
 
 
-def test_dead_buffer_fails(monkeypatch, capsys):
-    status, figures, err = run_post(monkeypatch, capsys, "dead", "wake", "--start", "100e-6")
+def test_dead_buffer_fails(cases, monkeypatch, capsys):
+    status, figures, err = run_post(monkeypatch, capsys, cases / "dead", "wake", "--start", "100e-6")
     assert status != 0
     assert "settle_us" not in figures
     assert "differential output ends at 0" in err
@@ -88,9 +85,9 @@ def test_settling_swapped_edge_matches():
 
 # duty-cycled wakes
 @pytest.mark.parametrize("case", ["duty", "duty_reversed"])
-def test_duty_worst_wake(monkeypatch, capsys, case):
+def test_duty_worst_wake(cases, monkeypatch, capsys, case):
     from cases.make_cases import DUTY_CASES
-    status, figures, _ = run_post(monkeypatch, capsys, case, "duty")
+    status, figures, _ = run_post(monkeypatch, capsys, cases / case, "duty")
     assert status == 0
     assert figures["wakes"] == 3
     for k, tau in enumerate(DUTY_CASES[case]):
@@ -98,8 +95,8 @@ def test_duty_worst_wake(monkeypatch, capsys, case):
     assert figures["settle_us"] == pytest.approx(30 * math.log(100), rel=0.01)
 
 
-def test_duty_stuck_output_fails(monkeypatch, capsys):
-    status, figures, err = run_post(monkeypatch, capsys, "duty_stuck", "duty")
+def test_duty_stuck_output_fails(cases, monkeypatch, capsys):
+    status, figures, err = run_post(monkeypatch, capsys, cases / "duty_stuck", "duty")
     assert status != 0
     assert "settle_us" not in figures
     assert "wake 3" in err
@@ -115,8 +112,8 @@ def test_edges_in_order():
 
 
 # distortion and gain
-def test_tone(monkeypatch, capsys):
-    status, figures, _ = run_post(monkeypatch, capsys, "tone", "follow")
+def test_tone(cases, monkeypatch, capsys):
+    status, figures, _ = run_post(monkeypatch, capsys, cases / "tone", "follow")
     assert status == 0
     assert figures["gain_err_pct"] == pytest.approx(1.0, abs=0.02)
     expected = 20 * math.log10(math.hypot(0.01, 0.001) / 0.99)
@@ -143,23 +140,23 @@ def test_inflow_counts_outflow_as_zero(currents, total):
 
 # broken inputs
 # noise shares
-def test_noise_shares(monkeypatch, capsys):
-    status, figures, _ = run_post(monkeypatch, capsys, "shares", "noise")
+def test_noise_shares(cases, monkeypatch, capsys):
+    status, figures, _ = run_post(monkeypatch, capsys, cases / "shares", "noise")
     assert status == 0
     assert list(figures) == ["share_pct_xinput_xma1", "share_pct_xinput_xmb1"]
     assert figures["share_pct_xinput_xma1"] == pytest.approx(60, abs=0.1)
     assert figures["share_pct_xinput_xmb1"] == pytest.approx(30, abs=0.1)
 
 
-def test_truncated_raw_fails(monkeypatch, capsys):
+def test_truncated_raw_fails(cases, monkeypatch, capsys):
     with pytest.raises(raw.RawError):
-        raw.read(CASES / "truncated" / "wake.raw")
-    status, figures, err = run_post(monkeypatch, capsys, "truncated", "wake", "--start", "100e-6")
+        raw.read(cases / "truncated" / "wake.raw")
+    status, figures, err = run_post(monkeypatch, capsys, cases / "truncated", "wake", "--start", "100e-6")
     assert status != 0 and not figures
 
 
-def test_missing_raw_fails(monkeypatch, capsys):
-    status, figures, err = run_post(monkeypatch, capsys, "no_such_case", "closed_loop")
+def test_missing_raw_fails(cases, monkeypatch, capsys):
+    status, figures, err = run_post(monkeypatch, capsys, cases / "no_such_case", "closed_loop")
     assert status != 0 and not figures
     assert "no such raw file" in err
 

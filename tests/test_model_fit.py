@@ -9,7 +9,6 @@ from pbmeas import measure, raw
 from pbmodel import __main__ as bench
 from pbmodel import collect, decks, fit
 
-CASES = Path(__file__).resolve().parent / "cases"
 ROOT = Path(__file__).resolve().parent.parent
 
 
@@ -21,8 +20,8 @@ def figures_of(text):
     return figures
 
 
-def setup_of(case):
-    return bench.Setup(ROOT, ROOT / "none", ROOT / "none", CASES / case)
+def setup_of(folder):
+    return bench.Setup(ROOT, ROOT / "none", ROOT / "none", folder)
 
 
 # crossings and slopes
@@ -155,8 +154,8 @@ def test_error_refuses_zero_reference():
 
 # bandwidth comparison on written runs
 @pytest.mark.parametrize("case, model_khz", [("model_above", 22.0), ("model_below", 18.0)])
-def test_compare(capsys, case, model_khz):
-    bench.compare(setup_of(case))
+def test_compare(cases, capsys, case, model_khz):
+    bench.compare(setup_of(cases / case))
     figures = figures_of(capsys.readouterr().out)
     assert figures["transistor_bw_khz"] == pytest.approx(20.0, rel=0.01)
     assert figures["model_bw_khz"] == pytest.approx(model_khz, rel=0.01)
@@ -164,8 +163,8 @@ def test_compare(capsys, case, model_khz):
     assert figures["model_ocm_mv"] == pytest.approx(5.0, abs=1e-6)
 
 
-def test_compare_dead_transistors_leave_out_the_error(capsys):
-    bench.compare(setup_of("model_dead"))
+def test_compare_dead_transistors_leave_out_the_error(cases, capsys):
+    bench.compare(setup_of(cases / "model_dead"))
     captured = capsys.readouterr()
     figures = figures_of(captured.out)
     assert figures["model_bw_khz"] == pytest.approx(18.0, rel=0.01)
@@ -173,9 +172,9 @@ def test_compare_dead_transistors_leave_out_the_error(capsys):
     assert "transistor bandwidth not measured" in captured.err
 
 
-def test_compare_missing_run_fails():
+def test_compare_missing_run_fails(cases):
     with pytest.raises(raw.RawError):
-        bench.compare(setup_of("one_pole"))
+        bench.compare(setup_of(cases / "one_pole"))
 
 
 def test_bench_outside_signoff_fails(monkeypatch, capsys):

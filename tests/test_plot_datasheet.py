@@ -33,10 +33,10 @@ def load():
 plots = load()
 
 
-def place(run, case, bench, corner="tt", start=None):
+def place(run, source, bench, corner="tt", start=None):
     folder = run / bench / corner
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(CASES / case / f"{bench}.raw", folder)
+    shutil.copy(source / f"{bench}.raw", folder)
     (folder / "cells.spice").write_text(CELLS.format(bench=bench))
     if start is not None:
         (folder / "post.log.cmd").write_text(f"cd /x && bash -c 'python3 -m pbmeas {bench} --start {start}'\n")
@@ -76,8 +76,8 @@ def test_missing_raw_fails(tmp_path, capsys):
     assert not (tmp_path / "out" / "closed_loop.png").exists()
 
 
-def test_truncated_raw_fails(tmp_path):
-    place(tmp_path, "truncated", "wake", start="100e-6")
+def test_truncated_raw_fails(cases, tmp_path):
+    place(tmp_path, cases / "truncated", "wake", start="100e-6")
     (tmp_path / "values.csv").write_text(HEADER + "wake_time,tt,46,us,schematic\n")
     with pytest.raises(plots.InputError, match="wake.raw"):
         plots.settle_curves(tmp_path, "wake", ["tt"], tmp_path / "values.csv")
@@ -102,23 +102,23 @@ def test_values_without_header_fail(tmp_path):
         plots.read_values(values)
 
 
-def test_raw_from_another_run_fails(tmp_path):
-    place(tmp_path, "one_pole", "closed_loop")
+def test_raw_from_another_run_fails(cases, tmp_path):
+    place(tmp_path, cases / "one_pole", "closed_loop")
     (tmp_path / "values.csv").write_text(HEADER + "bandwidth,tt,15,kHz,schematic\n")
     with pytest.raises(plots.InputError, match="not come from the same run"):
         plots.closed_loop_curves(tmp_path, ["tt"], tmp_path / "values.csv")
 
 
-def test_missing_event_time_fails(tmp_path, monkeypatch, capsys):
-    folder = place(tmp_path, "rise", "wake")
+def test_missing_event_time_fails(cases, tmp_path, monkeypatch, capsys):
+    folder = place(tmp_path, cases / "rise", "wake")
     record(tmp_path, monkeypatch, capsys, folder, "wake", "settle_us", "wake_time", "tt", "--start", "100e-6")
     with pytest.raises(plots.InputError, match="post.log.cmd"):
         plots.settle_curves(tmp_path, "wake", ["tt"], tmp_path / "values.csv")
 
 
 # known answers
-def test_one_pole_bandwidth_marked(tmp_path, monkeypatch, capsys):
-    folder = place(tmp_path, "one_pole", "closed_loop")
+def test_one_pole_bandwidth_marked(cases, tmp_path, monkeypatch, capsys):
+    folder = place(tmp_path, cases / "one_pole", "closed_loop")
     record(tmp_path, monkeypatch, capsys, folder, "closed_loop", "bw_khz", "bandwidth")
     [(corner, freq, gain_db, bandwidth)] = plots.closed_loop_curves(tmp_path, ["tt"], tmp_path / "values.csv")
     assert corner == "tt"
@@ -128,9 +128,9 @@ def test_one_pole_bandwidth_marked(tmp_path, monkeypatch, capsys):
 
 
 @pytest.mark.parametrize("bench, row", [("loop_dm", "phase_margin_dm"), ("loop_cm", "phase_margin_cm")])
-def test_two_pole_margin_marked(tmp_path, monkeypatch, capsys, bench, row):
+def test_two_pole_margin_marked(cases, tmp_path, monkeypatch, capsys, bench, row):
     f_unity, margin = loop_answer()
-    folder = place(tmp_path, "two_pole", bench)
+    folder = place(tmp_path, cases / "two_pole", bench)
     record(tmp_path, monkeypatch, capsys, folder, bench, "pm_deg", row)
     [(_, freq, gain_db, phase, found_unity, found_margin)] = plots.loop_curves(
         tmp_path, bench, ["tt"], tmp_path / "values.csv")
@@ -140,8 +140,8 @@ def test_two_pole_margin_marked(tmp_path, monkeypatch, capsys, bench, row):
     assert phase[0] == pytest.approx(0, abs=10)
 
 
-def test_rise_settling_marked(tmp_path, monkeypatch, capsys):
-    folder = place(tmp_path, "rise", "wake", start="100e-6")
+def test_rise_settling_marked(cases, tmp_path, monkeypatch, capsys):
+    folder = place(tmp_path, cases / "rise", "wake", start="100e-6")
     record(tmp_path, monkeypatch, capsys, folder, "wake", "settle_us", "wake_time", "tt", "--start", "100e-6")
     [(_, time, differential, start, settle)] = plots.settle_curves(tmp_path, "wake", ["tt"], tmp_path / "values.csv")
     assert start == pytest.approx(100e-6)
@@ -180,8 +180,8 @@ def test_missing_gain_cm_fails(tmp_path, capsys):
     assert not (tmp_path / "out" / "gain_cm.png").exists()
 
 
-def test_drawn_png_is_marked(tmp_path, monkeypatch, capsys):
-    folder = place(tmp_path, "one_pole", "closed_loop")
+def test_drawn_png_is_marked(cases, tmp_path, monkeypatch, capsys):
+    folder = place(tmp_path, cases / "one_pole", "closed_loop")
     record(tmp_path, monkeypatch, capsys, folder, "closed_loop", "bw_khz", "bandwidth")
     out = tmp_path / "out"
     assert plots.main(["closed_loop", "--run", str(tmp_path), "--corners", "tt", "--out", str(out)]) == 0

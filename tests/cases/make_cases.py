@@ -1,10 +1,9 @@
 #!/usr/bin/env python3
 """Known-answer raw files"""
+import sys
 from pathlib import Path
 
 import numpy as np
-
-HERE = Path(__file__).resolve().parent
 
 # one-pole closed loop: -3 dB at 12 kHz
 BANDWIDTH = 12e3
@@ -34,29 +33,32 @@ def write(path, plotname, names, columns, is_complex=False):
              f"No. Points: {points}",
              "Variables:"]
     lines += [f"\t{k}\t{name}\t{'voltage' if k else names[0]}" for k, name in enumerate(names)]
-    lines.append("Values:")
-    for row in range(points):
-        for k, column in enumerate(columns):
-            value = column[row]
-            text = f"{value.real:.12e},{value.imag:.12e}" if is_complex else f"{value.real:.12e}"
-            lines.append(f" {row}\t{text}" if k == 0 else f"\t{text}")
+    lines.append("Binary:")
+
+    # store point by point, every vector of a point together, as ngspice does
+    if is_complex:
+        values = np.array(columns, dtype=complex).T.astype("<c16")
+    else:
+        values = np.array([np.real(column) for column in columns], dtype=float).T.astype("<f8")
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines) + "\n")
-    print(f"make_cases: {path.relative_to(HERE)}")
+    path.write_bytes(("\n".join(lines) + "\n").encode("ascii") + values.tobytes())
+    print(f"make_cases: {path.parent.name}/{path.name}")
 
 
-def main():
+def main(folder):
+    folder = Path(folder)
+
     # closed loop and loop gains
     freq = np.logspace(0, 6, 121).astype(complex)
     response = 1 / (1 + 1j * freq.real / BANDWIDTH)
-    write(HERE / "one_pole" / "closed_loop.raw", "AC Analysis", ["frequency", "outp", "outn"],
+    write(folder / "one_pole" / "closed_loop.raw", "AC Analysis", ["frequency", "outp", "outn"],
           [freq, response / 2, -response / 2], True)
     gain, p1, p2 = LOOP
     loop = gain / ((1 + 1j * freq.real / p1) * (1 + 1j * freq.real / p2))
     # feedback nodes carry 1 V each way, outputs carry -T / 2 each way
-    write(HERE / "two_pole" / "loop_dm.raw", "AC Analysis", ["frequency", "outp", "outn", "fbp", "fbn"],
+    write(folder / "two_pole" / "loop_dm.raw", "AC Analysis", ["frequency", "outp", "outn", "fbp", "fbn"],
           [freq, -loop / 2, loop / 2, 0.5 + 0 * freq, -0.5 + 0 * freq], True)
-    write(HERE / "two_pole" / "loop_cm.raw", "AC Analysis", ["frequency", "outp", "outn", "fbp", "fbn"],
+    write(folder / "two_pole" / "loop_cm.raw", "AC Analysis", ["frequency", "outp", "outn", "fbp", "fbn"],
           [freq, -loop, -loop, 1 + 0 * freq, 1 + 0 * freq], True)
 
     # rising and falling steps
@@ -67,13 +69,13 @@ def main():
     vcm = np.full_like(time, 0.4)
     vsrc = np.full_like(time, 0.59)
     names = ["time", "outp", "outn", "vcm", "vsrc", "ip", "in"]
-    write(HERE / "rise" / "wake.raw", "Transient Analysis", names,
+    write(folder / "rise" / "wake.raw", "Transient Analysis", names,
           [time, vcm + rise / 2, vcm - rise / 2, vcm, vsrc, vcm + 0.05, vcm - 0.05])
-    write(HERE / "fall" / "wake.raw", "Transient Analysis", names,
+    write(folder / "fall" / "wake.raw", "Transient Analysis", names,
           [time, vcm + fall / 2, vcm - fall / 2, vcm, vsrc, vcm + 0.05, vcm - 0.05])
 
     # a buffer that never starts: outputs held at vcm
-    write(HERE / "dead" / "wake.raw", "Transient Analysis", names,
+    write(folder / "dead" / "wake.raw", "Transient Analysis", names,
           [time, vcm, vcm, vcm, vsrc, vcm + 0.05, vcm - 0.05])
 
     # duty-cycled wakes, and one whose output keeps the old sign
@@ -96,7 +98,7 @@ def main():
             source[time >= k * period + off / 2] = sign * amplitude
             output[awake] = held * amplitude * (1 - np.exp(-(time[awake] - start) / tau))
         vcm = np.full_like(time, 0.4)
-        write(HERE / case / "duty.raw", "Transient Analysis",
+        write(folder / case / "duty.raw", "Transient Analysis",
               ["time", "outp", "outn", "vcm", "vsrc", "ip", "in", "sp", "sn", "en"],
               [time, vcm + output / 2, vcm - output / 2, vcm, vcm + 0.19, vcm + source / 4,
                vcm - source / 4, vcm + source / 2, vcm - source / 2, en])
@@ -107,7 +109,7 @@ def main():
     phase = 2 * np.pi * frequency * time
     source = level * np.sin(phase)
     output = 0.99 * level * np.sin(phase) + second * level * np.sin(2 * phase) + third * level * np.sin(3 * phase)
-    write(HERE / "tone" / "follow.raw", "Transient Analysis", ["time", "outp", "outn", "sp", "sn", "vcm"],
+    write(folder / "tone" / "follow.raw", "Transient Analysis", ["time", "outp", "outn", "sp", "sn", "vcm"],
           [time, 0.4 + output / 2, 0.4 - output / 2, 0.4 + source / 2, 0.4 - source / 2, 0.4 + 0 * time])
 
     # noise contributions of two devices and a resistor
@@ -121,7 +123,7 @@ def main():
         columns += [np.array([density]), np.array([density * 0.8]), np.array([density * 0.6])]
     names.append("onoise_r.xdut.xsource")
     columns.append(np.array([total * np.sqrt(rest)]))
-    write(HERE / "shares" / "noise.raw", "Noise Spectral Density Curves", names, columns)
+    write(folder / "shares" / "noise.raw", "Noise Spectral Density Curves", names, columns)
 
     # model and transistor buffers in one closed-loop run, 10 % apart either way
     for case, (transistor, model) in MODEL_CASES.items():
@@ -129,18 +131,20 @@ def main():
         for corner in (transistor, model):
             response = 1e-6 + 0 * freq if corner is None else 1 / (1 + 1j * freq.real / corner)
             columns += [response / 2, -response / 2]
-        write(HERE / case / "model_ac.raw", "AC Analysis", ["frequency", "outp", "outn", "outpm", "outnm"],
+        write(folder / case / "model_ac.raw", "AC Analysis", ["frequency", "outp", "outn", "outpm", "outnm"],
               columns, True)
         levels = [np.array([value]) for value in (0.0, 0.41, 0.39, 0.405, 0.405)]
-        write(HERE / case / "model_op.raw", "Operating Point", ["v-sweep", "outp", "outn", "outpm", "outnm"],
+        write(folder / case / "model_op.raw", "Operating Point", ["v-sweep", "outp", "outn", "outpm", "outnm"],
               levels)
 
     # truncated copy of the rising step
-    text = (HERE / "rise" / "wake.raw").read_text()
-    (HERE / "truncated").mkdir(exist_ok=True)
-    (HERE / "truncated" / "wake.raw").write_text(text[: len(text) * 2 // 3])
+    data = (folder / "rise" / "wake.raw").read_bytes()
+    (folder / "truncated").mkdir(exist_ok=True)
+    (folder / "truncated" / "wake.raw").write_bytes(data[: len(data) * 2 // 3])
     print("make_cases: truncated/wake.raw")
 
 
 if __name__ == "__main__":
-    main()
+    if len(sys.argv) != 2:
+        sys.exit("usage: make_cases.py FOLDER")
+    main(sys.argv[1])
