@@ -1,7 +1,11 @@
 """ngspice raw files"""
+import re
+import tempfile
+from collections import Counter
 from pathlib import Path
 
 import numpy as np
+from spicelib import RawRead, SpiceReadException
 
 
 class RawError(Exception):
@@ -22,28 +26,36 @@ class Plot:
         raise RawError(f"no vector {key} in plot {self.name}; it has {', '.join(self.names)}")
 
 
-def _header(blob, start):
-    fields, names, position = {}, [], start
-    while True:
-        end = blob.find(b"\n", position)
-        if end < 0:
-            raise RawError("header ends early")
-        line = blob[position:end].decode("ascii", "replace").rstrip("\r")
-        position = end + 1
-        if line.startswith(("Binary:", "Values:")):
-            return fields, names, line.rstrip(":"), position
-        if line.startswith("Variables:"):
-            count = int(fields["No. Variables"])
-            for _ in range(count):
-                end = blob.find(b"\n", position)
-                if end < 0:
-                    raise RawError("variable list ends early")
-                words = blob[position:end].decode("ascii").split()
-                position = end + 1
-                names.append(words[1])
-            continue
-        key, _, value = line.partition(":")
-        fields[key.strip()] = value.strip()
+# what spicelib raises on a short or garbled file
+READ_ERRORS = (SpiceReadException, ValueError, KeyError, IndexError, AssertionError, NotImplementedError)
+
+VARIABLES = re.compile(rb"^Variables:\r?\n.*?^(?:Binary|Values):", re.MULTILINE | re.DOTALL)
+VARIABLE = re.compile(rb"^\t\d+\t([^\t\r\n]+)", re.MULTILINE)
+REPEAT = re.compile(r" \d+$")
+
+
+def numbered(blob):
+    """The file's bytes with every repeat of a vector name in a plot followed by its count."""
+    def plot(variables):
+        seen = Counter()
+
+        def variable(line):
+            seen[line.group(1)] += 1
+            count = seen[line.group(1)]
+            return line.group(0) + (b" %d" % count if count > 1 else b"")
+        return VARIABLE.sub(variable, variables.group(0))
+    return VARIABLES.sub(plot, blob)
+
+
+def spicelib_plots(path):
+    plots = []
+    for plot in RawRead(path, dialect="ngspice", verbose=False).plots:
+        names = plot.get_trace_names()
+        plot.read_trace_data(names)
+        data = np.column_stack([plot.get_trace(name).data for name in names])
+        # drop the counts again; ngspice names hold no spaces
+        plots.append(Plot(plot.get_plot_name(), [REPEAT.sub("", name) for name in names], data))
+    return plots
 
 
 def read(path):
@@ -52,59 +64,29 @@ def read(path):
     if not path.is_file():
         raise RawError(f"{path}: no such raw file")
     blob = path.read_bytes()
-    plots, position = [], 0
-    while position < len(blob) and blob[position:].strip():
-        fields, names, kind, position = _header(blob, position)
-        try:
-            points = int(fields["No. Points"])
-            count = int(fields["No. Variables"])
-        except (KeyError, ValueError):
-            raise RawError(f"{path}: header has no point or variable count") from None
-        is_complex = "complex" in fields.get("Flags", "")
-        width = 2 if is_complex else 1
-        if kind == "Binary":
-            size = points * count * width * 8
-            chunk = blob[position:position + size]
-            if len(chunk) != size:
-                raise RawError(f"{path}: {len(chunk)} of {size} data bytes")
-            values = np.frombuffer(chunk, dtype="<f8").reshape(points, count * width)
-            position += size
+
+    # refuse ASCII files, because spicelib 1.6 loops forever on an ASCII file whose
+    # values run past its point count; the benches write binary, ngspice's default
+    first = re.search(rb"^(Binary|Values):\r?$", blob, re.MULTILINE)
+    if first and first.group(1) == b"Values":
+        raise RawError(f"{path}: ASCII raw file; write it in binary")
+
+    # number repeated names in a copy, because spicelib keys vectors by name and refuses a
+    # repeat; ngspice names two flicker sources of every kit MOS alike in a noise plot
+    copy = numbered(blob)
+    try:
+        if copy == blob:
+            plots = spicelib_plots(path)
         else:
-            values, position = _ascii_values(blob, position, points, count, width, path)
-        if is_complex:
-            values = values[:, 0::2] + 1j * values[:, 1::2]
-        plots.append(Plot(fields.get("Plotname", ""), names, values))
+            with tempfile.TemporaryDirectory() as folder:
+                renamed = Path(folder) / path.name
+                renamed.write_bytes(copy)
+                plots = spicelib_plots(renamed)
+    except READ_ERRORS as error:
+        raise RawError(f"{path}: {error}") from None
     if not plots:
         raise RawError(f"{path}: no plot")
     return plots
-
-
-def _ascii_values(blob, position, points, count, width, path):
-    rows = []
-    text = blob[position:].decode("ascii", "replace").splitlines(keepends=True)
-    consumed, index = 0, 0
-    for _ in range(points):
-        row = []
-        for variable in range(count):
-            while index < len(text) and not text[index].strip():
-                consumed += len(text[index])
-                index += 1
-            if index >= len(text):
-                raise RawError(f"{path}: {len(rows)} of {points} points")
-            words = text[index].split()
-            consumed += len(text[index])
-            index += 1
-            if variable == 0:
-                words = words[1:]
-            try:
-                numbers = [float(w) for w in ",".join(words).split(",") if w]
-            except ValueError:
-                raise RawError(f"{path}: unreadable value line {text[index - 1]!r}") from None
-            if len(numbers) != width:
-                raise RawError(f"{path}: expected {width} numbers in {text[index - 1]!r}")
-            row.extend(numbers)
-        rows.append(row)
-    return np.array(rows, dtype=float).reshape(points, count * width), position + consumed
 
 
 def last(path, kind=None):

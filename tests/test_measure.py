@@ -171,3 +171,24 @@ def test_binary_raw_round_trip(tmp_path):
     path.write_bytes(header.encode() + data.astype("<f8").tobytes()[:-8])
     with pytest.raises(raw.RawError):
         raw.read(path)
+
+
+def test_repeated_name_keeps_both_vectors(tmp_path):
+    data = np.array([[1e3, 0.0, 2e-14, 3e-14]])
+    header = ("Title: t\nDate: d\nPlotname: Noise Spectral Density Curves\nFlags: real\nNo. Variables: 4\n"
+              "No. Points: 1\nVariables:\n\t0\tfrequency\tfrequency\n\t1\tonoise_m1_flicker\tvoltage-density\n"
+              "\t2\tonoise_m1_flicker\tvoltage-density\n\t3\tonoise_m1\tvoltage-density\nBinary:\n")
+    path = tmp_path / "noise.raw"
+    path.write_bytes(header.encode() + data.astype("<f8").tobytes())
+    plot = raw.last(path, "noise")
+    assert plot.names == ["frequency", "onoise_m1_flicker", "onoise_m1_flicker", "onoise_m1"]
+    assert plot.data.tolist() == data.tolist()
+    assert plot["onoise_m1_flicker"].tolist() == [0.0]
+
+
+def test_ascii_raw_fails(tmp_path):
+    path = tmp_path / "a.raw"
+    path.write_text("Title: t\nDate: d\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 2\n"
+                    "No. Points: 1\nVariables:\n\t0\ttime\ttime\n\t1\tv(a)\tvoltage\nValues:\n 0\t0.0\n\t1.0\n")
+    with pytest.raises(raw.RawError, match="ASCII"):
+        raw.read(path)

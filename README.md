@@ -133,7 +133,7 @@ input pair. `make follow-cm` records the gain at input common modes of 0.36 and 
 ## Running it
 
 You need ngspice 45, xschem, Magic, Netgen, KLayout with its Python module, OpenVAF, the IHP SG13G2 PDK
-under `PDK_ROOT`, Python 3 with numpy, scipy, pytest and matplotlib, make and patch. The
+under `PDK_ROOT`, Python 3 with numpy, scipy, pytest, matplotlib and spicelib, make and patch. The
 sign-off tool `signoff` must also be installed, because the test command ends in it.
 
 The main job runs the whole buffer at tt through 1 MOhm sources into 10 pF loads, and prints
