@@ -5,19 +5,15 @@ V {}
 S {}
 E {}
 T {Bias generator} 0 -920 0 0 0.6 0.6 {}
-T {Mirrors the 40 nA bench current from ibias_int into vbn, vbp and vbpc, and sets vrc with a replica of the output stage.} 0 -860 0 0 0.3 0.3 {}
-T {reference} 330 -770 0 0 0.3 0.3 {}
+T {Passes vbn from the reference diodes on ibias_int, one pb_reference per channel, mirrors it into vbp and vbpc, and sets vrc with a replica of the output stage.} 0 -860 0 0 0.3 0.3 {}
+T {vbn pass} 330 -770 0 0 0.3 0.3 {}
 T {vbp} 830 -770 0 0 0.3 0.3 {}
 T {vbpc, wide swing} 1220 -770 0 0 0.3 0.3 {}
 T {vrc, output stage replica} 1640 -770 0 0 0.3 0.3 {}
 T {wire estimates} 2140 480 0 0 0.3 0.3 {}
 T {Triode pass, keeps the
 vbn fan-out kickback
-off the diode} 520 170 0 0 0.2 0.2 {}
-T {Reference diode, 40 nA,
-four in series of 2 units,
-2.5 um fingers like
-one unit} 520 400 0 0 0.2 0.2 {}
+off the reference diodes} 520 170 0 0 0.2 0.2 {}
 T {vbp diode, 40 nA. Two
 fingers of the ten in
 each output source.} 970 -620 0 0 0.2 0.2 {}
@@ -53,30 +49,9 @@ N 150 800 2640 800 {}
 N 420 170 420 100 {}
 N 380 200 340 200 {}
 N 420 230 420 300 {}
-N 420 300 420 330 {}
-N 380 300 420 300 {}
-N 380 300 320 300 {}
-N 380 300 380 360 {}
-N 380 360 380 450 {}
-N 380 450 380 540 {}
-N 380 540 380 630 {}
-N 420 390 420 405 {}
-N 420 405 420 420 {}
-N 420 480 420 495 {}
-N 420 495 420 510 {}
-N 420 570 420 585 {}
-N 420 585 420 600 {}
-N 420 660 420 740 {}
+N 320 300 420 300 {}
 N 420 200 425 200 {}
-N 420 360 425 360 {}
-N 420 450 425 450 {}
-N 420 540 425 540 {}
-N 420 630 425 630 {}
-N 425 200 425 360 {}
-N 425 360 425 450 {}
-N 425 450 425 540 {}
-N 425 540 425 630 {}
-N 425 630 425 800 {}
+N 425 200 425 800 {}
 N 870 -630 870 -700 {}
 N 870 -570 870 -540 {}
 N 830 -600 830 -540 {}
@@ -246,34 +221,6 @@ C {iopin.sym} 30 -340 0 0 {name=p5 lab=vrc}
 C {iopin.sym} 150 -700 0 1 {name=p6 lab=vdd}
 C {iopin.sym} 150 740 0 1 {name=p7 lab=vssf}
 C {iopin.sym} 150 800 0 1 {name=p8 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 360 0 0 {name=MR1
-model=sg13_lv_nmos
-spiceprefix=X
-w=5u
-l=10u
-ng=2
-m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 450 0 0 {name=MR2
-model=sg13_lv_nmos
-spiceprefix=X
-w=5u
-l=10u
-ng=2
-m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 540 0 0 {name=MR3
-model=sg13_lv_nmos
-spiceprefix=X
-w=5u
-l=10u
-ng=2
-m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 630 0 0 {name=MR4
-model=sg13_lv_nmos
-spiceprefix=X
-w=5u
-l=10u
-ng=2
-m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=MF
 model=sg13_lv_nmos
 spiceprefix=X
@@ -507,39 +454,36 @@ m=1}
 C {lab_pin.sym} 420 100 0 1 {name=l1 lab=vbn}
 C {lab_pin.sym} 340 200 0 0 {name=l2 lab=vdd}
 C {lab_pin.sym} 320 300 0 0 {name=l3 lab=ibias_int}
-C {lab_wire.sym} 420 405 0 0 {name=l4 lab=r1}
-C {lab_wire.sym} 420 495 0 0 {name=l5 lab=r2}
-C {lab_wire.sym} 420 585 0 0 {name=l6 lab=r3}
-C {lab_pin.sym} 930 0 0 1 {name=l7 lab=vbp}
-C {lab_pin.sym} 830 360 0 0 {name=l8 lab=vbn}
-C {lab_wire.sym} 870 405 0 0 {name=l9 lab=pn1}
-C {lab_wire.sym} 870 495 0 0 {name=l10 lab=pn2}
-C {lab_wire.sym} 870 585 0 0 {name=l11 lab=pn3}
-C {lab_wire.sym} 1320 -555 0 0 {name=l12 lab=bt1}
-C {lab_wire.sym} 1320 -465 0 0 {name=l13 lab=bt}
-C {lab_wire.sym} 1320 -375 0 0 {name=l14 lab=bc3}
-C {lab_wire.sym} 1320 -285 0 0 {name=l15 lab=bc2}
-C {lab_wire.sym} 1320 -195 0 0 {name=l16 lab=bc1}
-C {lab_pin.sym} 1380 100 0 1 {name=l17 lab=vbpc}
-C {lab_pin.sym} 1280 360 0 0 {name=l18 lab=vbn}
-C {lab_wire.sym} 1320 405 0 0 {name=l19 lab=bn1}
-C {lab_wire.sym} 1320 495 0 0 {name=l20 lab=bn2}
-C {lab_wire.sym} 1320 585 0 0 {name=l21 lab=bn3}
-C {lab_pin.sym} 1730 -600 0 0 {name=l22 lab=vbp}
-C {lab_pin.sym} 1840 -555 0 1 {name=l23 lab=vrc}
-C {lab_wire.sym} 1770 -435 0 0 {name=l24 lab=rc1}
-C {lab_wire.sym} 1770 -345 0 0 {name=l25 lab=rc2}
-C {lab_wire.sym} 1770 -255 0 0 {name=l26 lab=xr}
-C {lab_wire.sym} 1770 -135 0 0 {name=l27 lab=d1}
-C {lab_wire.sym} 1770 -45 0 0 {name=l28 lab=d2}
-C {lab_wire.sym} 1770 45 0 0 {name=l29 lab=d3}
-C {lab_wire.sym} 1770 135 0 0 {name=l30 lab=d4}
-C {lab_wire.sym} 1770 225 0 0 {name=l31 lab=d5}
-C {lab_wire.sym} 1770 315 0 0 {name=l32 lab=d6}
-C {lab_wire.sym} 1770 405 0 0 {name=l33 lab=d7}
-C {lab_wire.sym} 1770 495 0 0 {name=l34 lab=d8}
-C {lab_wire.sym} 1770 585 0 0 {name=l35 lab=d9}
-C {lab_pin.sym} 2200 560 0 0 {name=l36 lab=vbn}
-C {lab_pin.sym} 2320 560 0 0 {name=l37 lab=vbp}
-C {lab_pin.sym} 2440 560 0 0 {name=l38 lab=vbpc}
-C {lab_pin.sym} 2560 560 0 0 {name=l39 lab=vrc}
+C {lab_pin.sym} 930 0 0 1 {name=l4 lab=vbp}
+C {lab_pin.sym} 830 360 0 0 {name=l5 lab=vbn}
+C {lab_wire.sym} 870 405 0 0 {name=l6 lab=pn1}
+C {lab_wire.sym} 870 495 0 0 {name=l7 lab=pn2}
+C {lab_wire.sym} 870 585 0 0 {name=l8 lab=pn3}
+C {lab_wire.sym} 1320 -555 0 0 {name=l9 lab=bt1}
+C {lab_wire.sym} 1320 -465 0 0 {name=l10 lab=bt}
+C {lab_wire.sym} 1320 -375 0 0 {name=l11 lab=bc3}
+C {lab_wire.sym} 1320 -285 0 0 {name=l12 lab=bc2}
+C {lab_wire.sym} 1320 -195 0 0 {name=l13 lab=bc1}
+C {lab_pin.sym} 1380 100 0 1 {name=l14 lab=vbpc}
+C {lab_pin.sym} 1280 360 0 0 {name=l15 lab=vbn}
+C {lab_wire.sym} 1320 405 0 0 {name=l16 lab=bn1}
+C {lab_wire.sym} 1320 495 0 0 {name=l17 lab=bn2}
+C {lab_wire.sym} 1320 585 0 0 {name=l18 lab=bn3}
+C {lab_pin.sym} 1730 -600 0 0 {name=l19 lab=vbp}
+C {lab_pin.sym} 1840 -555 0 1 {name=l20 lab=vrc}
+C {lab_wire.sym} 1770 -435 0 0 {name=l21 lab=rc1}
+C {lab_wire.sym} 1770 -345 0 0 {name=l22 lab=rc2}
+C {lab_wire.sym} 1770 -255 0 0 {name=l23 lab=xr}
+C {lab_wire.sym} 1770 -135 0 0 {name=l24 lab=d1}
+C {lab_wire.sym} 1770 -45 0 0 {name=l25 lab=d2}
+C {lab_wire.sym} 1770 45 0 0 {name=l26 lab=d3}
+C {lab_wire.sym} 1770 135 0 0 {name=l27 lab=d4}
+C {lab_wire.sym} 1770 225 0 0 {name=l28 lab=d5}
+C {lab_wire.sym} 1770 315 0 0 {name=l29 lab=d6}
+C {lab_wire.sym} 1770 405 0 0 {name=l30 lab=d7}
+C {lab_wire.sym} 1770 495 0 0 {name=l31 lab=d8}
+C {lab_wire.sym} 1770 585 0 0 {name=l32 lab=d9}
+C {lab_pin.sym} 2200 560 0 0 {name=l33 lab=vbn}
+C {lab_pin.sym} 2320 560 0 0 {name=l34 lab=vbp}
+C {lab_pin.sym} 2440 560 0 0 {name=l35 lab=vbpc}
+C {lab_pin.sym} 2560 560 0 0 {name=l36 lab=vrc}
