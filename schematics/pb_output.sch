@@ -19,7 +19,9 @@ plate edge} 300 150 0 0 0.2 0.2 {}
 T {Source, 200 nA, ten fingers
 of the vbp diode. Short L
 keeps vbp quick to settle
-at wake.} 900 -240 0 0 0.2 0.2 {}
+at wake. Source on the
+channel's output header,
+bulk on vdd.} 900 -240 0 0 0.2 0.2 {}
 T {About 500 um of Metal2
 to the ADC input} 960 40 0 0 0.2 0.2 {}
 T {Driver, 200 nA. Vgs 0.165 V
@@ -52,7 +54,8 @@ N 480 20 480 50 {}
 N 480 110 480 140 {}
 N 620 230 620 260 {}
 N 620 260 780 260 {}
-N 780 -230 780 -380 {}
+N 780 -230 780 -260 {}
+N 780 -260 640 -260 {}
 N 780 -200 785 -200 {}
 N 785 -200 785 -380 {}
 N 740 -200 680 -200 {}
@@ -70,9 +73,10 @@ C {iopin.sym} 140 380 0 1 {name=p1 lab=in}
 C {iopin.sym} 920 0 0 0 {name=p2 lab=out}
 C {iopin.sym} 680 -200 0 1 {name=p3 lab=vbp}
 C {iopin.sym} 500 -130 0 0 {name=p4 lab=vrc}
-C {iopin.sym} 140 -380 0 1 {name=p5 lab=vdd}
-C {iopin.sym} 140 500 0 1 {name=p6 lab=vssf}
-C {iopin.sym} 140 560 0 1 {name=p7 lab=vss}
+C {iopin.sym} 640 -260 0 1 {name=p5 lab=vso}
+C {iopin.sym} 140 -380 0 1 {name=p6 lab=vdd}
+C {iopin.sym} 140 500 0 1 {name=p7 lab=vssf}
+C {iopin.sym} 140 560 0 1 {name=p8 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 760 380 0 0 {name=MD
 model=sg13_lv_nmos
 spiceprefix=X
