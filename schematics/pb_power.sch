@@ -4,100 +4,78 @@ K {}
 V {}
 S {}
 E {}
-T {Power sequencing and clamps} 0 -920 0 0 0.6 0.6 {}
-T {en switches the bias in at once through early_b and early. Once the detector sees vbn valid, enable, enable_b and release open the header, the clamps and the vcmfb seed.} 0 -860 0 0 0.3 0.3 {}
+T {Channel power switches and clamps} 0 -920 0 0 0.6 0.6 {}
+T {en switches the channel's foot switch in at once through early. Once the shared bias is valid, enable_b, enable and release open the headers, the clamps and the vcmfb seed.} 0 -860 0 0 0.3 0.3 {}
 T {early enable buffer} 380 -770 0 0 0.3 0.3 {}
-T {bias switch, vbn clamp, foot switch} 1150 -770 0 0 0.3 0.3 {}
-T {bias-valid detector} 1900 -770 0 0 0.3 0.3 {}
-T {internal enable buffer} 3050 -770 0 0 0.3 0.3 {}
-T {header} 3870 -770 0 0 0.3 0.3 {}
-T {clamps to vdd, clamps to vss, vcmfb seed} 4300 -770 0 0 0.3 0.3 {}
-T {output clamps to vcm} 5250 -770 0 0 0.3 0.3 {}
+T {foot switch} 990 -770 0 0 0.3 0.3 {}
+T {internal enable} 1380 -770 0 0 0.3 0.3 {}
+T {enable buffers} 2030 -770 0 0 0.3 0.3 {}
+T {headers} 2860 -770 0 0 0.3 0.3 {}
+T {clamps to vdd, clamps to vss, vcmfb seed} 3300 -770 0 0 0.3 0.3 {}
+T {output clamps to vcm} 4080 -770 0 0 0.3 0.3 {}
 T {MEA1 holds early_b low
 during a slow vdd ramp.
 MEA2 L = 0.2 um cuts
 its leakage 3x.} 510 -450 0 0 0.2 0.2 {}
 T {Drive the foot
 switch gate} 910 -450 0 0 0.2 0.2 {}
-T {ibias 0.37 V at slow_cold,
-0.6 nA off at fast_hot} 1360 -330 0 0 0.2 0.2 {}
-T {Discharges 7 pF
-within a few us} 1160 400 0 0 0.2 0.2 {}
-T {Foot switch, 1.3 uA,
-under 10 mV at
-slow_cold} 1420 520 0 0 0.2 0.2 {}
-T {Enables the pull-up,
-small gate load
-on early_b} 1560 -690 0 0 0.2 0.2 {}
-T {Pull-up, 14 in series
-with gates at vss,
-about 4 nA at tt} 1560 -480 0 0 0.2 0.2 {}
-T {Detector unit, four in
-series, a copy of one
-NMOS unit. Foot on vssf
-like the bias diode.} 1860 280 0 0 0.2 0.2 {}
-T {Holds sense at
-not-valid while
-en is low} 2470 -600 0 0 0.2 0.2 {}
-T {54 fF, sense tracks
-vdd during power-up} 2720 -250 0 0 0.2 0.2 {}
-T {MIA1 holds enable low
-during a slow vdd ramp.
-MIA2 L = 0.2 um cuts
-its leakage.} 3040 -400 0 0 0.2 0.2 {}
-T {96 fF, enable starts
-low during a vdd ramp} 3135 300 0 0 0.2 0.2 {}
-T {MIB1 minimum L leaks
-least. MIB2 L = 0.2 um
-cuts its leakage.} 3440 -450 0 0 0.2 0.2 {}
+T {Channel foot switch,
+1.1 uA, 3 mV at
+slow_cold. 8 um would
+raise the power-down
+current by 0.8 nA.} 1000 470 0 0 0.2 0.2 {}
+T {Internal enable from
+bias valid and the
+channel's en} 1540 -460 0 0 0.2 0.2 {}
 T {96 fF, header gate
 follows vdd during
-a ramp} 3440 -300 0 0 0.2 0.2 {}
+a ramp} 1780 -300 0 0 0.2 0.2 {}
+T {MIB1 minimum L leaks
+least. MIB2 L = 0.2 um
+cuts its leakage.} 2040 -200 0 0 0.2 0.2 {}
+T {96 fF, enable starts
+low during a vdd ramp} 2165 300 0 0 0.2 0.2 {}
 T {MIC1 has its own
 driver, keeping vcm
 leakage off enable.
 MIC2 drives the output
-clamp gates.} 3640 -450 0 0 0.2 0.2 {}
+clamp gates.} 2580 -250 0 0 0.2 0.2 {}
 T {Header, 0.75 uA, under
-10 mV at slow_cold} 3990 -650 0 0 0.2 0.2 {}
+10 mV at slow_cold} 2770 -470 0 0 0.2 0.2 {}
+T {Output header, 0.4 uA,
+1 mV at slow_cold. Opens
+the output sources in
+standby.} 3020 -470 0 0 0.2 0.2 {}
 T {Holds gca at vdd
-until enable} 4260 -490 0 0 0.2 0.2 {}
+until enable} 3260 -490 0 0 0.2 0.2 {}
 T {Holds gcb at vdd
-until enable} 4460 -490 0 0 0.2 0.2 {}
+until enable} 3460 -490 0 0 0.2 0.2 {}
 T {Holds gcc at vdd
-until enable} 4660 -490 0 0 0.2 0.2 {}
-T {Fed from early. Holds
-Rc on from en to
-enable, so Cc slows x
-from the first moment,
-and lets the Rc replica
-go dark while en is low.} 4860 -490 0 0 0.2 0.2 {}
-T {Holds vbp at vdd
-while en is low} 5060 -490 0 0 0.2 0.2 {}
+until enable} 3660 -490 0 0 0.2 0.2 {}
 T {Copy of the vbp diode fed
 from early. 40 nA into the
 CMFB diode sets vcmfb at its
 balance until enable, dark
-while en is low.} 4820 -140 0 0 0.2 0.2 {}
+while en is low.} 3820 -140 0 0 0.2 0.2 {}
 T {Opens at enable, when
 the CMFB sense pair
-takes over} 4820 -10 0 0 0.2 0.2 {}
+takes over} 3820 -10 0 0 0.2 0.2 {}
 T {Holds vcmfb at vss while
 en is low, so the steered
-loads stay off} 4820 150 0 0 0.2 0.2 {}
+loads stay off} 3820 150 0 0 0.2 0.2 {}
 T {Holds x at vss
-until enable} 4260 400 0 0 0.2 0.2 {}
+until enable} 3260 400 0 0 0.2 0.2 {}
 T {Holds y at vss
-until enable} 4460 400 0 0 0.2 0.2 {}
+until enable} 3460 400 0 0 0.2 0.2 {}
 T {Gate at 0 V, holds
 200 nA within 8 mV
-at slow_cold} 5260 -490 0 0 0.2 0.2 {}
+at slow_cold} 4160 -490 0 0 0.2 0.2 {}
 T {Gate at 0 V, holds
 200 nA within 8 mV
-at slow_cold} 5460 -490 0 0 0.2 0.2 {}
-N 150 -700 5650 -700 {}
-N 150 620 5650 620 {}
-N 150 720 5650 720 {}
+at slow_cold} 4360 -490 0 0 0.2 0.2 {}
+N 150 -700 4450 -700 {}
+N 150 620 1070 620 {}
+N 150 720 4450 720 {}
 N 420 -630 420 -645 {}
 N 420 -645 420 -700 {}
 N 420 -600 425 -600 {}
@@ -130,274 +108,157 @@ N 825 -415 820 -415 {}
 N 780 -600 780 -530 {}
 N 780 -530 780 -460 {}
 N 820 -530 880 -530 {}
-N 1270 -330 1270 -380 {}
-N 1270 -270 1270 -220 {}
-N 1270 -300 1275 -300 {}
-N 1275 -300 1275 -700 {}
-N 1270 530 1270 480 {}
-N 1270 590 1270 605 {}
-N 1270 605 1270 720 {}
-N 1270 560 1275 560 {}
-N 1275 560 1275 605 {}
-N 1275 605 1270 605 {}
-N 1470 640 1470 620 {}
-N 1470 700 1470 710 {}
-N 1470 710 1470 720 {}
-N 1470 670 1475 670 {}
-N 1475 670 1475 710 {}
-N 1475 710 1470 710 {}
-N 1820 -630 1820 -645 {}
-N 1820 -645 1820 -700 {}
-N 1820 -600 1825 -600 {}
-N 1825 -600 1825 -645 {}
-N 1825 -645 1820 -645 {}
-N 1820 -570 1820 -560 {}
-N 1820 -560 1820 -550 {}
-N 1820 -490 1820 -480 {}
-N 1820 -480 1820 -470 {}
-N 1820 -410 1820 -400 {}
-N 1820 -400 1820 -390 {}
-N 1820 -330 1820 -320 {}
-N 1820 -320 1820 -310 {}
-N 1820 -250 1820 -240 {}
-N 1820 -240 1820 -230 {}
-N 1820 -170 1820 -160 {}
-N 1820 -160 1820 -150 {}
-N 1820 -90 1820 -80 {}
-N 1820 -80 1820 -70 {}
-N 1780 -520 1780 -440 {}
-N 1780 -440 1780 -360 {}
-N 1780 -360 1780 -280 {}
-N 1780 -280 1780 -200 {}
-N 1780 -200 1780 -120 {}
-N 1780 -120 1780 -40 {}
-N 1780 -40 1780 20 {}
-N 1820 -520 1825 -520 {}
-N 1820 -440 1825 -440 {}
-N 1820 -360 1825 -360 {}
-N 1820 -280 1825 -280 {}
-N 1820 -200 1825 -200 {}
-N 1820 -120 1825 -120 {}
-N 1820 -40 1825 -40 {}
-N 1825 -40 1825 -120 {}
-N 1825 -120 1825 -200 {}
-N 1825 -200 1825 -280 {}
-N 1825 -280 1825 -360 {}
-N 1825 -360 1825 -440 {}
-N 1825 -440 1825 -520 {}
-N 1825 -520 1825 -600 {}
-N 1820 -10 1820 30 {}
-N 1820 30 1910 30 {}
-N 1910 30 2000 30 {}
-N 2000 30 2000 -580 {}
-N 2000 -580 2120 -580 {}
-N 2120 -580 2120 -550 {}
-N 2120 -490 2120 -480 {}
-N 2120 -480 2120 -470 {}
-N 2120 -410 2120 -400 {}
-N 2120 -400 2120 -390 {}
-N 2120 -330 2120 -320 {}
-N 2120 -320 2120 -310 {}
-N 2120 -250 2120 -240 {}
-N 2120 -240 2120 -230 {}
-N 2120 -170 2120 -160 {}
-N 2120 -160 2120 -150 {}
-N 2120 -90 2120 -80 {}
-N 2120 -80 2120 -70 {}
-N 2080 -520 2080 -440 {}
-N 2080 -440 2080 -360 {}
-N 2080 -360 2080 -280 {}
-N 2080 -280 2080 -200 {}
-N 2080 -200 2080 -120 {}
-N 2080 -120 2080 -40 {}
-N 2080 -40 2080 20 {}
-N 2120 -520 2125 -520 {}
-N 2120 -440 2125 -440 {}
-N 2120 -360 2125 -360 {}
-N 2120 -280 2125 -280 {}
-N 2120 -200 2125 -200 {}
-N 2120 -120 2125 -120 {}
-N 2120 -40 2125 -40 {}
-N 2125 -40 2125 -120 {}
-N 2125 -120 2125 -200 {}
-N 2125 -200 2125 -280 {}
-N 2125 -280 2125 -360 {}
-N 2125 -360 2125 -440 {}
-N 2125 -440 2125 -520 {}
-N 2125 -520 2125 -700 {}
-N 2120 -10 2120 60 {}
-N 2120 60 2120 210 {}
-N 2120 60 2270 60 {}
-N 2270 60 2370 60 {}
-N 2370 60 2700 60 {}
-N 2700 60 2980 60 {}
-N 2120 270 2120 280 {}
-N 2120 280 2120 290 {}
-N 2120 350 2120 360 {}
-N 2120 360 2120 370 {}
-N 2120 430 2120 440 {}
-N 2120 440 2120 450 {}
-N 2120 510 2120 620 {}
-N 2080 240 2080 320 {}
-N 2080 320 2080 400 {}
-N 2080 400 2080 480 {}
-N 2120 240 2125 240 {}
-N 2120 320 2125 320 {}
-N 2120 400 2125 400 {}
-N 2120 480 2125 480 {}
-N 2125 240 2125 320 {}
-N 2125 320 2125 400 {}
-N 2125 400 2125 480 {}
-N 2125 480 2125 720 {}
-N 2370 -630 2370 -645 {}
-N 2370 -645 2370 -700 {}
-N 2370 -600 2375 -600 {}
-N 2375 -600 2375 -645 {}
-N 2375 -645 2370 -645 {}
-N 2370 -570 2370 60 {}
-N 2700 -330 2700 -700 {}
-N 2700 -270 2700 60 {}
-N 3020 -40 3020 -55 {}
-N 3020 -55 3020 -700 {}
-N 3020 -10 3025 -10 {}
-N 3025 -10 3025 -55 {}
-N 3025 -55 3020 -55 {}
-N 3020 20 3020 60 {}
-N 3020 60 3020 100 {}
-N 3020 160 3020 175 {}
-N 3020 175 3020 720 {}
-N 3020 130 3025 130 {}
-N 3025 130 3025 175 {}
-N 3025 175 3020 175 {}
-N 2980 -10 2980 60 {}
-N 2980 60 2980 130 {}
-N 3020 60 3120 60 {}
-N 3120 60 3200 60 {}
-N 3200 60 3280 60 {}
-N 3120 60 3120 220 {}
-N 3120 280 3120 720 {}
-N 3320 -40 3320 -55 {}
-N 3320 -55 3320 -700 {}
-N 3320 -10 3325 -10 {}
-N 3325 -10 3325 -55 {}
-N 3325 -55 3320 -55 {}
-N 3320 20 3320 60 {}
-N 3320 60 3320 100 {}
-N 3320 160 3320 175 {}
-N 3320 175 3320 720 {}
-N 3320 130 3325 130 {}
-N 3325 130 3325 175 {}
-N 3325 175 3320 175 {}
-N 3280 -10 3280 60 {}
-N 3280 60 3280 130 {}
-N 3320 60 3420 60 {}
-N 3420 60 3500 60 {}
-N 3500 60 3580 60 {}
-N 3420 60 3420 -120 {}
-N 3420 -180 3420 -700 {}
-N 3620 -40 3620 -55 {}
-N 3620 -55 3620 -700 {}
-N 3620 -10 3625 -10 {}
-N 3625 -10 3625 -55 {}
-N 3625 -55 3620 -55 {}
-N 3620 20 3620 60 {}
-N 3620 60 3620 100 {}
-N 3620 160 3620 175 {}
-N 3620 175 3620 720 {}
-N 3620 130 3625 130 {}
-N 3625 130 3625 175 {}
-N 3625 175 3620 175 {}
-N 3580 -10 3580 60 {}
-N 3580 60 3580 130 {}
-N 3620 60 3700 60 {}
-N 3920 -630 3920 -645 {}
-N 3920 -645 3920 -700 {}
-N 3920 -600 3925 -600 {}
-N 3925 -600 3925 -645 {}
-N 3925 -645 3920 -645 {}
-N 3920 -570 3920 -520 {}
-N 4320 -630 4320 -645 {}
-N 4320 -645 4320 -700 {}
-N 4320 -600 4325 -600 {}
-N 4325 -600 4325 -645 {}
-N 4325 -645 4320 -645 {}
-N 4320 -570 4320 -520 {}
-N 4520 -630 4520 -645 {}
-N 4520 -645 4520 -700 {}
-N 4520 -600 4525 -600 {}
-N 4525 -600 4525 -645 {}
-N 4525 -645 4520 -645 {}
-N 4520 -570 4520 -520 {}
-N 4720 -630 4720 -645 {}
-N 4720 -645 4720 -700 {}
-N 4720 -600 4725 -600 {}
-N 4725 -600 4725 -645 {}
-N 4725 -645 4720 -645 {}
-N 4720 -570 4720 -520 {}
-N 4920 -630 4920 -660 {}
-N 4920 -600 4925 -600 {}
-N 4925 -600 4925 -700 {}
-N 4920 -570 4920 -520 {}
-N 5120 -630 5120 -645 {}
-N 5120 -645 5120 -700 {}
-N 5120 -600 5125 -600 {}
-N 5125 -600 5125 -645 {}
-N 5125 -645 5120 -645 {}
-N 5120 -570 5120 -520 {}
-N 4320 530 4320 480 {}
-N 4320 590 4320 605 {}
-N 4320 605 4320 720 {}
-N 4320 560 4325 560 {}
-N 4325 560 4325 605 {}
-N 4325 605 4320 605 {}
-N 4520 530 4520 480 {}
-N 4520 590 4520 605 {}
-N 4520 605 4520 720 {}
-N 4520 560 4525 560 {}
-N 4525 560 4525 605 {}
-N 4525 605 4520 605 {}
-N 4720 -130 4720 -170 {}
-N 4720 -70 4720 -40 {}
-N 4720 -40 4720 -10 {}
-N 4720 50 4720 100 {}
-N 4720 100 4720 150 {}
-N 4720 100 4800 100 {}
-N 4720 210 4720 225 {}
-N 4720 225 4720 720 {}
-N 4720 -100 4725 -100 {}
-N 4720 20 4725 20 {}
-N 4725 20 4725 -100 {}
-N 4725 -100 4725 -140 {}
-N 4720 180 4725 180 {}
-N 4725 180 4725 225 {}
-N 4725 225 4720 225 {}
-N 5320 -630 5320 -660 {}
-N 5320 -600 5325 -600 {}
-N 5325 -600 5325 -700 {}
-N 5320 -570 5320 -520 {}
-N 5520 -630 5520 -660 {}
-N 5520 -600 5525 -600 {}
-N 5525 -600 5525 -700 {}
-N 5520 -570 5520 -520 {}
+N 1070 640 1070 620 {}
+N 1070 700 1070 710 {}
+N 1070 710 1070 720 {}
+N 1070 670 1075 670 {}
+N 1075 670 1075 710 {}
+N 1075 710 1070 710 {}
+N 1420 -630 1420 -645 {}
+N 1420 -645 1420 -700 {}
+N 1420 -600 1425 -600 {}
+N 1425 -600 1425 -645 {}
+N 1425 -645 1420 -645 {}
+N 1620 -630 1620 -645 {}
+N 1620 -645 1620 -700 {}
+N 1620 -600 1625 -600 {}
+N 1625 -600 1625 -645 {}
+N 1625 -645 1620 -645 {}
+N 1420 -570 1420 -520 {}
+N 1420 -520 1520 -520 {}
+N 1620 -570 1620 -520 {}
+N 1620 -520 1520 -520 {}
+N 1520 -520 1520 60 {}
+N 1520 60 1520 100 {}
+N 1520 160 1520 180 {}
+N 1520 180 1520 200 {}
+N 1520 260 1520 275 {}
+N 1520 275 1520 720 {}
+N 1520 130 1525 130 {}
+N 1525 130 1525 230 {}
+N 1525 230 1525 275 {}
+N 1525 275 1520 275 {}
+N 1520 230 1525 230 {}
+N 1520 60 1760 60 {}
+N 1760 60 1980 60 {}
+N 1760 60 1760 -120 {}
+N 1760 -180 1760 -700 {}
+N 2020 -40 2020 -55 {}
+N 2020 -55 2020 -700 {}
+N 2020 -10 2025 -10 {}
+N 2025 -10 2025 -55 {}
+N 2025 -55 2020 -55 {}
+N 2020 160 2020 175 {}
+N 2020 175 2020 720 {}
+N 2020 130 2025 130 {}
+N 2025 130 2025 175 {}
+N 2025 175 2020 175 {}
+N 1980 -10 1980 60 {}
+N 1980 60 1980 130 {}
+N 2020 20 2020 60 {}
+N 2020 60 2020 100 {}
+N 2020 60 2150 60 {}
+N 2150 60 2230 60 {}
+N 2150 60 2150 220 {}
+N 2150 280 2150 720 {}
+N 2560 -40 2560 -55 {}
+N 2560 -55 2560 -700 {}
+N 2560 -10 2565 -10 {}
+N 2565 -10 2565 -55 {}
+N 2565 -55 2560 -55 {}
+N 2560 160 2560 175 {}
+N 2560 175 2560 720 {}
+N 2560 130 2565 130 {}
+N 2565 130 2565 175 {}
+N 2565 175 2560 175 {}
+N 2520 -10 2520 60 {}
+N 2520 60 2520 130 {}
+N 2460 60 2520 60 {}
+N 2560 20 2560 60 {}
+N 2560 60 2560 100 {}
+N 2560 60 2640 60 {}
+N 2820 -630 2820 -645 {}
+N 2820 -645 2820 -700 {}
+N 2820 -600 2825 -600 {}
+N 2825 -600 2825 -645 {}
+N 2825 -645 2820 -645 {}
+N 2820 -570 2820 -520 {}
+N 3070 -630 3070 -645 {}
+N 3070 -645 3070 -700 {}
+N 3070 -600 3075 -600 {}
+N 3075 -600 3075 -645 {}
+N 3075 -645 3070 -645 {}
+N 3070 -570 3070 -520 {}
+N 3320 -630 3320 -645 {}
+N 3320 -645 3320 -700 {}
+N 3320 -600 3325 -600 {}
+N 3325 -600 3325 -645 {}
+N 3325 -645 3320 -645 {}
+N 3320 -570 3320 -520 {}
+N 3520 -630 3520 -645 {}
+N 3520 -645 3520 -700 {}
+N 3520 -600 3525 -600 {}
+N 3525 -600 3525 -645 {}
+N 3525 -645 3520 -645 {}
+N 3520 -570 3520 -520 {}
+N 3720 -630 3720 -645 {}
+N 3720 -645 3720 -700 {}
+N 3720 -600 3725 -600 {}
+N 3725 -600 3725 -645 {}
+N 3725 -645 3720 -645 {}
+N 3720 -570 3720 -520 {}
+N 3320 590 3320 605 {}
+N 3320 605 3320 720 {}
+N 3320 560 3325 560 {}
+N 3325 560 3325 605 {}
+N 3325 605 3320 605 {}
+N 3320 530 3320 480 {}
+N 3520 590 3520 605 {}
+N 3520 605 3520 720 {}
+N 3520 560 3525 560 {}
+N 3525 560 3525 605 {}
+N 3525 605 3520 605 {}
+N 3520 530 3520 480 {}
+N 3720 210 3720 225 {}
+N 3720 225 3720 720 {}
+N 3720 180 3725 180 {}
+N 3725 180 3725 225 {}
+N 3725 225 3720 225 {}
+N 3720 -130 3720 -170 {}
+N 3720 -100 3725 -100 {}
+N 3720 20 3725 20 {}
+N 3725 20 3725 -100 {}
+N 3725 -100 3725 -140 {}
+N 3720 -70 3720 -40 {}
+N 3720 -40 3720 -10 {}
+N 3720 50 3720 100 {}
+N 3720 100 3720 150 {}
+N 3720 100 3800 100 {}
+N 4220 -630 4220 -660 {}
+N 4220 -600 4225 -600 {}
+N 4225 -600 4225 -700 {}
+N 4220 -570 4220 -520 {}
+N 4420 -630 4420 -660 {}
+N 4420 -600 4425 -600 {}
+N 4425 -600 4425 -700 {}
+N 4420 -570 4420 -520 {}
 C {iopin.sym} 30 -600 0 0 {name=p1 lab=en}
-C {iopin.sym} 30 -560 0 0 {name=p2 lab=ibias}
-C {iopin.sym} 30 -520 0 0 {name=p3 lab=ibias_int}
-C {iopin.sym} 30 -480 0 0 {name=p4 lab=vbn}
-C {iopin.sym} 30 -440 0 0 {name=p5 lab=vbp}
-C {iopin.sym} 30 -400 0 0 {name=p6 lab=vrc}
-C {iopin.sym} 30 -360 0 0 {name=p7 lab=vsrc}
-C {iopin.sym} 150 620 0 1 {name=p8 lab=vssf}
-C {iopin.sym} 30 -320 0 0 {name=p9 lab=gca}
-C {iopin.sym} 30 -280 0 0 {name=p10 lab=gcb}
-C {iopin.sym} 30 -240 0 0 {name=p11 lab=gcc}
-C {iopin.sym} 30 -200 0 0 {name=p12 lab=x}
-C {iopin.sym} 30 -160 0 0 {name=p13 lab=y}
-C {iopin.sym} 30 -120 0 0 {name=p14 lab=vcmfb}
-C {iopin.sym} 30 -80 0 0 {name=p15 lab=outp}
-C {iopin.sym} 30 -40 0 0 {name=p16 lab=outn}
-C {iopin.sym} 30 0 0 0 {name=p17 lab=vcm}
-C {iopin.sym} 150 -700 0 1 {name=p18 lab=vdd}
-C {iopin.sym} 150 720 0 1 {name=p19 lab=vss}
+C {iopin.sym} 30 -560 0 0 {name=p2 lab=valid}
+C {iopin.sym} 30 -520 0 0 {name=p3 lab=vbp}
+C {iopin.sym} 30 -480 0 0 {name=p4 lab=vsrc}
+C {iopin.sym} 30 -440 0 0 {name=p5 lab=vso}
+C {iopin.sym} 150 620 0 1 {name=p6 lab=vssf}
+C {iopin.sym} 30 -400 0 0 {name=p7 lab=gca}
+C {iopin.sym} 30 -360 0 0 {name=p8 lab=gcb}
+C {iopin.sym} 30 -320 0 0 {name=p9 lab=gcc}
+C {iopin.sym} 30 -280 0 0 {name=p10 lab=x}
+C {iopin.sym} 30 -240 0 0 {name=p11 lab=y}
+C {iopin.sym} 30 -200 0 0 {name=p12 lab=vcmfb}
+C {iopin.sym} 30 -160 0 0 {name=p13 lab=outp}
+C {iopin.sym} 30 -120 0 0 {name=p14 lab=outn}
+C {iopin.sym} 30 -80 0 0 {name=p15 lab=vcm}
+C {iopin.sym} 150 -700 0 1 {name=p16 lab=vdd}
+C {iopin.sym} 150 720 0 1 {name=p17 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 -460 0 0 {name=MEA1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -426,312 +287,159 @@ w=0.6u
 l=0.2u
 ng=1
 m=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1250 -300 0 0 {name=MSW
-model=sg13_lv_pmos
+C {sg13g2_pr/sg13_lv_nmos.sym} 1050 670 0 0 {name=MFT
+model=sg13_lv_nmos
 spiceprefix=X
 w=4u
-l=0.5u
-ng=1
-m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1250 560 0 0 {name=MCN
-model=sg13_lv_nmos
-spiceprefix=X
-w=0.3u
 l=0.13u
 ng=1
 m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1450 670 0 0 {name=MFT
-model=sg13_lv_nmos
-spiceprefix=X
-w=2u
-l=0.13u
-ng=1
-m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 240 0 0 {name=MDU1
-model=sg13_lv_nmos
-spiceprefix=X
-w=2.5u
-l=10u
-ng=1
-m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 320 0 0 {name=MDU2
-model=sg13_lv_nmos
-spiceprefix=X
-w=2.5u
-l=10u
-ng=1
-m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 400 0 0 {name=MDU3
-model=sg13_lv_nmos
-spiceprefix=X
-w=2.5u
-l=10u
-ng=1
-m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 480 0 0 {name=MDU4
-model=sg13_lv_nmos
-spiceprefix=X
-w=2.5u
-l=10u
-ng=1
-m=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -600 0 0 {name=MDS
-model=sg13_lv_pmos
-spiceprefix=X
-w=0.15u
-l=0.2u
-ng=1
-m=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -520 0 0 {name=MDP1
-model=sg13_lv_pmos
-spiceprefix=X
-w=0.15u
-l=10u
-ng=1
-m=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -440 0 0 {name=MDP2
-model=sg13_lv_pmos
-spiceprefix=X
-w=0.15u
-l=10u
-ng=1
-m=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -360 0 0 {name=MDP3
-model=sg13_lv_pmos
-spiceprefix=X
-w=0.15u
-l=10u
-ng=1
-m=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -280 0 0 {name=MDP4
-model=sg13_lv_pmos
-spiceprefix=X
-w=0.15u
-l=10u
-ng=1
-m=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -200 0 0 {name=MDP5
-model=sg13_lv_pmos
-spiceprefix=X
-w=0.15u
-l=10u
-ng=1
-m=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -120 0 0 {name=MDP6
-model=sg13_lv_pmos
-spiceprefix=X
-w=0.15u
-l=10u
-ng=1
-m=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -40 0 0 {name=MDP7
-model=sg13_lv_pmos
-spiceprefix=X
-w=0.15u
-l=10u
-ng=1
-m=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -520 0 0 {name=MDP8
-model=sg13_lv_pmos
-spiceprefix=X
-w=0.15u
-l=10u
-ng=1
-m=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -440 0 0 {name=MDP9
-model=sg13_lv_pmos
-spiceprefix=X
-w=0.15u
-l=10u
-ng=1
-m=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -360 0 0 {name=MDP10
-model=sg13_lv_pmos
-spiceprefix=X
-w=0.15u
-l=10u
-ng=1
-m=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -280 0 0 {name=MDP11
-model=sg13_lv_pmos
-spiceprefix=X
-w=0.15u
-l=10u
-ng=1
-m=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -200 0 0 {name=MDP12
-model=sg13_lv_pmos
-spiceprefix=X
-w=0.15u
-l=10u
-ng=1
-m=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -120 0 0 {name=MDP13
-model=sg13_lv_pmos
-spiceprefix=X
-w=0.15u
-l=10u
-ng=1
-m=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -40 0 0 {name=MDP14
-model=sg13_lv_pmos
-spiceprefix=X
-w=0.15u
-l=10u
-ng=1
-m=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2350 -600 0 0 {name=MDR
-model=sg13_lv_pmos
-spiceprefix=X
-w=0.3u
-l=0.2u
-ng=1
-m=1}
-C {sg13g2_pr/cap_cmim.sym} 2700 -300 2 0 {name=CDC
-model=cap_cmim
-spiceprefix=X
-w=6u
-l=6u
-m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 130 0 0 {name=MIA1
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 130 0 0 {name=MNA1
 model=sg13_lv_nmos
 spiceprefix=X
 w=1u
 l=0.13u
 ng=1
 m=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -10 0 0 {name=MIA2
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 230 0 0 {name=MNA2
+model=sg13_lv_nmos
+spiceprefix=X
+w=1u
+l=0.13u
+ng=1
+m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -600 0 0 {name=MNA3
 model=sg13_lv_pmos
 spiceprefix=X
 w=0.6u
 l=0.2u
 ng=1
 m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3300 130 0 0 {name=MIB1
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -600 0 0 {name=MNA4
+model=sg13_lv_pmos
+spiceprefix=X
+w=0.6u
+l=0.2u
+ng=1
+m=1}
+C {sg13g2_pr/cap_cmim.sym} 1760 -150 2 0 {name=CENB
+model=cap_cmim
+spiceprefix=X
+w=8u
+l=8u
+m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 130 0 0 {name=MIB1
 model=sg13_lv_nmos
 spiceprefix=X
 w=0.3u
 l=0.13u
 ng=1
 m=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3300 -10 0 0 {name=MIB2
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -10 0 0 {name=MIB2
 model=sg13_lv_pmos
 spiceprefix=X
 w=0.6u
 l=0.2u
 ng=1
 m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3600 130 0 0 {name=MIC1
+C {sg13g2_pr/cap_cmim.sym} 2150 250 0 0 {name=CEN
+model=cap_cmim
+spiceprefix=X
+w=8u
+l=8u
+m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2540 130 0 0 {name=MIC1
 model=sg13_lv_nmos
 spiceprefix=X
 w=0.3u
 l=0.13u
 ng=1
 m=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -10 0 0 {name=MIC2
+C {sg13g2_pr/sg13_lv_pmos.sym} 2540 -10 0 0 {name=MIC2
 model=sg13_lv_pmos
 spiceprefix=X
 w=0.6u
 l=0.2u
 ng=1
 m=1}
-C {sg13g2_pr/cap_cmim.sym} 3120 250 0 0 {name=CEN
-model=cap_cmim
-spiceprefix=X
-w=8u
-l=8u
-m=1}
-C {sg13g2_pr/cap_cmim.sym} 3420 -150 2 0 {name=CENB
-model=cap_cmim
-spiceprefix=X
-w=8u
-l=8u
-m=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3900 -600 0 0 {name=MHD
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -600 0 0 {name=MHD
 model=sg13_lv_pmos
 spiceprefix=X
 w=4u
 l=0.2u
 ng=1
 m=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4300 -600 0 0 {name=MKGCA
+C {sg13g2_pr/sg13_lv_pmos.sym} 3050 -600 0 0 {name=MHO
+model=sg13_lv_pmos
+spiceprefix=X
+w=4u
+l=0.2u
+ng=1
+m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3300 -600 0 0 {name=MKGCA
 model=sg13_lv_pmos
 spiceprefix=X
 w=0.3u
 l=0.2u
 ng=1
 m=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4500 -600 0 0 {name=MKGCB
+C {sg13g2_pr/sg13_lv_pmos.sym} 3500 -600 0 0 {name=MKGCB
 model=sg13_lv_pmos
 spiceprefix=X
 w=0.3u
 l=0.2u
 ng=1
 m=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4700 -600 0 0 {name=MKGCC
+C {sg13g2_pr/sg13_lv_pmos.sym} 3700 -600 0 0 {name=MKGCC
 model=sg13_lv_pmos
 spiceprefix=X
 w=0.3u
 l=0.2u
 ng=1
 m=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4900 -600 0 0 {name=MKVRC
-model=sg13_lv_pmos
-spiceprefix=X
-w=0.3u
-l=0.2u
-ng=1
-m=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5100 -600 0 0 {name=MKVBP
-model=sg13_lv_pmos
-spiceprefix=X
-w=0.3u
-l=0.2u
-ng=1
-m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4300 560 0 0 {name=MKX
+C {sg13g2_pr/sg13_lv_nmos.sym} 3300 560 0 0 {name=MKX
 model=sg13_lv_nmos
 spiceprefix=X
 w=0.3u
 l=0.13u
 ng=1
 m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4500 560 0 0 {name=MKY
+C {sg13g2_pr/sg13_lv_nmos.sym} 3500 560 0 0 {name=MKY
 model=sg13_lv_nmos
 spiceprefix=X
 w=0.3u
 l=0.13u
 ng=1
 m=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4700 -100 0 0 {name=MKCS
+C {sg13g2_pr/sg13_lv_pmos.sym} 3700 -100 0 0 {name=MKCS
 model=sg13_lv_pmos
 spiceprefix=X
 w=2u
 l=2.5u
 ng=2
 m=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4700 20 0 0 {name=MKCW
+C {sg13g2_pr/sg13_lv_pmos.sym} 3700 20 0 0 {name=MKCW
 model=sg13_lv_pmos
 spiceprefix=X
 w=0.3u
 l=0.2u
 ng=1
 m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4700 180 0 0 {name=MKCG
+C {sg13g2_pr/sg13_lv_nmos.sym} 3700 180 0 0 {name=MKCG
 model=sg13_lv_nmos
 spiceprefix=X
 w=0.3u
 l=0.13u
 ng=1
 m=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5300 -600 0 0 {name=MKOUTP
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -600 0 0 {name=MKOUTP
 model=sg13_lv_pmos
 spiceprefix=X
 w=20u
 l=0.5u
 ng=2
 m=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5500 -600 0 0 {name=MKOUTN
+C {sg13g2_pr/sg13_lv_pmos.sym} 4400 -600 0 0 {name=MKOUTN
 model=sg13_lv_pmos
 spiceprefix=X
 w=20u
@@ -741,65 +449,40 @@ m=1}
 C {lab_pin.sym} 320 -530 0 0 {name=l1 lab=en}
 C {lab_wire.sym} 500 -530 0 0 {name=l2 lab=early_b}
 C {lab_pin.sym} 880 -530 0 1 {name=l3 lab=early}
-C {lab_pin.sym} 1270 -380 0 0 {name=l4 lab=ibias}
-C {lab_pin.sym} 1270 -220 0 1 {name=l5 lab=ibias_int}
-C {lab_pin.sym} 1230 -300 0 0 {name=l6 lab=early_b}
-C {lab_pin.sym} 1270 480 0 1 {name=l7 lab=vbn}
-C {lab_pin.sym} 1230 560 0 0 {name=l8 lab=early_b}
-C {lab_pin.sym} 1430 670 0 0 {name=l9 lab=early}
-C {lab_pin.sym} 1780 -600 0 0 {name=l10 lab=early_b}
-C {lab_wire.sym} 1820 -560 0 0 {name=l11 lab=pull0}
-C {lab_wire.sym} 1820 -480 0 0 {name=l12 lab=pull1}
-C {lab_wire.sym} 1820 -400 0 0 {name=l13 lab=pull2}
-C {lab_wire.sym} 1820 -320 0 0 {name=l14 lab=pull3}
-C {lab_wire.sym} 1820 -240 0 0 {name=l15 lab=pull4}
-C {lab_wire.sym} 1820 -160 0 0 {name=l16 lab=pull5}
-C {lab_wire.sym} 1820 -80 0 0 {name=l17 lab=pull6}
-C {lab_pin.sym} 1780 20 0 0 {name=l18 lab=vss}
-C {lab_wire.sym} 1910 30 0 0 {name=l19 lab=pull7}
-C {lab_wire.sym} 2120 -480 0 0 {name=l20 lab=pull8}
-C {lab_wire.sym} 2120 -400 0 0 {name=l21 lab=pull9}
-C {lab_wire.sym} 2120 -320 0 0 {name=l22 lab=pull10}
-C {lab_wire.sym} 2120 -240 0 0 {name=l23 lab=pull11}
-C {lab_wire.sym} 2120 -160 0 0 {name=l24 lab=pull12}
-C {lab_wire.sym} 2120 -80 0 0 {name=l25 lab=pull13}
-C {lab_pin.sym} 2080 20 0 0 {name=l26 lab=vss}
-C {lab_wire.sym} 2270 60 0 0 {name=l27 lab=sense}
-C {lab_wire.sym} 2120 280 0 0 {name=l28 lab=unit1}
-C {lab_wire.sym} 2120 360 0 0 {name=l29 lab=unit2}
-C {lab_wire.sym} 2120 440 0 0 {name=l30 lab=unit3}
-C {lab_pin.sym} 2080 240 0 0 {name=l31 lab=vbn}
-C {lab_pin.sym} 2330 -600 0 0 {name=l32 lab=early}
-C {lab_wire.sym} 3200 60 0 0 {name=l33 lab=enable}
-C {lab_wire.sym} 3500 60 0 0 {name=l34 lab=enable_b}
-C {lab_pin.sym} 3700 60 0 1 {name=l35 lab=release}
-C {lab_pin.sym} 3920 -520 0 1 {name=l36 lab=vsrc}
-C {lab_pin.sym} 3880 -600 0 0 {name=l37 lab=enable_b}
-C {lab_pin.sym} 4280 -600 0 0 {name=l38 lab=enable}
-C {lab_pin.sym} 4320 -520 0 1 {name=l39 lab=gca}
-C {lab_pin.sym} 4480 -600 0 0 {name=l40 lab=enable}
-C {lab_pin.sym} 4520 -520 0 1 {name=l41 lab=gcb}
-C {lab_pin.sym} 4680 -600 0 0 {name=l42 lab=enable}
-C {lab_pin.sym} 4720 -520 0 1 {name=l43 lab=gcc}
-C {lab_pin.sym} 4880 -600 0 0 {name=l44 lab=enable}
-C {lab_pin.sym} 4920 -660 0 0 {name=l45 lab=early}
-C {lab_pin.sym} 4920 -520 0 1 {name=l46 lab=vrc}
-C {lab_pin.sym} 5080 -600 0 0 {name=l47 lab=early}
-C {lab_pin.sym} 5120 -520 0 1 {name=l48 lab=vbp}
-C {lab_pin.sym} 4280 560 0 0 {name=l49 lab=enable_b}
-C {lab_pin.sym} 4320 480 0 1 {name=l50 lab=x}
-C {lab_pin.sym} 4480 560 0 0 {name=l51 lab=enable_b}
-C {lab_pin.sym} 4520 480 0 1 {name=l52 lab=y}
-C {lab_pin.sym} 4720 -170 0 0 {name=l53 lab=early}
-C {lab_pin.sym} 4725 -140 0 1 {name=l54 lab=vdd}
-C {lab_pin.sym} 4680 -100 0 0 {name=l55 lab=vbp}
-C {lab_wire.sym} 4720 -40 0 0 {name=l56 lab=vseed}
-C {lab_pin.sym} 4680 20 0 0 {name=l57 lab=enable}
-C {lab_pin.sym} 4800 100 0 1 {name=l58 lab=vcmfb}
-C {lab_pin.sym} 4680 180 0 0 {name=l59 lab=early_b}
-C {lab_pin.sym} 5320 -660 0 0 {name=l60 lab=vcm}
-C {lab_pin.sym} 5280 -600 0 0 {name=l61 lab=release}
-C {lab_pin.sym} 5320 -520 0 1 {name=l62 lab=outp}
-C {lab_pin.sym} 5520 -660 0 0 {name=l63 lab=vcm}
-C {lab_pin.sym} 5480 -600 0 0 {name=l64 lab=release}
-C {lab_pin.sym} 5520 -520 0 1 {name=l65 lab=outn}
+C {lab_pin.sym} 1030 670 0 0 {name=l4 lab=early}
+C {lab_pin.sym} 1380 -600 0 0 {name=l5 lab=valid}
+C {lab_pin.sym} 1580 -600 0 0 {name=l6 lab=early}
+C {lab_pin.sym} 1480 130 0 0 {name=l7 lab=valid}
+C {lab_pin.sym} 1480 230 0 0 {name=l8 lab=early}
+C {lab_wire.sym} 1520 180 0 0 {name=l9 lab=nand1}
+C {lab_wire.sym} 1620 60 0 0 {name=l10 lab=enable_b}
+C {lab_pin.sym} 2230 60 0 1 {name=l11 lab=enable}
+C {lab_pin.sym} 2460 60 0 0 {name=l12 lab=enable_b}
+C {lab_pin.sym} 2640 60 0 1 {name=l13 lab=release}
+C {lab_pin.sym} 2780 -600 0 0 {name=l14 lab=enable_b}
+C {lab_pin.sym} 2820 -520 0 1 {name=l15 lab=vsrc}
+C {lab_pin.sym} 3030 -600 0 0 {name=l16 lab=enable_b}
+C {lab_pin.sym} 3070 -520 0 1 {name=l17 lab=vso}
+C {lab_pin.sym} 3280 -600 0 0 {name=l18 lab=enable}
+C {lab_pin.sym} 3320 -520 0 1 {name=l19 lab=gca}
+C {lab_pin.sym} 3480 -600 0 0 {name=l20 lab=enable}
+C {lab_pin.sym} 3520 -520 0 1 {name=l21 lab=gcb}
+C {lab_pin.sym} 3680 -600 0 0 {name=l22 lab=enable}
+C {lab_pin.sym} 3720 -520 0 1 {name=l23 lab=gcc}
+C {lab_pin.sym} 3280 560 0 0 {name=l24 lab=enable_b}
+C {lab_pin.sym} 3320 480 0 1 {name=l25 lab=x}
+C {lab_pin.sym} 3480 560 0 0 {name=l26 lab=enable_b}
+C {lab_pin.sym} 3520 480 0 1 {name=l27 lab=y}
+C {lab_pin.sym} 3720 -170 0 0 {name=l28 lab=early}
+C {lab_pin.sym} 3725 -140 0 1 {name=l29 lab=vdd}
+C {lab_pin.sym} 3680 -100 0 0 {name=l30 lab=vbp}
+C {lab_wire.sym} 3720 -40 0 0 {name=l31 lab=vseed}
+C {lab_pin.sym} 3680 20 0 0 {name=l32 lab=enable}
+C {lab_pin.sym} 3800 100 0 1 {name=l33 lab=vcmfb}
+C {lab_pin.sym} 3680 180 0 0 {name=l34 lab=early_b}
+C {lab_pin.sym} 4220 -660 0 0 {name=l35 lab=vcm}
+C {lab_pin.sym} 4180 -600 0 0 {name=l36 lab=release}
+C {lab_pin.sym} 4220 -520 0 1 {name=l37 lab=outp}
+C {lab_pin.sym} 4420 -660 0 0 {name=l38 lab=vcm}
+C {lab_pin.sym} 4380 -600 0 0 {name=l39 lab=release}
+C {lab_pin.sym} 4420 -520 0 1 {name=l40 lab=outn}
