@@ -1,6 +1,6 @@
 # pocketbuffer
 
-CELLS := pb_bias pb_input pb_cmfb pb_output pb_power
+CELLS := pb_bias pb_reference pb_biasctl pb_input pb_cmfb pb_output pb_power
 CONFIG := signoff/pocketbuffer.toml
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
