@@ -35,9 +35,9 @@ xloadn outn pb_load
 
 .control
 set num_threads=1
-save outp outn vcm ip in sp sn en xdut.xfdda.vsrc
+save outp outn vcm ip in sp sn en xdut.xfdda.xchannel.vsrc
 tran 0.5u $&tstop
-let vsrc = v(xdut.xfdda.vsrc)
+let vsrc = v(xdut.xfdda.xchannel.vsrc)
 write duty.raw outp outn vcm ip in sp sn en vsrc
 .endc
 .end

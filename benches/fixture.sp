@@ -17,3 +17,19 @@ xn en in 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
 .subckt pb_load out
 xc out 0 cap_cmim w=81.65u l=81.65u
 .ends
+
+* host reference of the four-channel array, one 40 nA mirror a channel
+.subckt pb_host4 vhost vdd ibias
+xchannel0 vhost vdd ibias pb_host
+xchannel1 vhost vdd ibias pb_host
+xchannel2 vhost vdd ibias pb_host
+xchannel3 vhost vdd ibias pb_host
+.ends
+
+* one channel's 1 MOhm sources and 10 pF sampling capacitors
+.subckt pb_channel_io sp sn ip in outp outn
+rinp sp ip 1meg
+rinn sn in 1meg
+xloadp outp pb_load
+xloadn outn pb_load
+.ends

@@ -44,22 +44,24 @@ let last = length(time) - 1
 * Each margin is Vds over 4 UT, the saturation voltage of a device in weak inversion,
 * so a value below 1 marks a device out of saturation.
 let ut = 8.617e-5 * (v(celsius)[last] + 273.15)
-let vsrc = v(xdut.xfdda.vsrc)[last]
-let vssf = v(xdut.xfdda.vssf)[last]
-let x = v(xdut.xfdda.x)[last]
-let y = v(xdut.xfdda.y)[last]
-let gca = v(xdut.xfdda.gca)[last]
-let gcb = v(xdut.xfdda.gcb)[last]
-let gcc = v(xdut.xfdda.gcc)[last]
-let vcmfb = v(xdut.xfdda.vcmfb)[last]
+let vsrc = v(xdut.xfdda.xchannel.vsrc)[last]
+let vssf = v(xdut.xfdda.xchannel.vssf)[last]
+let vssb = v(xdut.xfdda.vssb)[last]
+let vso = v(xdut.xfdda.xchannel.vso)[last]
+let x = v(xdut.xfdda.xchannel.x)[last]
+let y = v(xdut.xfdda.xchannel.y)[last]
+let gca = v(xdut.xfdda.xchannel.gca)[last]
+let gcb = v(xdut.xfdda.xchannel.gcb)[last]
+let gcc = v(xdut.xfdda.xchannel.gcc)[last]
+let vcmfb = v(xdut.xfdda.xchannel.vcmfb)[last]
 let vbpc = v(xdut.xfdda.vbpc)[last]
-let main_vsd = vsrc - v(xdut.xfdda.xinput.da1)[last]
+let main_vsd = vsrc - v(xdut.xfdda.xchannel.xinput.da1)[last]
 let replica_vsd = vsrc - gca
-let cascode_vsd = v(xdut.xfdda.xinput.da1)[last] - x
+let cascode_vsd = v(xdut.xfdda.xchannel.xinput.da1)[last] - x
 let sink_vds = gca - vssf
 let load_vds = x - vssf
 let driver_vds = v(outp)[last] - vssf
-let source_vsd = v(vdd)[last] - v(outp)[last]
+let source_vsd = v(xdut.xfdda.xchannel.vso)[last] - v(outp)[last]
 let main_margin = main_vsd / (4 * ut)
 let replica_margin = replica_vsd / (4 * ut)
 let cascode_margin = cascode_vsd / (4 * ut)
@@ -78,6 +80,9 @@ echo "gcb_v = $&gcb"
 echo "gcc_v = $&gcc"
 echo "vcmfb_v = $&vcmfb"
 echo "ocm_v = $&ocm"
+echo "vssf_v = $&vssf"
+echo "vssb_v = $&vssb"
+echo "vso_v = $&vso"
 echo "main_margin = $&main_margin"
 echo "replica_margin = $&replica_margin"
 echo "cascode_margin = $&cascode_margin"

@@ -30,9 +30,9 @@ xloadn outn pb_load
 
 .control
 set num_threads=1
-save outp outn vcm ip in xdut.xfdda.vsrc
+save outp outn vcm ip in xdut.xfdda.xchannel.vsrc
 tran 0.5u 400u uic
-let vsrc = v(xdut.xfdda.vsrc)
+let vsrc = v(xdut.xfdda.xchannel.vsrc)
 write powerup.raw outp outn vcm ip in vsrc
 .endc
 .end

@@ -33,9 +33,9 @@ xloadn outn pb_load
 
 .control
 set num_threads=1
-save outp outn vcm ip in xdut.xfdda.vsrc
+save outp outn vcm ip in xdut.xfdda.xchannel.vsrc
 tran 0.5u $&tstop
-let vsrc = v(xdut.xfdda.vsrc)
+let vsrc = v(xdut.xfdda.xchannel.vsrc)
 write wake.raw outp outn vcm ip in vsrc
 .endc
 .end

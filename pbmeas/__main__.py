@@ -15,6 +15,9 @@ GAIN_ERROR = 0.01
 STATED_OFFSET = 2e-3
 CM_TOLERANCE = 0.02
 WELLS = ["ip", "in", "outp", "outn", "vcm"]
+CHANNELS = 4
+# averaging window of the array's steady pin currents
+LATE = 100e-6
 
 
 def run_dir():
@@ -137,7 +140,7 @@ def powerdown(args):
         wave = plot[f"i_{pin}"].real
         means[pin] = np.trapezoid(wave[late], time[late]) / (time[late][-1] - time[late][0])
         show(f"i_{pin}_na", means[pin] * 1e9)
-    show("ipd_na", measure.inflow([means["vdd"], means["ibias"], means["vcm"]]) * 1e9)
+    show("ipd_na", measure.inflow([means["vdd"], means["ibias"], means["vcm"]]) / args.channels * 1e9)
 
 
 def noise(args):
@@ -151,8 +154,117 @@ def noise(args):
     devices = sorted({n for n in names if any(other.startswith(n + "_") for other in names)})
     shares = sorted(((abs(plot[n][0]) / total) ** 2 * 100, n) for n in devices)
     for share, name in shares[::-1][:args.top]:
-        label = name.split(".", 1)[1].replace("xdut.xfdda.", "").split(".n")[0].replace(".", "_")
+        label = name.split(".", 1)[1].replace("xdut.xfdda.xchannel.", "").split(".n")[0].replace(".", "_")
         show(f"share_pct_{label}", share)
+
+
+def channel(plot, k):
+    """Differential output, its common mode against vcm and the differential source of channel k."""
+    outp, outn = plot[f"outp{k}"].real, plot[f"outn{k}"].real
+    return outp - outn, 0.5 * (outp + outn) - plot["vcm"].real, (plot[f"sp{k}"] - plot[f"sn{k}"]).real
+
+
+def check_channel(plot, k, at):
+    """Raise unless channel k follows its input at sample index at."""
+    differential, common, source = channel(plot, k)
+    measure.check_final(differential[at], source[at], abs(source[at]) * GAIN_ERROR + STATED_OFFSET,
+                        f"differential output of channel {k}")
+    measure.check_final(common[at], 0.0, CM_TOLERANCE, f"output common mode of channel {k}")
+
+
+def mean_over(time, wave, window):
+    if window.sum() < 2:
+        raise measure.MeasureError("no samples in the averaging window")
+    return np.trapezoid(wave[window], time[window]) / (time[window][-1] - time[window][0])
+
+
+def show_vcm(plot, time, start):
+    """vcm pin current, late in the run and at its peak, and the largest move of vcm."""
+    current = plot["i_vcm"].real
+    after = time >= start
+    show("i_vcm_na", mean_over(time, current, time >= time[-1] - LATE) * 1e9)
+    show("i_vcm_peak_na", measure.worst(np.abs(current[after]), "max") * 1e9)
+    vcm = plot["vcm"].real
+    show("vcm_dev_mv", measure.worst(np.abs(vcm[after] - vcm[-1]), "max") * 1e3)
+
+
+def x4_wake(args):
+    plot = raw.last(run_dir() / "x4_wake.raw", "tran")
+    time = plot["time"].real
+    settles = []
+    for k in range(CHANNELS):
+        check_channel(plot, k, -1)
+        differential, _, _ = channel(plot, k)
+        settles.append(measure.settling_time(time, differential, args.start, 1e-3))
+        show(f"settle_us_{k}", settles[-1] * 1e6)
+    show("settle_us", measure.worst(settles, "max") * 1e6)
+    show_vcm(plot, time, args.start)
+
+
+def x4_neighbour(args):
+    plot = raw.last(run_dir() / "x4_neighbour.raw", "tran")
+    time = plot["time"].real
+    rises, falls = measure.edges(time, plot["en0"].real, 0.5 * plot["en0"].real.max())
+    if len(rises) < 2 or len(falls) < 2:
+        raise measure.MeasureError("channel 0 switched fewer than twice")
+
+    # channel 0 must have woken before each return to standby
+    for fall in falls:
+        check_channel(plot, 0, np.searchsorted(time, fall) - 1)
+
+    # running channels, from channel 0's first edge on
+    after = time >= rises[0]
+    deviations = []
+    for k in (1, 2):
+        check_channel(plot, k, -1)
+        differential, _, _ = channel(plot, k)
+        deviations.append(measure.worst(np.abs(differential[after] - differential[-1]), "max"))
+        show(f"dev_mv_{k}", deviations[-1] * 1e3)
+    show("dev_mv", measure.worst(deviations, "max") * 1e3)
+    show_vcm(plot, time, rises[0])
+
+
+def x4_standby(args):
+    plot = raw.last(run_dir() / "x4_standby.raw", "tran")
+    time = plot["time"].real
+    rises, _ = measure.edges(time, plot["en0"].real, 0.5 * plot["en0"].real.max())
+    if not rises:
+        raise measure.MeasureError("channel 0 never wakes")
+
+    # every channel in standby over the last LATE before channel 0 wakes
+    window = (time >= rises[0] - LATE) & (time < rises[0])
+    means = {pin: mean_over(time, plot[f"i_{pin}"].real, window) for pin in ("vdd", "ibias", "vcm")}
+    show("i_vcm_standby_na", means["vcm"] * 1e9)
+    show("istandby_na", measure.inflow(list(means.values())) / CHANNELS * 1e9)
+
+    check_channel(plot, 0, -1)
+    differential, _, _ = channel(plot, 0)
+    show("settle_us", measure.settling_time(time, differential, rises[0], 1e-3) * 1e6)
+    show_vcm(plot, time, rises[0])
+
+
+def x4_crosstalk(args):
+    plot = raw.last(run_dir() / "x4_crosstalk.raw", "tran")
+    time = plot["time"].real
+    last = time >= time[-1] - 4 / args.frequency
+    amplitudes = []
+    for k in range(CHANNELS):
+        differential, common, source = channel(plot, k)
+        amplitudes.append(measure.harmonics(time, differential, args.frequency, count=1)[0])
+        if k == 0:
+            tone = measure.harmonics(time, source, args.frequency, count=1)[0]
+            measure.check_final(amplitudes[0], tone, tone * GAIN_ERROR + STATED_OFFSET, "tone of channel 0")
+            continue
+
+        # a quiet channel must still follow its DC input
+        measure.check_final(differential[last].mean(), source[-1], abs(source[-1]) * GAIN_ERROR + STATED_OFFSET,
+                            f"differential output of channel {k}")
+        measure.check_final(common[last].mean(), 0.0, CM_TOLERANCE, f"output common mode of channel {k}")
+        if amplitudes[k] <= 0:
+            raise measure.MeasureError(f"channel {k} holds no tone at all")
+        show(f"xtalk_db_{k}", 20 * np.log10(amplitudes[k] / amplitudes[0]))
+    show("xtalk_db", 20 * np.log10(measure.worst(amplitudes[1:], "max") / amplitudes[0]))
+    show_vcm(plot, time, time[-1] - 4 / args.frequency)
 
 
 BENCHES = {
@@ -167,6 +279,10 @@ BENCHES = {
     "input_current": input_current,
     "powerdown": powerdown,
     "noise": noise,
+    "x4_wake": x4_wake,
+    "x4_neighbour": x4_neighbour,
+    "x4_standby": x4_standby,
+    "x4_crosstalk": x4_crosstalk,
 }
 
 
@@ -176,6 +292,7 @@ def main(argv=None):
     parser.add_argument("--start", type=float, default=0.0, help="event time in s")
     parser.add_argument("--top", type=int, default=10, help="devices listed by noise share")
     parser.add_argument("--frequency", type=float, default=1e3, help="test tone in Hz")
+    parser.add_argument("--channels", type=int, default=1, help="channels that share the pin currents")
     args = parser.parse_args(argv)
 
     # a run at another power-down length names its edge time

@@ -15,8 +15,9 @@ from pbmeas.__main__ import show
 from . import decks, fit
 from .decks import AC_FREQUENCY, VCM
 
-# ngspice reports that void a run; a singular-matrix warning that gmin stepping then resolves does not
-FAILURE = re.compile(r"error|abort|failed|timestep too small|no convergence", re.IGNORECASE)
+# ngspice reports that void a run; a singular-matrix warning that gmin stepping then resolves
+# does not, nor does a failed gmin or source stepping that the pseudo-transient then resolves
+FAILURE = re.compile(r"error|abort|(?<!stepping )failed|timestep too small|no convergence", re.IGNORECASE)
 # sweep spans for slopes and law fits, in V
 SLOPE_SPAN = 5e-3
 LAW_SPAN = 0.1
@@ -176,7 +177,7 @@ def fit_small_signal(setup, p):
     for order, value in enumerate(law, 1):
         p[f"lc{order}"] = value
 
-    # node capacitances: block, wells and wires of pb_fdda, and the output stage's input
+    # node capacitances: block, wells and wires of pb_channel and pb_fdda, and the output stage's input
     p["cin"] = fit.capacitance(AC_FREQUENCY, admittance(setup, "v1p"))
     p["cx"] = fit.capacitance(AC_FREQUENCY, admittance(setup, "vx")) + p["cin_stage"]
     p["cfb"] = fit.capacitance(AC_FREQUENCY, admittance(setup, "vfb")) \

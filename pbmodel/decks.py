@@ -23,7 +23,7 @@ def control(body):
 
 
 def bias_output(setup):
-    """pb_bias on the host reference, and one output stage with its input swept."""
+    """pb_bias and its reference unit on the host reference, and one output stage with its input swept."""
     return head("Bias and output stage transfer", setup) + f"""
 * supplies and host reference, each block on its own supply source
 vsupply vdd 0 {{vdd}}
@@ -31,16 +31,18 @@ vhost vhost 0 {{vdd}}
 xhost vhost vdd hostout pb_host
 vmib hostout ibias_int 0
 vbiasvdd vdd vddb 0
+xreference ibias_int 0 0 pb_reference
 xbias ibias_int vbn vbp vbpc vrc vddb 0 0 pb_bias
 
 * output stage, its output held at vcm
 vstagevdd vdd vdds 0
 vin in 0 0.2
 vout out 0 {VCM}
-xstage in out vbp vrc vdds 0 0 pb_output
+xstage in out vbp vrc vdds vdds 0 0 pb_output
 
 * a second bias copy on a bench current, for the reference diode's slope
 iref vdd ir 40n
+xreference2 ir 0 0 pb_reference
 xslope ir vbn2 vbp2 vbpc2 vrc2 vdd 0 0 pb_bias
 """ + control(f"""
 op
@@ -95,7 +97,7 @@ def operating_points(setup, bias, vx0):
 vstagevdd vdd vdds 0
 vin in 0 {vx0:.9g}
 vout out 0 {VCM}
-xstage in out vbp vrc vdds 0 0 pb_output
+xstage in out vbp vrc vdds vdds 0 0 pb_output
 """ + input_stage(bias, vx0, bias["vbn"]) + control(f"""
 dc vout {VCM - 0.02} {VCM + 0.02} 1m
 write {setup.dir}/output_go.raw v(out) i(vout)
@@ -118,20 +120,23 @@ write {setup.dir}/law_b.raw v(in2p) v(gca) v(gcb) i(vx) i(vy) i(v2p)
 
 
 def fdda_loads(root):
-    """Well junctions and wires that pb_fdda adds around its blocks, at top level."""
-    lines, inside = [], False
-    for line in (root / "spice" / "pb_fdda.sp").read_text().splitlines():
-        words = line.split()
-        if words[:2] == [".subckt", "pb_fdda"]:
-            inside = True
-        elif inside and words[:1] == [".ends"]:
-            break
-        elif inside and words and (words[0].lower() == ".include"
-                                   or words[0][0] in "xX" and any(w in ("pb_nwell", "cparasitic") for w in words)):
-            lines.append(line)
+    """Well junctions and wires that the channel and pb_fdda add around the blocks, at top level."""
+    lines = []
+    for name, cell in (("pb_channel", "pb_channel"), ("pb_fdda", "pb_fdda")):
+        inside = False
+        for line in (root / "spice" / f"{name}.sp").read_text().splitlines():
+            words = line.split()
+            if words[:2] == [".subckt", cell]:
+                inside = True
+            elif inside and words[:1] == [".ends"]:
+                break
+            elif inside and words and (words[0].lower() == ".include"
+                                       or words[0][0] in "xX" and any(w in ("pb_nwell", "cparasitic") for w in words)):
+                lines.append(line)
     if not any(line.lower().startswith(".include") for line in lines):
-        raise ValueError("pb_fdda holds no well file include")
-    return "\n".join(["* wells and wires of pb_fdda", "vvss vss 0 0", "vvssf vssf 0 0"] + lines) + "\n"
+        raise ValueError("pb_channel holds no well file include")
+    return "\n".join(["* wells and wires of pb_channel and pb_fdda", "vvss vss 0 0", "vvssf vssf 0 0",
+                      "vvssb vssb 0 0", "vvso vso 0 0"] + lines) + "\n"
 
 
 def input_sinks_loads(vx0, vfb0, gate):
@@ -207,8 +212,11 @@ xmodel ipm inm outpm outnm vcm enm ibiasm vddm 0 pocketbuffer_model {listed}
 xloadpm outpm pb_load
 xloadnm outnm pb_load
 """ + control(f"""
+* A 1 ms pseudo-transient stands in where gmin and source stepping fail, as with a
+* reference slip at fast_hot; ngspice's own 10 us would stop before vbn settles.
+optran 1 1 1 1e-6 1e-3 0
 op
-write {setup.dir}/model_op.raw v(xdut.xfdda.x) v(xdut.xfdda.vcmfb) v(outp) v(outn) v(outpm) v(outnm)
+write {setup.dir}/model_op.raw v(xdut.xfdda.xchannel.x) v(xdut.xfdda.xchannel.vcmfb) v(outp) v(outn) v(outpm) v(outnm)
 save outp outn outpm outnm
 ac dec 20 10 1meg
 write {setup.dir}/model_ac.raw outp outn outpm outnm

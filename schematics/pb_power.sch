@@ -11,7 +11,7 @@ T {foot switch} 990 -770 0 0 0.3 0.3 {}
 T {internal enable} 1380 -770 0 0 0.3 0.3 {}
 T {enable buffers} 2030 -770 0 0 0.3 0.3 {}
 T {headers} 2860 -770 0 0 0.3 0.3 {}
-T {clamps to vdd, clamps to vss, vcmfb seed} 3300 -770 0 0 0.3 0.3 {}
+T {clamps to vdd, clamps to vssf, vcmfb seed} 3300 -770 0 0 0.3 0.3 {}
 T {output clamps to vcm} 4080 -770 0 0 0.3 0.3 {}
 T {MEA1 holds early_b low
 during a slow vdd ramp.
@@ -21,9 +21,9 @@ T {Drive the foot
 switch gate} 910 -450 0 0 0.2 0.2 {}
 T {Channel foot switch,
 1.1 uA, 3 mV at
-slow_cold. 8 um would
-raise the power-down
-current by 0.8 nA.} 1000 470 0 0 0.2 0.2 {}
+slow_cold. Wider buys
+little bandwidth for
+more off leakage.} 1000 470 0 0 0.2 0.2 {}
 T {Internal enable from
 bias valid and the
 channel's en} 1540 -460 0 0 0.2 0.2 {}
@@ -60,13 +60,17 @@ while en is low.} 3820 -140 0 0 0.2 0.2 {}
 T {Opens at enable, when
 the CMFB sense pair
 takes over} 3820 -10 0 0 0.2 0.2 {}
-T {Holds vcmfb at vss while
+T {Holds vcmfb at vssf while
 en is low, so the steered
-loads stay off} 3820 150 0 0 0.2 0.2 {}
-T {Holds x at vss
-until enable} 3260 400 0 0 0.2 0.2 {}
-T {Holds y at vss
-until enable} 3460 400 0 0 0.2 0.2 {}
+loads stay off. On vssf, not
+vss, so that no load or sink
+conducts in standby.} 3820 150 0 0 0.2 0.2 {}
+T {Holds x at vssf
+until enable, so the
+driver is off} 3260 400 0 0 0.2 0.2 {}
+T {Holds y at vssf
+until enable, so the
+driver is off} 3460 400 0 0 0.2 0.2 {}
 T {Gate at 0 V, holds
 200 nA within 8 mV
 at slow_cold} 4160 -490 0 0 0.2 0.2 {}
@@ -207,23 +211,23 @@ N 3720 -600 3725 -600 {}
 N 3725 -600 3725 -645 {}
 N 3725 -645 3720 -645 {}
 N 3720 -570 3720 -520 {}
-N 3320 590 3320 605 {}
-N 3320 605 3320 720 {}
 N 3320 560 3325 560 {}
 N 3325 560 3325 605 {}
-N 3325 605 3320 605 {}
+N 3325 605 3345 605 {}
+N 3345 605 3345 720 {}
+N 3320 590 3320 630 {}
 N 3320 530 3320 480 {}
-N 3520 590 3520 605 {}
-N 3520 605 3520 720 {}
 N 3520 560 3525 560 {}
 N 3525 560 3525 605 {}
-N 3525 605 3520 605 {}
+N 3525 605 3545 605 {}
+N 3545 605 3545 720 {}
+N 3520 590 3520 630 {}
 N 3520 530 3520 480 {}
-N 3720 210 3720 225 {}
-N 3720 225 3720 720 {}
 N 3720 180 3725 180 {}
 N 3725 180 3725 225 {}
-N 3725 225 3720 225 {}
+N 3725 225 3745 225 {}
+N 3745 225 3745 720 {}
+N 3720 210 3720 250 {}
 N 3720 -130 3720 -170 {}
 N 3720 -100 3725 -100 {}
 N 3720 20 3725 20 {}
@@ -486,3 +490,6 @@ C {lab_pin.sym} 4220 -520 0 1 {name=l37 lab=outp}
 C {lab_pin.sym} 4420 -660 0 0 {name=l38 lab=vcm}
 C {lab_pin.sym} 4380 -600 0 0 {name=l39 lab=release}
 C {lab_pin.sym} 4420 -520 0 1 {name=l40 lab=outn}
+C {lab_pin.sym} 3320 630 0 0 {name=l41 lab=vssf}
+C {lab_pin.sym} 3520 630 0 0 {name=l42 lab=vssf}
+C {lab_pin.sym} 3720 250 0 0 {name=l43 lab=vssf}

@@ -1,0 +1,57 @@
+* Four-channel array, differential loop gain of channel 0
+.include spice/pb_array4.sp
+.include benches/fixture.sp
+
+* supplies and host reference
+vsupply vddr 0 {vdd}
+vhost vhost 0 {vdd}
+vmvdd vddr vdd 0
+xhost vhost vddr hostout pb_host4
+vmib hostout ibias 0
+
+* vcm from a 0.40 V reference of 100 kOhm output impedance
+vcmsrc vcmr 0 0.4
+rcm vcmr vcmo 100k
+vmvcm vcmo vcm 0
+
+* bias and channel 0 enabled, channels 1 to 3 in bias standby
+venon enon 0 0
+venoff enoff 0 {vdd}
+xenbias enon en_bias vddr pb_en_driver
+xen0 enon en0 vddr pb_en_driver
+xen1 enoff en1 vddr pb_en_driver
+xen2 enoff en2 vddr pb_en_driver
+xen3 enoff en3 vddr pb_en_driver
+
+* every input at the common mode through 1 MOhm, every output on 10 pF
+vin sq 0 0.4
+xio0 sq sq ip0 in0 outp0 outn0 pb_channel_io
+xio1 sq sq ip1 in1 outp1 outn1 pb_channel_io
+xio2 sq sq ip2 in2 outp2 outn2 pb_channel_io
+xio3 sq sq ip3 in3 outp3 outn3 pb_channel_io
+
+* Open channel 0's differential loop as loop_dm does, with antisymmetric sources between
+* each output and its feedback input.
+vinjp fbp outp0 dc 0 ac 0.5
+vinjn fbn outn0 dc 0 ac 0.5 180
+xdut ip0 fbp fbn in0 outp0 outn0 outp0 outn0 ip1 in1 outp1 outn1 ip2 in2 outp2 outn2 ip3 in3 outp3 outn3
++ vcm ibias en_bias en0 en1 en2 en3 vdd 0 pb_array4
+
+
+.control
+set num_threads=1
+save outp0 outn0 fbp fbn vmvcm#branch
+
+* Fall back on a 1 ms pseudo-transient for the operating point. With three channels in
+* standby, gmin and source stepping fail at slow_cold, and ngspice's own fallback of 10 us
+* ends with vbn still charging and every channel disabled.
+optran 1 1 1 1e-6 1e-3 0
+op
+let i_vcm_na = i(vmvcm) * 1e9
+echo "i_vcm_na = $&i_vcm_na"
+ac dec 20 10 10meg
+let outp = v(outp0)
+let outn = v(outn0)
+write loop_dm.raw outp outn fbp fbn
+.endc
+.end

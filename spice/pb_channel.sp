@@ -1,0 +1,48 @@
+* One buffer channel
+.include spice/pb_nwell.sp
+
+* wires inside pb_input, estimated for its schematic runs (--at schematic_wires=1)
+* The extracted runs leave them at zero, because the extraction holds the drawn wires.
+.param schematic_wires=0
+
+.subckt pb_channel in1p in1n in2p in2n sensep sensen outp outn vcm en valid vbn vbp vbpc vrc vdd vss
+
+* channel switches and clamps
+xpower en valid vbp vsrc vso vssf gca gcb gcc x y vcmfb outp outn vcm vdd vss pb_power
+
+* first stage and common-mode feedback
+xinput in1p in1n in2p in2n x y gca gcb vcmfb vbn vbpc vsrc vssf vss pb_input
+xcmfb sensep sensen vcm vcmfb gcc vbn vbpc vsrc vssf vss pb_cmfb
+
+* output stages
+xoutp x outp vbp vrc vso vdd vssf vss pb_output
+xoutn y outn vbp vrc vso vdd vssf vss pb_output
+
+* input-cell wells as drawn, written by the layout script
+.include build/pb_input_wells.sp
+
+* CMFB wells, sense devices and replicas (planned 12 x 13 um each)
+xwellsp vss sensep pb_nwell area=156 pj=50
+xwellsn vss sensen pb_nwell area=156 pj=50
+xwellcm1 vss vcm pb_nwell area=156 pj=50
+xwellcm2 vss vcm pb_nwell area=156 pj=50
+
+* wires inside pb_input: x and y to the output stages, the control nodes local to their
+* cells, each input over four wells and 100 um of Metal2
+xwirein1p in1p vss cparasitic C={10f*schematic_wires}
+xwirein1n in1n vss cparasitic C={10f*schematic_wires}
+xwirein2p in2p vss cparasitic C={10f*schematic_wires}
+xwirein2n in2n vss cparasitic C={10f*schematic_wires}
+xwireinx x vss cparasitic C={15f*schematic_wires}
+xwireiny y vss cparasitic C={15f*schematic_wires}
+xwiregca gca vss cparasitic C={5f*schematic_wires}
+xwiregcb gcb vss cparasitic C={5f*schematic_wires}
+
+* wires between the channel's blocks, estimated from a 150 x 250 um floor plan
+xwirex x vss cparasitic C=20f
+xwirey y vss cparasitic C=20f
+xwirevbn vbn vss cparasitic C=40f
+xwirevsrc vsrc vss cparasitic C=40f
+xwirevso vso vss cparasitic C=20f
+xwirevssf vssf vss cparasitic C=40f
+.ends
