@@ -17,8 +17,8 @@ top). The stopped decks stop the same way with it.
 
 Offset sample 104 (tt, 0.6 V, 27 C):
 - The last accepted point is 20.03 us: enin has fallen to 0.42 V, en is still at -0.4 mV and
-  vsrc at 0.2850 V, moving a few microvolts a step. The diode named there is reverse biased by 0.285 V,
-  carries -4.4 fA and has 1.0016e-14 S, gmin and 1.6e-17 S of junction.
+  vsrc at 0.2850 V, moving a few microvolts a step. The diode named there is reverse biased
+  by 0.285 V, carries -4.4 fA and has 1.0016e-14 S, gmin and 1.6e-17 S of junction.
 - The next step, 20.03 to 20.07 us (40 ns, Gear order 2), holds the host inverter's switching.
   Its second iterate puts en at 0.897 V, above the 0.6 V supply, and over the following 56 the
   iterates leave the supplies on the two rails that float while the buffer is off and on the
@@ -54,10 +54,10 @@ Quiescent at slow_cold and 0.63 V (0 C):
 Mechanism: while en is low, vsrc and vssf are held by leakage alone, so their rows of the
 Jacobian hold leakage conductances of the order of gmin (and C/h in a transient). Nothing
 bounds a Newton step on them: junction limiting exists only in ngspice's own diode, and the
-PSP models, loaded through OSDI, flag none. Where the circuit changes state within one step (the enable edge, or
-the lowering of gmin in the operating point) the iterates run off to hundreds of volts, a
-compact model evaluated there returns NaN, and ngspice cannot restart from NaN. The well
-junction on vsrc is a bystander that gets named.
+PSP models, loaded through OSDI, flag none. Where the circuit changes state within one step
+(the enable edge, the supply ramp, or the lowering of gmin in the operating point) the
+iterates run off to hundreds of volts, a compact model evaluated there returns NaN, and
+ngspice cannot restart from NaN. The well junction on vsrc is a bystander that gets named.
 
 Gear order 2 against backward Euler: a family of 201 runs of the sample-104 deck, tmax from
 300 to 500 ns in 1 ns steps, stopped twice under Gear order 2 (tmax 319 and 443 ns, both at
@@ -113,10 +113,15 @@ a Newton step on it.
      shows the same jump of vsrc at a lowering of gmin (to -219 V), recovered; the sample-104
      family of tmax stopped 3 of 201 (tmax 312, 443 and 449 ns, at 20.03 us, naming
      xwell_A1_0), against 2 of 201 before.
-   Kept: it costs no current and no area, puts the dummies on a quiet net and clears both
-   stopped runs and the operating-point family. It does not remove the cause: the divergence
-   at an enable edge is as likely as before, and another sample may stop where 104 no longer
-   does.
+   - The whole sign-off (`signoff run signoff/pocketbuffer.toml -j 2`): powerup at slow_cold
+     stopped with "timestep too small" at 6.19 us, during the supply ramp (vdd at 0.38 V),
+     naming xwell_A1_0; with the dummies on vsrc it meets (107.2 us). The probe shows the same
+     runaway: in the 0.5 us step from 6.19 us the iterates crept for nine iterations, the
+     tenth put enable at 240 V and vsrc at -4.8 V, the twelfth early at -3.3e4 V and vssf at
+     -1.7e3 V, and the thirteenth was NaN.
+   Dropped, and the layout put back: like attempt 3, it trades the two stopped runs for a
+   stopped row of the sign-off. Taking junctions off the floating rail reshuffles which runs
+   stop, at the enable edge as well as in the operating point; it does not remove the stops.
 5. The junction written as the kit writes its own n-well junctions (the deep n-well to
    substrate diode): an area diode and a perimeter diode as separate elements, each with
    tnom = 27, level 1, tlev 2, a forward knee current (1.023e-9 A/um2), a series resistance
@@ -126,7 +131,7 @@ a Newton step on it.
    left dummy's area diode. Dropped: the junction element is not where the run goes wrong.
 
 ## State
-The dummy wells sit on vss (attempt 4); the junction model is as before. The cause lies
+The circuit, the layout and the junction model are as before attempt 1. The cause lies
 outside the junction element, in two rails that float under Newton's method and in ngspice's
 restart from NaN. What would remove it is outside the junction and the input layout:
 - a defined potential on vsrc and vssf while the buffer is off, added in the power-down
