@@ -44,7 +44,7 @@ Quiescent at slow_cold and 0.63 V (0 C):
 - The operating point's first two Newton iterates from zero put xhost.gate, the host mirror's
   diode node fed by 40 nA, at -3.5e4 V and then 4.0e9 V, and the third is NaN everywhere.
   (In the first iteration every well junction starts forward biased at its critical voltage,
-  which pulls vsrc to -0.79 V; this is ngspice's start for any diode.)
+  which pulls vsrc to -0.79 V; this is ngspice's start for any diode not marked off.)
 - Dynamic gmin stepping starts again from zero. vsrc settles at 0.310 V, and at the next
   lowering of gmin jumps to -995 V in one iteration; five iterations later every node is NaN.
 - The powerdown bench at the same corner and voltage takes the same path to the same -995 V
