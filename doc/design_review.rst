@@ -226,3 +226,85 @@ Review of the first landing
        columns and the halves mirrored; the .sch files are the sources and the writer is gone
      - netgen compared each new netlist with the one it replaced, once
        (``doc/results/schematic_redraw.txt``), and LVS of pb_input still matches
+
+Review of the second landing and of the multichannel plan
+---------------------------------------------------------
+
+Bench names in this table refer to ``signoff/pocketbuffer_x4.toml`` where they begin with
+``x4_`` and to ``signoff/pocketbuffer.toml`` otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 26 7 22 17
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - Known-answer waveforms committed
+     - ``tests/cases/`` held 14 ``.raw`` files of 3.7 MB written by its own generator
+     - low
+     - the tests write their raw cases at run time into a temporary folder, and no ``.raw``
+       is committed
+     - the tests, which build their own cases in every run
+   * - 23
+     - Two runs stop on a floating-rail well junction
+     - offset sample 104 of 300 stopped 30 ns after its enable edge, and quiescent at
+       slow_cold and 0.63 V found no operating point, both naming a vsrc well junction
+     - medium
+     - traced per Newton iteration: the iterates run away on the rails that float while the
+       buffer is off until a MOS model returns NaN, from which no retry recovers, and the
+       junction is a bystander. Backward Euler keeps the diverging iterates finite, and the
+       junction element starts its operating point off instead of at its critical voltage
+     - ``make mismatch`` and ``make crossings`` with every run running
+   * - 24
+     - A standby channel keeps its output sources on
+     - with vbp live in standby and the outputs clamped to vcm, each standby channel would
+       push about 400 nA into vcm
+     - high
+     - an output header in each channel's pb_power feeds both output sources and opens with
+       the channel
+     - ``x4_neighbour`` and ``x4_standby``, which print the vcm pin current
+   * - 25
+     - The shared bias has no return path in standby
+     - with every channel's foot switch open, the reference and the rail branches had no
+       path, so no channel could wake from standby
+     - high
+     - pb_biasctl has its own foot switch, closed by en_bias, carrying pb_bias, the
+       reference units and the detector copy
+     - ``x4_standby`` at every corner
+   * - 26
+     - A standby channel's clamp pulls the shared vrc to vdd
+     - kept per channel, the Rc clamp holds vrc at vdd against the 20 nA replica and the
+       common-mode margin of a running channel falls below 50 deg
+     - high
+     - the clamps of vbp and vrc sit once in pb_biasctl, and the vrc clamp is released at
+       bias valid; no channel device touches a shared rail
+     - ``x4_loop_dm`` and ``x4_loop_cm`` with the other channels in standby, and the planted
+       fault ``channel_vrc_clamp``, which ``x4_loop_cm`` catches
+   * - 27
+     - The model fault goes blind once pb_bias is drawn
+     - a slip patched into the schematic alone leaves the extraction untouched
+     - medium
+     - not built yet: the fault's patch will cover the layout script of every drawn leaf it
+       touches. The reference diode it changes now sits in its own leaf, pb_reference
+     - not built yet; the fault still patches a schematic, which the rows simulate today
+   * - 28
+     - Block rows too loose to catch a broken stage
+     - an output-stage floor of 0.63 uS would pass a stage whose 10 pF pole sits below the
+       loops' crossover
+     - low
+     - not built yet: the output stage's row takes its floor from the loop (1.8 uS) when
+       that leaf is drawn
+     - not built yet
+   * - 29
+     - Enable edges move a shared vcm
+     - the single buffer moved a vcm driven through 100 kOhm by +27 mV at its wake edge and
+       by -14 and +34 mV at its power-down edge, as its output clamps exchanged charge with vcm
+     - medium
+     - the output sources now start with the channel's header, not at the early enable, so
+       nothing drives the clamped outputs into vcm before the clamps open
+     - ``x4_neighbour`` at every corner, with vcm through 100 kOhm

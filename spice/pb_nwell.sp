@@ -9,8 +9,11 @@
 * and transients stopped with 'timestep too small' at an enable edge.
 * Fold the sidewall leakage into the area term (1e-18 A/um is 0.1 um of bottom), because the
 * diode's own sidewall current made the operating point of vsrc end in NaN at slow_cold.
+* Start the diode off in the operating point. The junction is reverse biased in every state,
+* and ngspice's default start, every junction forward biased at its critical voltage, pulled
+* the rails that float while a channel is off to -0.8 V and sent the iteration off to NaN.
 .model pb_nwell_dc d (is=1e-17 n=1.0 eg=1.12 xti=3)
 .subckt pb_nwell sub well area=1 pj=1
-dj sub well pb_nwell_dc area={area + 0.1 * pj}
+dj sub well pb_nwell_dc area={area + 0.1 * pj} off
 cj well sub {area * 0.0734f + pj * 0.300f}
 .ends

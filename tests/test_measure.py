@@ -139,6 +139,65 @@ def test_inflow_counts_outflow_as_zero(currents, total):
 
 
 # broken inputs
+# four-channel array
+@pytest.mark.parametrize("case", ["x4_wake", "x4_wake_reversed"])
+def test_array_wake_takes_the_slowest_channel(cases, monkeypatch, capsys, case):
+    from cases.make_cases import X4_WAKE_CASES
+    status, figures, _ = run_post(monkeypatch, capsys, cases / case, "x4_wake", "--start", "100e-6")
+    assert status == 0
+
+    # sources of +100, -100, +60 and -40 mV, each settling to 1 mV in tau ln(level / 1 mV)
+    settles = [tau * 1e6 * math.log(level / 1e-3) for tau, level in zip(X4_WAKE_CASES[case], (0.1, 0.1, 0.06, 0.04))]
+    assert figures["settle_us"] == pytest.approx(max(settles), rel=0.01)
+    for k, settle in enumerate(settles):
+        assert figures[f"settle_us_{k}"] == pytest.approx(settle, rel=0.01)
+
+
+def test_array_wake_with_a_dead_channel_fails(cases, monkeypatch, capsys):
+    status, figures, err = run_post(monkeypatch, capsys, cases / "x4_wake_dead", "x4_wake", "--start", "100e-6")
+    assert status != 0
+    assert "settle_us" not in figures
+    assert "channel 2" in err
+
+
+@pytest.mark.parametrize("case", ["x4_neighbour", "x4_neighbour_reversed"])
+def test_neighbour_takes_the_larger_deviation(cases, monkeypatch, capsys, case):
+    status, figures, _ = run_post(monkeypatch, capsys, cases / case, "x4_neighbour")
+    assert status == 0
+    assert figures["dev_mv"] == pytest.approx(0.7, rel=0.02)
+    assert min(figures["dev_mv_1"], figures["dev_mv_2"]) == pytest.approx(0.3, rel=0.02)
+
+
+def test_neighbour_that_never_wakes_fails(cases, monkeypatch, capsys):
+    status, figures, err = run_post(monkeypatch, capsys, cases / "x4_neighbour_asleep", "x4_neighbour")
+    assert status != 0
+    assert "dev_mv" not in figures
+    assert "channel 0" in err
+
+
+def test_standby_current_and_wake(cases, monkeypatch, capsys):
+    status, figures, _ = run_post(monkeypatch, capsys, cases / "x4_standby", "x4_standby")
+    assert status == 0
+    assert figures["istandby_na"] == pytest.approx(60, rel=1e-3)
+    assert figures["i_vcm_standby_na"] == pytest.approx(-2, rel=1e-3)
+    assert figures["settle_us"] == pytest.approx(10 * math.log(100), rel=0.01)
+
+
+@pytest.mark.parametrize("case", ["x4_crosstalk", "x4_crosstalk_reversed"])
+def test_crosstalk_takes_the_loudest_neighbour(cases, monkeypatch, capsys, case):
+    status, figures, _ = run_post(monkeypatch, capsys, cases / case, "x4_crosstalk")
+    assert status == 0
+    assert figures["xtalk_db"] == pytest.approx(-60, abs=0.1)
+    assert figures["xtalk_db_2"] == pytest.approx(-80, abs=0.1)
+
+
+def test_powerdown_shares_pins_between_channels(cases, monkeypatch, capsys):
+    status, figures, _ = run_post(monkeypatch, capsys, cases / "x4_powerdown", "powerdown", "--start", "200e-6",
+                                  "--channels", "4")
+    assert status == 0
+    assert figures["ipd_na"] == pytest.approx(42 / 4, rel=1e-3)
+
+
 # noise shares
 def test_noise_shares(cases, monkeypatch, capsys):
     status, figures, _ = run_post(monkeypatch, capsys, cases / "shares", "noise")

@@ -7,7 +7,7 @@
 //   openvaf tools/iteration_probe.va -o build/iteration_probe.osdi
 //   (load it with an `osdi` line in the ngspice init, next to the kit's models)
 //   .model probemod nprobe
-//   nprobe1 xdut.xfdda.vsrc en xdut.xfdda.xpower.enable_b xhost.gate xdut.xfdda.x xdut.xfdda.y probemod
+//   nprobe1 xdut.xfdda.xchannel.vsrc en xdut.xfdda.xchannel.xpower.enable_b xhost.gate xdut.xfdda.xchannel.x xdut.xfdda.xchannel.y probemod
 //
 // Each evaluation prints one line "PROBE t=... a=... b=..." with the time of the point
 // being solved; grep the log for PROBE.

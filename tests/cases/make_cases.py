@@ -21,6 +21,19 @@ TONE = (1e3, 0.1, 0.01, 0.001)
 MODEL_CASES = {"model_above": (20e3, 22e3), "model_below": (20e3, 18e3), "model_dead": (None, 18e3)}
 # noise at 1 kHz: 1 uV/rtHz in all, shared 60, 30 and 10 % in power
 NOISE = (1e-6, 0.6, 0.3, 0.1)
+# array wake: each channel's time constant, in both orders; the last case leaves channel 2 off
+X4_WAKE_CASES = {"x4_wake": (10e-6, 30e-6, 20e-6, 15e-6), "x4_wake_reversed": (15e-6, 20e-6, 30e-6, 10e-6),
+                 "x4_wake_dead": (10e-6, 30e-6, None, 15e-6)}
+# neighbour switching: peak deviation of channels 1 and 2 in V, in both orders; the last case
+# leaves channel 0 asleep
+X4_NEIGHBOUR_CASES = {"x4_neighbour": (0.3e-3, 0.7e-3, True), "x4_neighbour_reversed": (0.7e-3, 0.3e-3, True),
+                      "x4_neighbour_asleep": (0.3e-3, 0.7e-3, False)}
+# bias standby: vdd, ibias and vcm pin currents before the wake, then one time constant
+X4_STANDBY = (200e-9, 40e-9, -2e-9, 10e-6, 300e-6)
+# crosstalk: 1 kHz amplitude of each channel's differential output, in both orders
+X4_CROSSTALK_CASES = {"x4_crosstalk": (0.1, 1e-4, 1e-5, 3e-5), "x4_crosstalk_reversed": (0.1, 3e-5, 1e-5, 1e-4)}
+# full power-down of four channels: vdd, ibias, vcm, inp and inn pin currents
+X4_POWERDOWN = (40e-9, 2e-9, -1e-9, -0.1e-9, -0.7e-9)
 
 
 def write(path, plotname, names, columns, is_complex=False):
@@ -114,7 +127,7 @@ def main(folder):
 
     # noise contributions of two devices and a resistor
     total, first, second, rest = NOISE
-    device = "onoise_m.xdut.xfdda.xinput.{}.nsg13_lv_pmos"
+    device = "onoise_m.xdut.xfdda.xchannel.xinput.{}.nsg13_lv_pmos"
     names = ["frequency", "inoise_spectrum", "onoise_spectrum"]
     columns = [np.array([1e3]), np.array([total]), np.array([total])]
     for name, share in (("xma1", first), ("xmb1", second)):
@@ -136,6 +149,65 @@ def main(folder):
         levels = [np.array([value]) for value in (0.0, 0.41, 0.39, 0.405, 0.405)]
         write(folder / case / "model_op.raw", "Operating Point", ["v-sweep", "outp", "outn", "outpm", "outnm"],
               levels)
+
+    # array wake: every channel settles from zero with its own time constant, after 100 us
+    vcm = np.full_like(time, 0.4)
+    sources = (0.1, -0.1, 0.06, -0.04)
+    for case, taus in X4_WAKE_CASES.items():
+        names, columns = ["time", "vcm", "en0", "i_vcm"], [time, vcm, np.where(time < edge, 0, 0.6), 0 * time]
+        for k, (tau, level) in enumerate(zip(taus, sources)):
+            output = 0 * time if tau is None else np.where(time < edge, 0, level * (1 - np.exp(-(time - edge) / tau)))
+            names += [f"outp{k}", f"outn{k}", f"sp{k}", f"sn{k}"]
+            columns += [vcm + output / 2, vcm - output / 2, vcm + level / 2 + 0 * time, vcm - level / 2 + 0 * time]
+        write(folder / case / "x4_wake.raw", "Transient Analysis", names, columns)
+
+    # neighbour switching: channel 0 wakes at 400 and 1200 us and sleeps at 800 and 1600 us;
+    # channels 1 and 2 hold +100 and -100 mV and dip by a known peak 20 us after each edge
+    time = np.linspace(0, 2e-3, 8001)
+    vcm = np.full_like(time, 0.4)
+    wakes, sleeps = (400e-6, 1200e-6), (800e-6, 1600e-6)
+    awake = np.zeros_like(time, dtype=bool)
+    for wake, sleep in zip(wakes, sleeps):
+        awake |= (time >= wake) & (time < sleep)
+    for case, (first, second, wakes_up) in X4_NEIGHBOUR_CASES.items():
+        names, columns = ["time", "vcm", "en0", "i_vcm"], [time, vcm, np.where(awake, 0.6, 0.0), 0 * time]
+        output0 = np.where(awake & wakes_up, 0.1, 0.0)
+        for k, (level, peak) in enumerate(((0.1, 0.0), (0.1, first), (-0.1, second))):
+            dip = sum(peak * np.exp(-((time - edge - 20e-6) / 5e-6) ** 2) for edge in wakes + sleeps)
+            output = output0 if k == 0 else level - np.sign(level) * dip
+            names += [f"outp{k}", f"outn{k}", f"sp{k}", f"sn{k}"]
+            columns += [vcm + output / 2, vcm - output / 2, vcm + level / 2 + 0 * time, vcm - level / 2 + 0 * time]
+        write(folder / case / "x4_neighbour.raw", "Transient Analysis", names, columns)
+
+    # bias standby: steady pin currents, then channel 0 wakes with one time constant
+    i_vdd, i_ibias, i_vcm, tau, wake = X4_STANDBY
+    time = np.linspace(0, 700e-6, 2801)
+    vcm = np.full_like(time, 0.4)
+    output = np.where(time < wake, 0, 0.1 * (1 - np.exp(-(time - wake) / tau)))
+    write(folder / "x4_standby" / "x4_standby.raw", "Transient Analysis",
+          ["time", "outp0", "outn0", "sp0", "sn0", "vcm", "en0", "i_vdd", "i_ibias", "i_vcm"],
+          [time, vcm + output / 2, vcm - output / 2, vcm + 0.05 + 0 * time, vcm - 0.05 + 0 * time, vcm,
+           np.where(time < wake, 0, 0.6), i_vdd + 0 * time, i_ibias + 0 * time, i_vcm + 0 * time])
+
+    # crosstalk: the tone on channel 0, a known part of it on the others over their DC inputs
+    time = np.linspace(0, 5.4e-3, 10801)
+    vcm = np.full_like(time, 0.4)
+    tone = np.sin(2 * np.pi * 1e3 * time)
+    levels = (0.0, 0.04, -0.04, 0.02)
+    for case, amplitudes in X4_CROSSTALK_CASES.items():
+        names, columns = ["time", "vcm", "i_vcm"], [time, vcm, 0 * time]
+        for k, (amplitude, level) in enumerate(zip(amplitudes, levels)):
+            source = 0.1 * tone if k == 0 else level + 0 * time
+            output = level + amplitude * tone
+            names += [f"outp{k}", f"outn{k}", f"sp{k}", f"sn{k}"]
+            columns += [vcm + output / 2, vcm - output / 2, vcm + source / 2, vcm - source / 2]
+        write(folder / case / "x4_crosstalk.raw", "Transient Analysis", names, columns)
+
+    # full power-down of four channels
+    time = np.linspace(0, 300e-6, 301)
+    write(folder / "x4_powerdown" / "powerdown.raw", "Transient Analysis",
+          ["time", "i_vdd", "i_ibias", "i_vcm", "i_inp", "i_inn"],
+          [time] + [value + 0 * time for value in X4_POWERDOWN])
 
     # truncated copy of the rising step
     data = (folder / "rise" / "wake.raw").read_bytes()
