@@ -5,6 +5,11 @@ sampling capacitors of an ADC from a biopotential front end of 1 MOhm source imp
 runs from 0.6 V on less than 1.2 uW including its bias current, and wakes from power-down
 within 300 us, so the host can duty-cycle it between conversions.
 
+`pocketbuffer_x4` places four such channels beside one shared bias, for a chip that
+digitises several leads. Each channel has its own enable, and the bias has one of its own, so
+a channel can sit in bias standby and wake within tens of microseconds without recharging
+the bias.
+
 The amplifier is a two-stage Miller fully differential difference amplifier (FD-DDA). Its
 two input cells and its common-mode feedback cell are bulk-driven pseudo-differential cells
 without a tail, each device in its own n-well, so the inputs draw only junction current.
@@ -19,10 +24,15 @@ capacitor.
   outn ------------ in2p -> cell B -+--> y ---> Rc, Cc, class A ---+---> outn  10p
   inn  ----/\/\---- in2n ->   loads steered by vcmfb <-- pb_cmfb <-- outp, outn, vcm
 
-  ibias --> pb_power bias switch --> pb_bias --> vbn, vbp, vbpc, vrc
-  en -----> pb_power: enable buffers, bias-valid detector, header (vdd to vsrc),
-            foot switch (vssf to vss), clamps
+  ibias --> pb_biasctl bias switch --> pb_reference, pb_bias --> vbn, vbp, vbpc, vrc
+  en -----> pb_biasctl: enable buffer, bias foot switch, bias-valid detector, vbp and vrc clamps
+        --> pb_power: internal enable, headers (vdd to vsrc, vdd to the output sources),
+            foot switch (vssf to vss), clamps of the channel's own nodes
 ```
+
+The single buffer is one channel (pb_power, pb_input, pb_cmfb and two pb_output, in the
+hand-written `pb_channel`) beside one shared bias (pb_biasctl, one pb_reference unit and
+pb_bias), with en driving both the bias enable and the channel enable.
 
 ## Layout of pb_input
 
@@ -129,6 +139,71 @@ vcm must be the front end's own common mode. The gain is exactly one only where 
 common mode equals vcm, because the feedback pair then sits at the same bulk voltage as the
 input pair. `make follow-cm` records the gain at input common modes of 0.36 and 0.44 V in
 `doc/results/follow_cm.txt`.
+
+## Four-channel variant
+
+```
+  ibias (160 nA) --> pb_biasctl --> 4 x pb_reference, pb_bias --> vbn vbp vbpc vrc --+
+  en_bias -------/            \--> valid --------------------------------------------+
+                                                                                     |
+  inp0, inn0, en0 --> channel 0: pb_power, pb_input, pb_cmfb, 2 x pb_output --> outp0, outn0
+  inp1, inn1, en1 --> channel 1                                             --> outp1, outn1
+  inp2, inn2, en2 --> channel 2                                             --> outp2, outn2
+  inp3, inn3, en3 --> channel 3                                             --> outp3, outn3
+  vcm (shared) -----> every channel's CMFB and output clamps
+```
+
+`spice/pocketbuffer_x4.sp` wires four channels as buffers around `spice/pb_array4.sp`, which
+holds the shared bias and the four channels with channel 0's feedback and sense inputs as
+pins, so that a testbench can open its loops. The host supplies 40 nA per channel into a
+reference diode of one unit per channel, so vbn has the single buffer's level and about its
+charging time. The branches that make vbp, vbpc and vrc are built once.
+
+| Pin | Function |
+|---|---|
+| inp0 to inp3, inn0 to inn3 | channel inputs, 0.35 to 0.45 V each |
+| outp0 to outp3, outn0 to outn3 | channel outputs, 10 pF each |
+| vcm | output common-mode reference, 0.40 V, shared |
+| ibias | bias current, 160 nA into the pin (40 nA per channel) |
+| en_bias | enables the shared bias and its detector |
+| en0 to en3 | channel enables; a channel runs when en_bias and its own enable are high |
+| vdd, vss | supply of 0.57 to 0.63 V, ground |
+
+The array has two power modes besides running. With en_bias low every channel and the bias
+are off (full power-down). With en_bias high and a channel's enable low, that channel is in
+bias standby: its headers and foot switch are open, its nodes are clamped to its own rails,
+and it draws nothing from the live bias rails, while the shared bias stays valid. A channel
+wakes from standby without recharging vbn, so this is the mode for duty cycling between
+conversions. Its output sources have a header of their own in the channel's pb_power, so a
+channel in standby pushes no current into vcm.
+
+`signoff run signoff/pocketbuffer_x4.toml` gives SIGNOFF PASS. The six rows of the
+specification apply to channel 0 with its neighbours in the state that loads it most, and
+three rows are the project's own. Every array testbench drives vcm from a 0.40 V source
+through 100 kOhm, the output impedance of a low-power reference, and prints the vcm pin
+current. The figures below are the worst over the corners that each row names, from that
+run, with pb_input from its extraction and the other leaves from their schematics.
+
+| Row | Limit | Figure |
+|---|---|---|
+| closed-loop bandwidth, channel 0, the others enabled | at least 10 kHz | 20.0 kHz, slow_cold |
+| phase margin, differential loop, the others in standby | at least 50 deg | 78.2 deg, fast_hot |
+| phase margin, common-mode loop, the others in standby | at least 50 deg | 58.0 deg, fast_hot |
+| wake from full power-down, all four channels, worst channel | at most 300 us | 108.6 us, slow_cold |
+| power-down current per channel, 0.63 V | at most 20 nA | 6.81 nA, fast_hot |
+| quiescent power per channel, bias included | at most 1.2 uW | 0.696 uW, tt |
+| wake from bias standby (own row) | at most 300 us | 63.3 us, slow_hot |
+| crosstalk at 1 kHz, full-scale tone on channel 0 (own row) | at most -60 dB | below -178 dB, tt and slow_hot |
+| running channels' deviation while a neighbour switches (own row) | at most 1 mV | 0.64 mV, slow_cold |
+
+In bias standby the array draws 70.3 nA per channel at fast_hot (61.1 nA at tt), all of it the
+shared bias and its reference. While channel 0 wakes and returns to standby twice, vcm moves
+by at most 19.2 mV (slow_cold) and the running channels' differential outputs by at most
+0.64 mV. The crosstalk figure is a nominal run: the channels are symmetric, so a
+differential tone on channel 0 reaches the shared rails only at its even harmonics, and what
+remains at 1 kHz is the simulator's rounding. A planted fault, a clamp of the shared vrc left
+in the channel's power block, takes the common-mode margin to 41.8 deg at fast_hot (47.2 deg at tt) and is
+caught by that row.
 
 ## Running it
 

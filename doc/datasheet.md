@@ -15,11 +15,13 @@ class-A stage with a MOS nulling resistor and a 3.3 pF MIM Miller capacitor.
 
 | Block | Contents |
 |---|---|
-| pb_bias | cascoded bias mirror fed by the 40 nA reference, replica of the output driver that sets the nulling resistor's gate |
+| pb_reference | reference diode, one unit per channel, fed with 40 nA |
+| pb_bias | cascoded bias mirror on the reference's vbn, replica of the output driver that sets the nulling resistor's gate |
 | pb_input | cells A and B (main devices with cascodes, replicas, 2Ib sinks) and the first-stage NMOS loads, half of them steered by the CMFB |
 | pb_cmfb | pseudo-differential CMFB cell sensing outp and outn against vcm |
 | pb_output | class-A output stage with Rc and Cc, placed twice |
-| pb_power | bias switch, bias-valid detector, header, foot switch and clamps |
+| pb_biasctl | bias switch, early enable buffer, the bias's own foot switch, bias-valid detector, clamps of vbp and vrc |
+| pb_power | a channel's internal enable, header, output-source header, foot switch and the clamps of its own nodes |
 
 ## Pins
 
@@ -114,6 +116,65 @@ Over 300 samples at tt on the extracted input stage (`make mismatch`), the CMRR 
 samples. One offset sample stopped at its enable edge with 'timestep too small' and gave no
 value; it is listed in `signoff/pending`.
 
+## Four-channel variant
+
+`pocketbuffer_x4` places four channels beside one shared bias. Each channel is the single
+buffer's pb_power, pb_input, pb_cmfb and two pb_output, and the bias (pb_biasctl, pb_bias and
+one pb_reference unit per channel) is built once.
+
+```
+  ibias, 160 nA --> pb_biasctl --> 4 x pb_reference, pb_bias --> vbn, vbp, vbpc, vrc
+  en_bias ------/              \--> valid
+                                        |  shared rails and valid to every channel
+         +------------------+-----------+------+------------------+
+  en0 -> | channel 0        |  en1 -> channel 1 |  en2 -> channel 2 |  en3 -> channel 3
+  inp0, inn0 -> outp0, outn0   ...                                    inp3, inn3 -> outp3, outn3
+                              vcm shared by every channel
+```
+
+| Pin | Direction | Function |
+|---|---|---|
+| inp0 to inp3, inn0 to inn3 | input | channel inputs, 0.35 to 0.45 V each |
+| outp0 to outp3, outn0 to outn3 | output | channel outputs into 10 pF each |
+| vcm | input | output common-mode reference, 0.40 V, shared |
+| ibias | input | bias current, 40 nA per channel (160 nA) into the pin |
+| en_bias | input | enable of the shared bias, active high |
+| en0 to en3 | input | channel enables, active high |
+| vdd, vss | supply | 0.57 to 0.63 V, ground and substrate |
+
+| Mode | en_bias | Channel enable | Channel | Figure |
+|---|---|---|---|---|
+| running | high | high | amplifies | 0.696 uW per channel, tt |
+| bias standby | high | low | off, clamped, bias valid | 70.3 nA per channel at fast_hot, wakes in 63.3 us (slow_hot) |
+| full power-down | low | any | off, bias off | 6.81 nA per channel at fast_hot, wakes in 108.6 us (slow_cold) |
+
+A channel in bias standby has its header, its output-source header and its foot switch open,
+and its nodes clamped to its own rails, so it draws nothing from the shared bias rails. The
+standby current is that of the shared bias alone, divided by four. A channel enabled while
+en_bias is low stays off, because its internal enable is the AND of its enable and bias valid.
+
+The figures are from `signoff run signoff/pocketbuffer_x4.toml`, with pb_input extracted and
+the other leaves from their schematics. Channel 0 is measured with its neighbours in the state
+that loads it most, and vcm is driven through 100 kOhm.
+
+| Row | Limit | Figure |
+|---|---|---|
+| closed-loop bandwidth, the others enabled | at least 10 kHz | 20.0 kHz, slow_cold |
+| phase margin, differential loop, the others in standby | at least 50 deg | 78.2 deg, fast_hot |
+| phase margin, common-mode loop, the others in standby | at least 50 deg | 58.0 deg, fast_hot |
+| wake from full power-down, four channels together | at most 300 us | 108.6 us, slow_cold |
+| power-down current per channel, 0.63 V | at most 20 nA | 6.81 nA, fast_hot |
+| quiescent power per channel, bias included | at most 1.2 uW | 0.696 uW, tt |
+| wake from bias standby | at most 300 us | 63.3 us, slow_hot |
+| crosstalk at 1 kHz from a full-scale tone on channel 0 | at most -60 dB | below -178 dB, tt and slow_hot |
+| running channels' deviation while channel 0 switches twice | at most 1 mV | 0.64 mV, slow_cold |
+
+The last three rows are the project's own. The crosstalk row is a nominal run, in which the
+symmetric channels couple only at even harmonics of the tone, so its figure is the
+simulator's rounding and not a measure of mismatch. While channel 0 wakes and returns to
+standby, vcm through 100 kOhm moves by at most 19.2 mV (slow_cold), and the running channels'
+differential outputs stay within 0.64 mV.
+
 ## Curves
 
 ![Closed-loop response](plots/closed_loop.png)
@@ -153,22 +214,28 @@ own output files, and the layout by `tools/plot_layout.py` (`make layout-png`).
 
 ## Schematics
 
-The five leaves as drawn in xschem, exported by `make schematic-png`.
+The seven leaves as drawn in xschem, exported by `make schematic-png`.
 
 ![pb_input](plots/pb_input_schematic.png)
 ![pb_cmfb](plots/pb_cmfb_schematic.png)
 ![pb_output](plots/pb_output_schematic.png)
+![pb_reference](plots/pb_reference_schematic.png)
 ![pb_bias](plots/pb_bias_schematic.png)
+![pb_biasctl](plots/pb_biasctl_schematic.png)
 ![pb_power](plots/pb_power_schematic.png)
 
 ## Using the buffer
 
 The buffer is the SPICE subcircuit `pocketbuffer` in `spice/pocketbuffer.sp`, with the pins
-in the order inp, inn, outp, outn, vcm, en, ibias, vdd, vss. It needs `spice/pb_fdda.sp`, the
-leaf netlists that `make` writes into `build/` and the drawn wells' junctions in
+in the order inp, inn, outp, outn, vcm, en, ibias, vdd, vss. It needs `spice/pb_fdda.sp`
+(which includes `spice/pb_channel.sp` and `spice/pb_nwell.sp`), the leaf netlists that `make` writes into `build/` and the drawn wells' junctions in
 `build/pb_input_wells.sp`. The Verilog-A model has the same pins as `pocketbuffer_model` in
 `spice/pocketbuffer_model.sp`, after `make model` has compiled `build/pocketbuffer.osdi`.
 Its equations and fitted parameters are described in `doc/model.md`.
+
+The four-channel array is `pocketbuffer_x4` in `spice/pocketbuffer_x4.sp`, with the pins in
+the order inp0 to inp3, inn0 to inn3, outp0 to outp3, outn0 to outn3, vcm, ibias, en_bias, en0
+to en3, vdd, vss. It needs `spice/pb_array4.sp` and the same leaf netlists.
 
 To place the buffer in a schematic of your own, use the xschem symbol
 `schematics/pocketbuffer.sym`, whose netlist line calls `pocketbuffer`. The testbench
