@@ -305,6 +305,8 @@ Bench names in this table refer to ``signoff/pocketbuffer_x4.toml`` where they b
      - the single buffer moved a vcm driven through 100 kOhm by +27 mV at its wake edge and
        by -14 and +34 mV at its power-down edge, as its output clamps exchanged charge with vcm
      - medium
-     - the output sources now start with the channel's header, not at the early enable, so
-       nothing drives the clamped outputs into vcm before the clamps open
+     - the output sources now start with the channel's own header, released with the output
+       clamps, so nothing drives the clamped outputs into vcm before the clamps open. vcm
+       still moves by up to 19.2 mV (slow_cold) at a neighbour's edges, and the running
+       channels' differential outputs stay within 0.64 mV against the 1 mV row
      - ``x4_neighbour`` at every corner, with vcm through 100 kOhm

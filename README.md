@@ -224,11 +224,16 @@ scripts on the drawn input stage, then `signoff run` on every configuration in `
 
 The last line of `signoff run` is its verdict, and only SIGNOFF PASS means signed off.
 SIGNOFF OPEN means that every check that failed stands in `signoff/pending`, with its reason.
-The pending list also names the two runs outside the sign-off that stopped (a quiescent
-crossing and one offset sample of `make mismatch`), with the three attempts recorded in the
-note on vsrc well junctions in `doc/notes/`. The sign-off also runs the three planted faults (a replica bulk on the wrong input,
-a layout with the bottom wells untapped, and the bias mirror's reference diode at the sinks'
-finger count) and requires each to be caught.
+The sign-off also runs the four planted faults and requires each to be caught: a replica bulk
+on the wrong input (cmrr), a layout with the bottom wells untapped (LVS), the reference diode
+at the sinks' finger count (the model's own bandwidth), and in the array a clamp of the shared
+vrc left in the channel's power block (the common-mode phase margin).
+
+Both configurations simulate with backward Euler (`maxord=1`) and a truncation tolerance of 1
+(`trtol=1`), and the well junctions start their operating point off. On the rails that float
+while a channel is off, Newton's iteration could run away at an enable edge until a MOS model
+returned NaN, and ngspice does not recover from NaN; the note on vsrc well junctions in
+`doc/notes/` traces it and records the attempts.
 
 Other targets, each writing its result to `doc/results/`: `make schematic-figures` (every
 row's bench on the schematic with wire estimates), `make crossings`, `make mismatch`, `make
@@ -273,12 +278,12 @@ runs it with ngspice from the project's root.
 |---|---|
 | `schematics/` | the leaf cells drawn in xschem (the sources of `build/*.spice`), the buffer's symbol and an example testbench |
 | `layout/` | the Magic script that draws pb_input and writes its well junctions |
-| `spice/` | the two levels above the leaves, pb_fdda and pocketbuffer, and the model's wrapper |
+| `spice/` | the levels above the leaves (pb_channel, pb_fdda and pocketbuffer, pb_array4 and pocketbuffer_x4), the well junction element and the model's wrapper |
 | `benches/` | ngspice testbenches, one a row, and the bench fixtures |
 | `model/` | the Verilog-A model of the FD-DDA |
 | `pbmeas/` | measurements that need more than `.meas`, run as each bench's post script |
 | `pbmodel/` | the model's fitting bench, its follow check and records |
-| `tools/` | the rule scripts, the layout and schematic pictures, the datasheet plots and the mismatch summary |
+| `tools/` | the rule scripts, the layout and schematic pictures, the datasheet plots, the mismatch summary and a Newton-iteration probe for ngspice |
 | `tests/` | known-answer tests, their cases and the planted faults |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
 | `crossings/` | the configuration of the two passive-against-MOS corners that only `make crossings` uses |

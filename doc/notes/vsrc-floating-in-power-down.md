@@ -130,15 +130,39 @@ a Newton step on it.
    offset sample 104 ran (0.599 mV), the quiescent crossing stopped as before, naming the top-
    left dummy's area diode. Dropped: the junction element is not where the run goes wrong.
 
+6. The operating point's start and the integration, on the split circuit of the four-channel
+   variant (pb_biasctl and the channel's pb_power, whose clamps of x, y and vcmfb sit on the
+   channel's vssf, so more nodes now hang on a rail that floats while the channel is off):
+   - With those clamps on vssf, wake, powerdown and duty at slow_cold and the model bench at
+     slow_cold found no operating point. With the junction element started off in the
+     operating point (`off` on the diode), all four found it and met their rows
+     (`signoff sim signoff/pocketbuffer.toml wake powerdown duty model --corner slow_cold`).
+     The junction is reverse biased in every state, so the start at its critical voltage
+     served nothing and was what pulled vsrc to -0.79 V in the first iterate.
+   - Under Gear order 2, x4_standby at tt stopped 30 ns after channel 0's enable edge, naming
+     the top-left dummy's junction and, with the junction element's diode left out for a
+     trial, the node early_b of pb_biasctl. It ran under backward Euler (`maxord=1`).
+   - Under backward Euler alone, duty at slow_cold then stopped 50 ns after its third wake
+     edge. A family of 20 runs of that deck with the time step from 0.400 to 0.495 us: 1 stopped
+     under backward Euler, none with backward Euler and `trtol=1`, none with a grid of 5 ns
+     breakpoints over every enable edge. `trtol=1` was kept, since it needs no change to the
+     testbenches; it doubles the sign-off's simulation time (296 s against 138 s for the
+     buffer's rows on 8 cores).
+   Kept: the junction starts off, and both configurations run `method=gear maxord=1 trtol=1`.
+   Every row of both configurations met with it (`signoff run`, SIGNOFF PASS for each). The
+   power-down current did not rise (9.42 nA at fast_hot, against 9.42 nA with Gear order 2
+   on the same circuit).
+
 ## State
-The circuit, the layout and the junction model are as before attempt 1. The cause lies
-outside the junction element, in two rails that float under Newton's method and in ngspice's
-restart from NaN. What would remove it is outside the junction and the input layout:
-- a defined potential on vsrc and vssf while the buffer is off, added in the power-down
-  circuit; attempt 2 shows that holding vsrc at vss costs 3.5 nA at fast_hot through the
-  header's full drain voltage, so any such path has to be weighed against the power-down
-  budget;
-- on the simulator's side, a rejected step restarted from the last accepted solution, which
-  ngspice 45 does not do for OSDI models.
-The two runs stay recorded as stopped until `make mismatch` and `make crossings` run on the
-final circuit.
+The cause lies outside the junction element, in rails that float under Newton's method and in
+ngspice's restart from NaN. Attempt 6 keeps the junction and the circuit and removes the two
+triggers that the traces found: the junction's own start in the operating point, and the
+second-order step that let the iterates reach NaN at an edge. Both runs that had stopped now
+run on the split circuit:
+- `make mismatch`: offset over 300 samples at tt, every sample ran (sample 104 gives
+  0.43 mV), sigma 2.82 mV; cmrr over 300 samples, every sample ran, least 34.2 dB.
+- `make crossings`: all 42 runs ran and met their rows, the quiescent crossing at slow_cold
+  and 0.63 V among them (0.749 uW).
+Neither run stands in `signoff/pending` any more. The rails still float while a channel is
+off, so a deck with other edges could meet the same runaway; the probe in `tools/` shows it
+iterate by iterate.
