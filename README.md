@@ -70,59 +70,57 @@ The limits are those of the specification. Each figure is the worst over the fou
 over the corners that its row names where it names fewer, with the corner where it falls.
 The schematic column is `make schematic-figures` (`signoff sim signoff/pocketbuffer.toml BENCH
 --schematic --at schematic_wires=1`, pb_input from its schematic with its wire estimates in
-pb_fdda), recorded in `doc/results/schematic.txt`. The extracted column is `signoff run
+pb_channel), recorded in `doc/results/schematic.txt`. The extracted column is `signoff run
 signoff/pocketbuffer.toml`, with pb_input from its capacitance extraction and the drawn wells'
-junctions; the other four blocks are schematics in both columns. The model column is the
+junctions; the other blocks are schematics in both columns. The model column is the
 Verilog-A model, with its parameters measured on the blocks at the same corner: the bandwidth
 comes from the `model` bench of the sign-off run, and the gain error and THD at 0.40 V from
 `make model-records`. [The datasheet](doc/datasheet.md) gives the same table with the curves.
 
 | Row | Limit | Schematic | Extracted | Model |
 |---|---|---|---|---|
-| closed-loop bandwidth | at least 10 kHz | 19.3 kHz, slow_cold | 19.4 kHz, slow_cold | 20.3 kHz, slow_hot |
-| phase margin, differential loop | at least 50 deg | 79.4 deg, fast_hot | 78.8 deg, fast_hot | not run |
-| phase margin, common-mode loop | at least 50 deg | 62.2 deg, fast_hot | 58.6 deg, fast_hot | not run |
-| DC CMRR, worst of 30 samples | at least 30 dB | 38.4 dB, tt | 38.6 dB, tt | not run |
-| wake time to 1 mV | at most 300 us | 91.3 us, slow_cold | 101.5 us, slow_cold | not run |
-| wake time in duty cycling, every edge | at most 300 us | 91.4 us, slow_cold | 101.4 us, slow_cold | not run |
+| closed-loop bandwidth | at least 10 kHz | 19.4 kHz, slow_cold | 19.6 kHz, slow_cold | 20.3 kHz, slow_hot |
+| phase margin, differential loop | at least 50 deg | 78.8 deg, fast_hot | 78.3 deg, fast_hot | not run |
+| phase margin, common-mode loop | at least 50 deg | 61.7 deg, fast_hot | 58.1 deg, fast_hot | not run |
+| DC CMRR, worst of 30 samples | at least 30 dB | 36.7 dB, tt | 35.1 dB, tt | not run |
+| wake time to 1 mV | at most 300 us | 97.2 us, slow_cold | 104.9 us, slow_cold | not run |
+| wake time in duty cycling, every edge | at most 300 us | 97.1 us, slow_cold | 107.0 us, slow_cold | not run |
 | input current at 0.35 V | at most 1 nA | 0.600 nA, fast_hot | 0.600 nA, fast_hot | not run |
-| power-down current | at most 20 nA | 14.9 nA, fast_hot | 14.8 nA, fast_hot | not run |
-| quiescent power | at most 1.2 uW | 0.750 uW, tt | 0.750 uW, tt | not run |
-| gain error, 1 kHz full scale | at most 1 % | 0.54 %, fast_hot | 0.54 %, fast_hot | 0.56 %, fast_hot |
+| power-down current | at most 20 nA | 9.43 nA, fast_hot | 9.42 nA, fast_hot | not run |
+| quiescent power | at most 1.2 uW | 0.732 uW, tt | 0.732 uW, tt | not run |
+| gain error, 1 kHz full scale | at most 1 % | 0.58 %, fast_hot | 0.58 %, fast_hot | 0.59 %, fast_hot |
 | THD, 1 kHz full scale | at most -50 dB | -57.1 dB, tt | -57.1 dB, tt | -57.2 dB, tt |
-| power-up time to 1 mV | at most 300 us | 98.6 us, slow_cold | 107.2 us, slow_cold | not run |
-| model against transistors, bandwidth | at most 15 % | 5.03 %, slow_cold | 4.73 %, slow_cold | |
-| input noise at 1 kHz (stretch) | at most 2 uV/rtHz | 1.23 uV/rtHz, tt | 1.23 uV/rtHz, tt | not run |
-| offset sigma, 30 samples (stretch) | at most 10 mV | 3.35 mV, tt | 2.95 mV, tt | not run |
+| power-up time to 1 mV | at most 300 us | 100.4 us, slow_cold | 108.8 us, slow_cold | not run |
+| model against transistors, bandwidth | at most 15 % | 4.21 %, slow_cold | 3.86 %, slow_cold | |
+| input noise at 1 kHz (stretch) | at most 2 uV/rtHz | 1.24 uV/rtHz, tt | 1.24 uV/rtHz, tt | not run |
+| offset sigma, 30 samples (stretch) | at most 10 mV | 2.89 mV, tt | 2.74 mV, tt | not run |
 
 The agreement row compares the model with the transistor buffer in one closed-loop deck at
 each corner, so its schematic and extracted figures differ only in the input stage under the
 transistors. Two rows are the project's own. The model's own bandwidth must be at least
-10 kHz at every corner, like the transistors' (20.2 kHz at slow_hot with the schematic input
-stage under the block runs, 20.3 kHz with the extracted one). The duty-cycle row runs four
+10 kHz at every corner, like the transistors' (20.2 kHz at slow_hot with the schematic input stage under
+the block runs, 20.3 kHz at slow_hot with the extracted one). The duty-cycle row runs four
 cycles of 100 us off and 400 us on in the bench `duty`, with the input's sign swapped while
 the buffer is off, and takes the longest settling to 1 mV after any enable edge.
 
 Mismatch beyond the sign-off's 30 samples, `make mismatch` (300 samples at tt on the extracted
-core, `doc/results/mismatch.txt`): CMRR worst 35.1 dB (sample 295), mean 49.1 dB, sigma
-8.0 dB, 300 of 300 samples at least 30 dB; offset sigma 2.88 mV over 299 samples, worst
-9.34 mV (sample 225). Offset sample 104 stopped at its enable edge with 'timestep too small'
-and gave no value; it stands in `signoff/pending`.
+core, `doc/results/mismatch.txt`): every sample ran. CMRR worst 34.2 dB (sample 99), mean
+48.5 dB, sigma 7.7 dB, 300 of 300 samples at least 30 dB; offset sigma 2.82 mV over 300
+samples, worst 8.45 mV (sample 130).
 
 Crossings of the ranges, `make crossings` (`doc/results/crossings.txt`): input_current,
 loop_dm, loop_cm, closed_loop, quiescent, powerdown and wake at slow_cold and 0.63 V, fast_hot
 and 0.57 V, fast_hot at 0 C, slow_hot and 0.63 V, and with the passives at the opposite corner
 of the MOS (ss with bcs caps and wiring at 0.57 V and 70 C, ff with wcs at 0.63 V and 70 C,
-from `crossings/crossings.toml`). 41 of the 42 runs met their rows; the worst figures are
-21.3 kHz bandwidth (slow_hot, 0.63 V), 79.1 deg and 60.2 deg of phase margin (fast_hot,
-0.57 V), 14.8 nA in power-down (ff with wcs) and 96.6 us of wake (slow_cold, 0.63 V).
-Quiescent at slow_cold and 0.63 V found no operating point with en low; it stands in
-`signoff/pending`, and the note on vsrc well junctions in `doc/notes/` gives what was tried.
+from `crossings/crossings.toml`). All 42 runs ran and met their rows; the worst figures are
+21.3 kHz bandwidth (slow_hot, 0.63 V), 78.5 deg and 59.7 deg of phase margin (fast_hot,
+0.57 V), 0.813 uW of quiescent power and 9.42 nA in power-down (both ff with wcs), and
+98.7 us of wake (slow_cold, 0.63 V).
 
-The common-mode-to-differential gain at tt is at most 1.20 % on the schematic (delta_pct of
-the cmrr bench, worst of 30 samples). During wake and power-up the largest forward bias of a
-bulk-driven well is 0.31 V at fast_hot, set by the outputs dipping below their final common
-mode.
+The common-mode-to-differential gain at tt is at most 1.76 % on the extracted input stage
+(delta_pct of the cmrr bench, worst of 30 samples). During wake and power-up the largest
+forward bias of a bulk-driven well is 0.31 V at fast_hot, set by the outputs dipping below
+their final common mode.
 
 ## Pins
 
@@ -262,8 +260,8 @@ the pins of `pocketbuffer`. `make model` compiles it with OpenVAF into
 `build/pocketbuffer.osdi`. The bench `model` measures its parameters on the blocks at each
 corner and compares it with the transistors on closed-loop bandwidth. Checked once against
 the transistors' follow record at input common modes of 0.36 and 0.44 V at every corner
-(`make model-follow`, `doc/results/model_follow.txt`), its gain error is within 0.26 points
-and its THD within 0.91 dB. `doc/model.md` describes the equations, the fit and the records.
+(`make model-follow`, `doc/results/model_follow.txt`), its gain error is within 0.28 points
+and its THD within 0.92 dB. `doc/model.md` describes the equations, the fit and the records.
 
 ## Using the buffer in a schematic
 

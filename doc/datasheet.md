@@ -2,7 +2,7 @@
 
 pocketbuffer is a fully differential unity-gain buffer on IHP SG13G2. It sits between a
 biopotential front end of 1 MOhm source impedance and the 10 pF sampling capacitors of an ADC
-on the same die. It runs from 0.6 V on 0.75 uW, bias current included, and settles within
+on the same die. It runs from 0.6 V on 0.73 uW, bias current included, and settles within
 about 100 us of enable, so the host can power it down between conversions.
 
 The amplifier is a two-stage Miller fully differential difference amplifier (FD-DDA). Its two
@@ -63,7 +63,7 @@ The columns come from three runs:
 - Schematic: `make schematic-figures`, every row's bench with pb_input from its schematic and
   its wire estimates (`doc/results/schematic.txt`).
 - Extracted: `signoff run signoff/pocketbuffer.toml`, with pb_input from its capacitance
-  extraction and the drawn wells' junctions. The other four blocks are schematics with their
+  extraction and the drawn wells' junctions. The other blocks are schematics with their
   wire estimates in both columns.
 - Model: the Verilog-A model with its parameters from the same corner's block runs, in the
   `model` bench of the sign-off run (bandwidth) and in `make model-records` (gain error and
@@ -74,14 +74,14 @@ The columns come from three runs:
 
 | Row | Limit | Schematic | Extracted | Model |
 |---|---|---|---|---|
-| closed-loop bandwidth, 10 pF | at least 10 kHz | 19.3 kHz, slow_cold | 19.4 kHz, slow_cold | 20.3 kHz, slow_hot |
-| phase margin, differential loop | at least 50 deg | 79.4 deg, fast_hot | 78.8 deg, fast_hot | not run |
-| phase margin, common-mode loop | at least 50 deg | 62.2 deg, fast_hot | 58.6 deg, fast_hot | not run |
-| gain error, 1 kHz, 100 mV differential | at most 1 % | 0.54 %, fast_hot | 0.54 %, fast_hot | 0.56 %, fast_hot |
+| closed-loop bandwidth, 10 pF | at least 10 kHz | 19.4 kHz, slow_cold | 19.6 kHz, slow_cold | 20.3 kHz, slow_hot |
+| phase margin, differential loop | at least 50 deg | 78.8 deg, fast_hot | 78.3 deg, fast_hot | not run |
+| phase margin, common-mode loop | at least 50 deg | 61.7 deg, fast_hot | 58.1 deg, fast_hot | not run |
+| gain error, 1 kHz, 100 mV differential | at most 1 % | 0.58 %, fast_hot | 0.58 %, fast_hot | 0.59 %, fast_hot |
 | THD, 1 kHz, 100 mV differential | at most -50 dB | -57.1 dB, tt | -57.1 dB, tt | -57.2 dB, tt |
 | input current at 0.35 V | at most 1 nA | 0.600 nA, fast_hot | 0.600 nA, fast_hot | not run |
-| quiescent power, bias included | at most 1.2 uW | 0.750 uW, tt | 0.750 uW, tt | not run |
-| model bandwidth against transistors | at most 15 % | 5.0 %, slow_cold | 4.7 %, slow_cold | |
+| quiescent power, bias included | at most 1.2 uW | 0.732 uW, tt | 0.732 uW, tt | not run |
+| model bandwidth against transistors | at most 15 % | 4.21 %, slow_cold | 3.86 %, slow_cold | |
 
 The model's bandwidth row compares the model with the transistor buffer in one closed-loop
 deck at each corner; its schematic figure is the same bench run with `--schematic --at
@@ -92,29 +92,28 @@ every corner as a row of the project's own.
 
 | Row | Limit | Schematic | Extracted |
 |---|---|---|---|
-| power-down current, vdd, ibias and vcm, 0.63 V | at most 20 nA | 14.9 nA, fast_hot | 14.8 nA, fast_hot |
-| wake time to 1 mV after enable | at most 300 us | 91.3 us, slow_cold | 101.5 us, slow_cold |
-| wake time in duty cycling, every edge | at most 300 us | 91.4 us, slow_cold | 101.4 us, slow_cold |
-| power-up time to 1 mV, 10 us supply ramp | at most 300 us | 98.6 us, slow_cold | 107.2 us, slow_cold |
+| power-down current, vdd, ibias and vcm, 0.63 V | at most 20 nA | 9.43 nA, fast_hot | 9.42 nA, fast_hot |
+| wake time to 1 mV after enable | at most 300 us | 97.2 us, slow_cold | 104.9 us, slow_cold |
+| wake time in duty cycling, every edge | at most 300 us | 97.1 us, slow_cold | 107.0 us, slow_cold |
+| power-up time to 1 mV, 10 us supply ramp | at most 300 us | 100.4 us, slow_cold | 108.8 us, slow_cold |
 
-en closes the bias switch at once. The bias-valid detector then waits until vbn is within
-about 80 mV of its final level before it turns on the header and the foot switch and releases
-the clamps, so the outputs only move up from vcm. Most of the wake time is the 40 nA
-reference charging vbn. The duty-cycling row runs four cycles of 100 us off and 400 us on,
+en closes the bias switch and the foot switches at once. The bias-valid detector then waits
+until vbn is within about 80 mV of its final level before it turns on the headers of the input
+cells and of the output sources and releases the clamps, so the outputs only move up from vcm.
+Most of the wake time is the 40 nA reference charging vbn. The duty-cycling row runs four cycles of 100 us off and 400 us on,
 with the input's sign swapped while the buffer is off.
 
 ### Matching and noise
 
 | Row | Limit | Schematic | Extracted |
 |---|---|---|---|
-| DC CMRR, 0.35 to 0.45 V, worst of 30 samples | at least 30 dB | 38.4 dB, tt | 38.6 dB, tt |
-| input offset sigma, 30 samples (stretch) | at most 10 mV | 3.35 mV, tt | 2.95 mV, tt |
-| input noise at 1 kHz, source resistors excluded (stretch) | at most 2 uV/rtHz | 1.23 uV/rtHz, tt | 1.23 uV/rtHz, tt |
+| DC CMRR, 0.35 to 0.45 V, worst of 30 samples | at least 30 dB | 36.7 dB, tt | 35.1 dB, tt |
+| input offset sigma, 30 samples (stretch) | at most 10 mV | 2.89 mV, tt | 2.74 mV, tt |
+| input noise at 1 kHz, source resistors excluded (stretch) | at most 2 uV/rtHz | 1.24 uV/rtHz, tt | 1.24 uV/rtHz, tt |
 
-Over 300 samples at tt on the extracted input stage (`make mismatch`), the CMRR is at least
-35.1 dB (mean 49.1 dB, every sample at least 30 dB), and the offset sigma is 2.88 mV over 299
-samples. One offset sample stopped at its enable edge with 'timestep too small' and gave no
-value; it is listed in `signoff/pending`.
+Over 300 samples at tt on the extracted input stage (`make mismatch`), every sample ran: the
+CMRR is at least 34.2 dB (mean 48.5 dB, every sample at least 30 dB), and the offset sigma is
+2.82 mV.
 
 ## Four-channel variant
 
@@ -244,7 +243,7 @@ example`).
 
 ## Open items
 
-Two runs outside the sign-off stopped and are listed in `signoff/pending`: quiescent power at
-slow_cold and 0.63 V finds no operating point with en low, and offset sample 104 of 300 stops at
-its enable edge. Both stop on a well junction of vsrc while the header is open; the note on
-vsrc well junctions in `doc/notes/` gives what was tried.
+None of the specification's rows or parts is open, and `signoff/pending` is empty. The two
+runs outside the sign-off that used to stop (quiescent at slow_cold and 0.63 V, and offset
+sample 104 of 300) now run; the note on vsrc well junctions in `doc/notes/` records the cause
+and the attempts.

@@ -85,9 +85,9 @@ Fitted at tt:
 
 `make model-follow` runs the transistors' follow record and the model at input common
 modes of 0.36 and 0.44 V at each corner, into `doc/results/model_follow.txt`. Over the four
-corners and both common modes the model's gain error is within 0.26 points of the
-transistors' (2.05 to 3.76 %) and its THD within 0.91 dB (-55.8 to -59.2 dB). At tt the
-model gives 3.47 % against 3.20 % and 2.37 % against 2.56 %, and -57.0 dB against -56.4 dB
+corners and both common modes the model's gain error is within 0.28 points of the
+transistors' (2.11 to 3.81 %) and its THD within 0.92 dB (-55.8 to -59.2 dB). At tt the
+model gives 3.43 % against 3.16 % and 2.41 % against 2.60 %, and -57.0 dB against -56.4 dB
 and -57.4 dB against -57.6 dB.
 
 `make model-records` writes the records that are too long for the transistors, at each
