@@ -40,8 +40,9 @@ the on-conductance of the power-down clamps, is the only parameter that is not m
 The command bench `model` (`python3 -m pbmodel`) runs through the corner's sign-off header and
 netlist, with pb_input from its capacitance extraction, and simulates the blocks alone:
 
-1. pb_bias on the bench's host reference gives vbn, vbp, vbpc and vrc. One pb_output with its
-   output held at vcm has its input swept, which gives the balancing input level vx0, the
+1. pb_bias with one pb_reference unit on the bench's host reference gives vbn, vbp, vbpc and
+   vrc. One pb_output with its output held at vcm has its input swept, which gives the
+   balancing input level vx0, the
    source current and gm2.
 2. pb_output at vx0 gives go2 and, from the admittances at 20 kHz, Rc, Cc and its own node
    capacitances. pb_input with x and y at vx0 has vcmfb swept to find the level vfb0 that
