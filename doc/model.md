@@ -42,8 +42,7 @@ netlist, with pb_input from its capacitance extraction, and simulates the blocks
 
 1. pb_bias with one pb_reference unit on the bench's host reference gives vbn, vbp, vbpc and
    vrc. One pb_output with its output held at vcm has its input swept, which gives the
-   balancing input level vx0, the
-   source current and gm2.
+   balancing input level vx0, the source current and gm2.
 2. pb_output at vx0 gives go2 and, from the admittances at 20 kHz, Rc, Cc and its own node
    capacitances. pb_input with x and y at vx0 has vcmfb swept to find the level vfb0 that
    balances x, and pb_cmfb has its diode node swept. Then in1p and in2p are each swept with
