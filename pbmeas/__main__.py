@@ -129,16 +129,19 @@ def input_current(args):
     show("iin_na", measure.worst(currents, "max") * 1e9)
 
 
+def mean_over(time, wave, window):
+    if window.sum() < 2:
+        raise measure.MeasureError("no samples in the averaging window")
+    return np.trapezoid(wave[window], time[window]) / (time[window][-1] - time[window][0])
+
+
 def powerdown(args):
     plot = raw.last(run_dir() / "powerdown.raw", "tran")
     time = plot["time"].real
     late = time >= args.start
-    if late.sum() < 2:
-        raise measure.MeasureError("no samples in the averaging window")
     means = {}
     for pin in ("vdd", "ibias", "vcm", "inp", "inn"):
-        wave = plot[f"i_{pin}"].real
-        means[pin] = np.trapezoid(wave[late], time[late]) / (time[late][-1] - time[late][0])
+        means[pin] = mean_over(time, plot[f"i_{pin}"].real, late)
         show(f"i_{pin}_na", means[pin] * 1e9)
     show("ipd_na", measure.inflow([means["vdd"], means["ibias"], means["vcm"]]) / args.channels * 1e9)
 
@@ -170,12 +173,6 @@ def check_channel(plot, k, at):
     measure.check_final(differential[at], source[at], abs(source[at]) * GAIN_ERROR + STATED_OFFSET,
                         f"differential output of channel {k}")
     measure.check_final(common[at], 0.0, CM_TOLERANCE, f"output common mode of channel {k}")
-
-
-def mean_over(time, wave, window):
-    if window.sum() < 2:
-        raise measure.MeasureError("no samples in the averaging window")
-    return np.trapezoid(wave[window], time[window]) / (time[window][-1] - time[window][0])
 
 
 def show_vcm(plot, time, start):
