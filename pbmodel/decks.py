@@ -122,9 +122,9 @@ write {setup.dir}/law_b.raw v(in2p) v(gca) v(gcb) i(vx) i(vy) i(v2p)
 def fdda_loads(root):
     """Well junctions and wires that the channel and pb_fdda add around the blocks, at top level."""
     lines = []
-    for name, cell in (("pb_channel", "pb_channel"), ("pb_fdda", "pb_fdda")):
+    for cell in ("pb_channel", "pb_fdda"):
         inside = False
-        for line in (root / "spice" / f"{name}.sp").read_text().splitlines():
+        for line in (root / "spice" / f"{cell}.sp").read_text().splitlines():
             words = line.split()
             if words[:2] == [".subckt", cell]:
                 inside = True
