@@ -7,6 +7,9 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON ?= python3
 SIM := signoff sim $(CONFIG)
 
+# every leaf with a layout script; primitives.tcl holds the shapes that they share
+LAYOUTS := $(filter-out primitives,$(basename $(notdir $(wildcard layout/*.tcl))))
+
 NETLISTS := $(CELLS:%=build/%.spice)
 SCHEMATIC_PNGS := $(CELLS:%=doc/plots/%_schematic.png)
 
@@ -23,14 +26,16 @@ build/%.spice: schematics/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) -o $(CURDIR)/build --tcl 'set undo_type memory' $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
-# draw pb_input; the script also writes the drawn wells' diode lines that pb_fdda includes
-layout: build/pb_input.gds
+# draw the leaves; pb_input's script also writes the drawn wells' diode lines that pb_channel includes
+layout: $(LAYOUTS:%=build/%.gds)
 
-build/pb_input.gds build/pb_input_wells.sp &: layout/pb_input.tcl
+build/%.gds: layout/%.tcl layout/primitives.tcl
 	@mkdir -p build
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pb_input.tcl
-	@test -s build/pb_input.gds || { echo "magic wrote no GDS for pb_input"; exit 1; }
-	@test -s build/pb_input_wells.sp || { echo "magic wrote no well diodes for pb_input"; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) $<
+	@test -s $@ || { echo "magic wrote no GDS for $*"; exit 1; }
+
+build/pb_input_wells.sp: build/pb_input.gds
+	@test -s $@ || { echo "magic wrote no well diodes for pb_input"; exit 1; }
 
 # compile the Verilog-A model of the buffer
 model: build/pocketbuffer.osdi
@@ -40,14 +45,18 @@ build/pocketbuffer.osdi: model/pocketbuffer.va
 	openvaf $< -o $@
 	@test -s $@ || { echo "openvaf wrote no OSDI for $<"; exit 1; }
 
-# own measurement of LU.b and the wide-line spacing on the drawn GDS
+# own measurement of LU.b and the wide-line spacing on every drawn GDS; a violation fails
 rules: layout
-	$(PYTHON) tools/rule_lu_b.py build/pb_input.gds pb_input
-	$(PYTHON) tools/rule_wide_space.py build/pb_input.gds pb_input
+	for cell in $(LAYOUTS); do \
+	  $(PYTHON) tools/rule_lu_b.py build/$$cell.gds $$cell || exit 1; \
+	  $(PYTHON) tools/rule_wide_space.py build/$$cell.gds $$cell || exit 1; \
+	done
 
-# picture of the drawn input stage
+# pictures of the drawn leaves
 layout-png: layout
-	$(PYTHON) tools/plot_layout.py build/pb_input.gds doc/plots/pb_input_layout.png
+	for cell in $(LAYOUTS); do \
+	  $(PYTHON) tools/plot_layout.py build/$$cell.gds doc/plots/$${cell}_layout.png || exit 1; \
+	done
 
 # pictures of the leaf schematics; xschem draws them through X, so this needs xvfb-run (Debian package xvfb) and Pillow
 schematic-png: $(SCHEMATIC_PNGS)

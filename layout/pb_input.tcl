@@ -1,5 +1,7 @@
 # pb_input layout
 
+source [file join [file dirname [info script]] primitives.tcl]
+
 # PMOS half: cells A and B as a common-centroid array, cascodes below it
 namespace eval pb_pmos {
     # Unit well half sizes, as drawn by the gencell with guard 1 (w 10, l 10)
@@ -42,78 +44,6 @@ namespace eval pb_pmos {
     # Drawn wells: name net llx lly urx ury (um, in the parent cell)
     variable wells {}
 
-    # Origin of the last drawing
-    variable ox 0
-    variable oy 0
-}
-
-# Snap a coordinate (um) to the 5 nm grid
-proc pb_pmos::grid_um {value} {
-    return [format "%.3f" [expr {round($value / 0.005) * 0.005}]]
-}
-
-# Paint a rectangle given in um relative to the origin
-proc pb_pmos::rect {layer x1 y1 x2 y2} {
-    variable ox
-    variable oy
-    box values [grid_um [expr {$ox + $x1}]]um [grid_um [expr {$oy + $y1}]]um \
-        [grid_um [expr {$ox + $x2}]]um [grid_um [expr {$oy + $y2}]]um
-    paint $layer
-}
-
-# Paint a horizontal or vertical line of the routing width
-proc pb_pmos::hline {layer x1 x2 y} {
-    variable line_w
-    set h [expr {$line_w / 2.0}]
-    rect $layer [expr {min($x1, $x2) - $h}] [expr {$y - $h}] \
-        [expr {max($x1, $x2) + $h}] [expr {$y + $h}]
-}
-
-proc pb_pmos::vline {layer x y1 y2} {
-    variable line_w
-    set h [expr {$line_w / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {min($y1, $y2) - $h}] \
-        [expr {$x + $h}] [expr {max($y1, $y2) + $h}]
-}
-
-# Place one via with pads on both metals; the pads give the 0.05 um endcap on every side
-proc pb_pmos::via {type x y} {
-    variable pad
-    switch $type {
-        via1 {set metals {m1 m2}}
-        via2 {set metals {m2 m3}}
-    }
-    set h [expr {$pad / 2.0}]
-    foreach metal $metals {
-        rect $metal [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-    }
-    rect $type [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-# Place one PMOS gencell centred at (cx, cy) and return its bounding box in um
-proc pb_pmos::place {name w l cx cy guard} {
-    variable ox
-    variable oy
-    set x [grid_um [expr {$ox + $cx}]]
-    set y [grid_um [expr {$oy + $cy}]]
-    box values ${x}um ${y}um ${x}um ${y}um
-    magic::gencell sg13g2::sg13_lv_pmos $name w $w l $l nf 1 m 1 guard $guard
-
-    # Centre the instance on (cx, cy), whatever corner the gencell placed at the box
-    select cell $name
-    lassign [box values] x1 y1 x2 y2
-    set dx [expr {$x - ($x1 + $x2) / 2.0}]
-    set dy [expr {$y - ($y1 + $y2) / 2.0}]
-    if {abs($dx) > 0.001} {
-        if {$dx > 0} {move e [grid_um $dx]um} else {move w [grid_um [expr {-$dx}]]um}
-    }
-    if {abs($dy) > 0.001} {
-        if {$dy > 0} {move n [grid_um $dy]um} else {move s [grid_um [expr {-$dy}]]um}
-    }
-    select cell $name
-    set bbox [box values]
-    select clear
-    return $bbox
 }
 
 # Return the centre x of array column k (0 and 9 hold the dummies)
@@ -183,7 +113,7 @@ proc pb_pmos::draw_units {} {
                 set name ${device}_[expr {$row eq "top" ? 0 : 1}]
                 set net [dict get $bulk_net $device]
             }
-            set bbox [place p$name 10 10 $x $y 1]
+            set bbox [draw::device sg13_lv_pmos p$name $x $y w 10 l 10 nf 1 m 1 guard 1]
             add_well $name $net $bbox
         }
     }
@@ -201,38 +131,37 @@ proc pb_pmos::unit_device {row k} {
 # Place the four cascodes in one well with a vsrc tap along its top
 proc pb_pmos::draw_cascodes {} {
     variable cascodes
+    variable pad
     set p [plan]
     set yc [dict get $p casc_y]
     set xs [casc_xs]
 
     foreach c $cascodes x $xs {
-        place p[lindex $c 0] 4 2 $x $yc 0
+        draw::device sg13_lv_pmos p[lindex $c 0] $x $yc w 4 l 2 nf 1 m 1 guard 0
     }
 
     # Draw the tap strip under the vsrc bus, 0.36 um tall for one 0.16 um contact row
     set ty [dict get $p bus_vsrc]
     set tx1 [expr {[lindex $xs 0] - 1.3}]
     set tx2 [expr {[lindex $xs end] + 1.3}]
-    rect nsd $tx1 [expr {$ty - 0.18}] $tx2 [expr {$ty + 0.18}]
-    rect m1 [expr {$tx1 + 0.05}] [expr {$ty - 0.13}] [expr {$tx2 - 0.05}] [expr {$ty + 0.13}]
-    rect nsc [expr {$tx1 + 0.1}] [expr {$ty - 0.08}] [expr {$tx2 - 0.1}] [expr {$ty + 0.08}]
+    draw::rect nsd $tx1 [expr {$ty - 0.18}] $tx2 [expr {$ty + 0.18}]
+    draw::rect m1 [expr {$tx1 + 0.05}] [expr {$ty - 0.13}] [expr {$tx2 - 0.05}] [expr {$ty + 0.13}]
+    draw::rect nsc [expr {$tx1 + 0.1}] [expr {$ty - 0.08}] [expr {$tx2 - 0.1}] [expr {$ty + 0.08}]
 
     # Draw the shared well; the gencell wells reach 2.31 um either side of the cascode centre
     set wx1 [expr {[lindex $xs 0] - 1.65}]
     set wx2 [expr {[lindex $xs end] + 1.65}]
     set wy1 [expr {$yc - 2.31}]
     set wy2 [expr {$ty + 0.18 + 0.31}]
-    rect nwell $wx1 $wy1 $wx2 $wy2
+    draw::rect nwell $wx1 $wy1 $wx2 $wy2
 
     # Tie the tap to the vsrc bus
     for {set x [expr {$tx1 + 0.6}]} {$x < $tx2 - 0.5} {set x [expr {$x + 2.0}]} {
-        via via1 $x $ty
+        draw::via via1 $x $ty $pad
     }
 
-    variable ox
-    variable oy
-    add_well CASC vsrc [list [expr {$ox + $wx1}] [expr {$oy + $wy1}] \
-                             [expr {$ox + $wx2}] [expr {$oy + $wy2}]]
+    add_well CASC vsrc [list [expr {$draw::ox + $wx1}] [expr {$draw::oy + $wy1}] \
+                             [expr {$draw::ox + $wx2}] [expr {$draw::oy + $wy2}]]
 }
 
 # Return the cascode centres, chosen to miss the array's Metal3 lines in the bus area
@@ -243,13 +172,15 @@ proc pb_pmos::casc_xs {} {
 
 # Join drain, source and gate of a dummy to its well ring in Metal1
 proc pb_pmos::tie_dummy {cx cy} {
-    rect m1 [expr {$cx - 5.7}] [expr {$cy - 1}] [expr {$cx - 5.2}] [expr {$cy + 1}]
-    rect m1 [expr {$cx + 5.2}] [expr {$cy - 1}] [expr {$cx + 5.7}] [expr {$cy + 1}]
-    rect m1 [expr {$cx - 0.5}] [expr {$cy + 5.2}] [expr {$cx + 0.5}] [expr {$cy + 5.6}]
+    draw::rect m1 [expr {$cx - 5.7}] [expr {$cy - 1}] [expr {$cx - 5.2}] [expr {$cy + 1}]
+    draw::rect m1 [expr {$cx + 5.2}] [expr {$cy - 1}] [expr {$cx + 5.7}] [expr {$cy + 1}]
+    draw::rect m1 [expr {$cx - 0.5}] [expr {$cy + 5.2}] [expr {$cx + 0.5}] [expr {$cy + 5.6}]
 }
 
 # Wire the array: sources, gates, drains, dummies and input wells
 proc pb_pmos::route_array {} {
+    variable line_w
+    variable pad
     variable sd_x
     variable gate_y
     variable gate_net
@@ -262,16 +193,16 @@ proc pb_pmos::route_array {} {
     set right [dict get $p right_edge]
 
     # Draw the top vsrc rail across the whole half
-    rect m2 0 [expr {$rail - 0.3}] $right [expr {$rail + 0.3}]
+    draw::rect m2 0 [expr {$rail - 0.3}] $right [expr {$rail + 0.3}]
 
     # Drop vsrc from the rail through both source strips to the lower bus
     set ybus [dict get $p bus_vsrc]
     for {set k 0} {$k < 10} {incr k} {
         set x [expr {[col_x $k] + $sd_x}]
-        vline m3 $x $rail $ybus
-        foreach y [list $rail $yt $yb $ybus] {via via2 $x $y}
+        draw::vline m3 $x $rail $ybus $line_w
+        foreach y [list $rail $yt $yb $ybus] {draw::via via2 $x $y $pad}
     }
-    hline m2 [expr {[col_x 0] + $sd_x}] [expr {[col_x 9] + $sd_x}] $ybus
+    draw::hline m2 [expr {[col_x 0] + $sd_x}] [expr {[col_x 9] + $sd_x}] $ybus $line_w
 
     # Tie the dummies
     foreach k {0 9} {
@@ -289,10 +220,10 @@ proc pb_pmos::route_array {} {
         # Run the gate line through all four gate strips of the column
         set gnet [dict get $gate_net $top]
         set gbus [dict get $p bus_$gnet]
-        vline m3 $cx [expr {$yt + $gate_y}] $gbus
+        draw::vline m3 $cx [expr {$yt + $gate_y}] $gbus $line_w
         foreach y [list [expr {$yt + $gate_y}] [expr {$yt - $gate_y}] \
                         [expr {$yb + $gate_y}] [expr {$yb - $gate_y}] $gbus] {
-            via via2 $cx $y
+            draw::via via2 $cx $y $pad
         }
         dict lappend taps $gnet $cx
 
@@ -300,7 +231,7 @@ proc pb_pmos::route_array {} {
             set dnet [dict get $drain_net $device]
             if {$dnet eq $gnet} {
                 # Join a replica's drain strip to its upper gate strip
-                rect m2 [expr {$cx - $sd_x - 0.1}] [expr {$y + 4.85}] \
+                draw::rect m2 [expr {$cx - $sd_x - 0.1}] [expr {$y + 4.85}] \
                         [expr {$cx - 4.7}] [expr {$y + 5.365}]
                 continue
             }
@@ -313,11 +244,11 @@ proc pb_pmos::route_array {} {
             } else {
                 set x [expr {$cx - 3.6}]
                 set ydrop [expr {$y - 2.0}]
-                hline m2 [expr {$cx - $sd_x}] $x $ydrop
+                draw::hline m2 [expr {$cx - $sd_x}] $x $ydrop $line_w
             }
-            vline m3 $x $ydrop $dbus
-            via via2 $x $ydrop
-            via via2 $x $dbus
+            draw::vline m3 $x $ydrop $dbus $line_w
+            draw::via via2 $x $ydrop $pad
+            draw::via via2 $x $dbus $pad
             dict lappend taps $dnet $x
         }
 
@@ -328,19 +259,19 @@ proc pb_pmos::route_array {} {
             # The stub ends inside the 0.16 um ring side to keep clear of the gate contact
             if {$row eq "top"} {
                 set x [expr {$cx - 2.0}]
-                rect m1 [expr {$x - 0.16}] [expr {$ty - 0.16}] [expr {$x + 0.16}] [expr {$y - 5.55}]
+                draw::rect m1 [expr {$x - 0.16}] [expr {$ty - 0.16}] [expr {$x + 0.16}] [expr {$y - 5.55}]
             } else {
                 set x [expr {$cx + 2.0}]
-                rect m1 [expr {$x - 0.16}] [expr {$y + 5.55}] [expr {$x + 0.16}] [expr {$ty + 0.16}]
+                draw::rect m1 [expr {$x - 0.16}] [expr {$y + 5.55}] [expr {$x + 0.16}] [expr {$ty + 0.16}]
             }
-            via via1 $x $ty
+            draw::via via1 $x $ty $pad
         }
     }
 
     # Run the input tracks across the whole half
     foreach net {in1p in2p in2n in1n} {
         set ty [dict get $p track_$net]
-        rect m2 0 [expr {$ty - 0.16}] $right [expr {$ty + 0.16}]
+        draw::rect m2 0 [expr {$ty - 0.16}] $right [expr {$ty + 0.16}]
     }
 
     return $taps
@@ -348,6 +279,8 @@ proc pb_pmos::route_array {} {
 
 # Wire the cascodes: sources from the drain buses, gates to vbpc, drains to x and y
 proc pb_pmos::route_cascodes {taps} {
+    variable line_w
+    variable pad
     variable cascodes
     set p [plan]
     set yc [dict get $p casc_y]
@@ -361,35 +294,35 @@ proc pb_pmos::route_cascodes {taps} {
         # Feed the source strip, right of the gate, from its bus
         set sx [expr {$x + 1.19}]
         set sbus [dict get $p bus_$snet]
-        vline m3 $sx $sbus $yc
-        via via2 $sx $sbus
-        via via2 $sx $yc
+        draw::vline m3 $sx $sbus $yc $line_w
+        draw::via via2 $sx $sbus $pad
+        draw::via via2 $sx $yc $pad
         dict lappend taps $snet $sx
 
         # Tie the lower gate strip to the vbpc bus
-        vline m3 $x [expr {$yc - 2.22}] $yv
-        via via2 $x [expr {$yc - 2.22}]
-        via via2 $x $yv
+        draw::vline m3 $x [expr {$yc - 2.22}] $yv $line_w
+        draw::via via2 $x [expr {$yc - 2.22}] $pad
+        draw::via via2 $x $yv $pad
 
         # Take the drain strip, left of the gate, to its output link
         set dx [expr {$x - 1.19}]
-        vline m3 $dx $yc $yl
-        via via2 $dx $yc
-        via via2 $dx $yl
+        draw::vline m3 $dx $yc $yl $line_w
+        draw::via via2 $dx $yc $pad
+        draw::via via2 $dx $yl $pad
     }
 
     # Run the vbpc bus from the left edge to the last cascode gate
-    hline m2 0.16 [lindex $xs end] $yv
+    draw::hline m2 0.16 [lindex $xs end] $yv $line_w
 
     # Link the x and y drains, with their port stubs midway
     foreach pair {{0 1 x} {2 3 y}} {
         lassign $pair i j net
         set x1 [expr {[lindex $xs $i] - 1.19}]
         set x2 [expr {[lindex $xs $j] - 1.19}]
-        hline m2 $x1 $x2 $yl
+        draw::hline m2 $x1 $x2 $yl $line_w
         set xm [expr {($x1 + $x2) / 2.0}]
-        via via2 $xm $yl
-        rect m3 [expr {$xm - 0.16}] 0 [expr {$xm + 0.16}] $yl
+        draw::via via2 $xm $yl $pad
+        draw::rect m3 [expr {$xm - 0.16}] 0 [expr {$xm + 0.16}] $yl
         dict set taps stub_$net $xm
     }
 
@@ -397,8 +330,8 @@ proc pb_pmos::route_cascodes {taps} {
     set xc [expr {([col_x 0] + [col_x 9]) / 2.0}]
     foreach net {gca gcb} sx [list [expr {$xc - 18}] [expr {$xc + 18}]] {
         set ybus [dict get $p bus_$net]
-        via via2 $sx $ybus
-        rect m3 [expr {$sx - 0.16}] 0 [expr {$sx + 0.16}] $ybus
+        draw::via via2 $sx $ybus $pad
+        draw::rect m3 [expr {$sx - 0.16}] 0 [expr {$sx + 0.16}] $ybus
         dict lappend taps $net $sx
         dict set taps stub_$net $sx
     }
@@ -406,24 +339,16 @@ proc pb_pmos::route_cascodes {taps} {
     # Draw each bus between its outermost drops
     foreach net {da1 da2 db1 db2 gca gcb} {
         set xs_net [lsort -real [dict get $taps $net]]
-        hline m2 [lindex $xs_net 0] [lindex $xs_net end] [dict get $p bus_$net]
+        draw::hline m2 [lindex $xs_net 0] [lindex $xs_net end] [dict get $p bus_$net] $line_w
     }
     return $taps
 }
 
-# Label one port on a metal rectangle and number it
+# Label one port on its stub and return the stub in absolute um
 proc pb_pmos::pin {name index layer x1 y1 x2 y2} {
-    variable ox
-    variable oy
-    select clear
-    box values [grid_um [expr {$ox + $x1}]]um [grid_um [expr {$oy + $y1}]]um \
-        [grid_um [expr {$ox + $x2}]]um [grid_um [expr {$oy + $y2}]]um
-    label $name c $layer
-    select area label
-    port make $index
-    select clear
-    return [list $name $layer [grid_um [expr {$ox + $x1}]] [grid_um [expr {$oy + $y1}]] \
-                [grid_um [expr {$ox + $x2}]] [grid_um [expr {$oy + $y2}]]]
+    draw::pin $name $layer $x1 $y1 $x2 $y2 $index
+    return [list $name $layer [draw::grid [expr {$draw::ox + $x1}]] [draw::grid [expr {$draw::oy + $y1}]] \
+                [draw::grid [expr {$draw::ox + $x2}]] [draw::grid [expr {$draw::oy + $y2}]]]
 }
 
 # Label every port, numbered from first; return name, layer and rectangle of each stub
@@ -461,13 +386,8 @@ proc pb_pmos::draw_ports {taps first} {
 
 # Draw the whole PMOS half into the edit cell with its lower left corner at (x, y) um
 proc pb_pmos::draw {x y {first_port 1}} {
-    variable ox
-    variable oy
     variable wells
-    set saved [units]
-    units microns
-    set ox $x
-    set oy $y
+    draw::origin $x $y
     set wells {}
 
     puts "pb_pmos: placing units"
@@ -478,8 +398,6 @@ proc pb_pmos::draw {x y {first_port 1}} {
     set taps [route_array]
     set taps [route_cascodes $taps]
     set stubs [draw_ports $taps $first_port]
-
-    units {*}$saved
     return $stubs
 }
 
@@ -516,9 +434,6 @@ proc pb_pmos::write_wells {path} {
 
 # NMOS half: interdigitated sinks and loads
 namespace eval nmos_half {
-    variable ox 0.0
-    variable oy 0.0
-
     # Finger 10.68 um wide, 0.32 um gap keeps diffusion and Metal1 apart
     variable pitch 11.0
     variable row_pitch 3.6
@@ -547,40 +462,9 @@ namespace eval nmos_half {
     variable trunk_rows
 }
 
-# Set the box in microns; box values stays silent where box prints a report
-proc nmos_half::set_box {x1 y1 x2 y2} {
-    units microns
-    box values [format %.3f $x1] [format %.3f $y1] [format %.3f $x2] [format %.3f $y2]
-}
-
-proc nmos_half::rect {layer x1 y1 x2 y2} {
-    variable ox
-    variable oy
-    set_box [expr {$ox + $x1}] [expr {$oy + $y1}] [expr {$ox + $x2}] [expr {$oy + $y2}]
-    paint $layer
-}
-
-proc nmos_half::via {layer x y} {
-    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-proc nmos_half::label_port {name layer x1 y1 x2 y2} {
-    variable ox
-    variable oy
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make
-}
-
 # Place one unit finger with its gate centre at (xc, yc)
 proc nmos_half::finger {name xc yc} {
-    variable ox
-    variable oy
-    # Bounding box runs 5.34 um left of and 1.62 um below the gate centre
-    set x [expr {$ox + $xc - 5.34}]
-    set y [expr {$oy + $yc - 1.62}]
-    set_box $x $y $x $y
-    magic::gencell sg13g2::sg13_lv_nmos nmos_$name w 2.5 l 10 nf 1 m 1 \
+    draw::device sg13_lv_nmos nmos_$name $xc $yc w 2.5 l 10 nf 1 m 1 \
         topc 1 botc 1 viasrc 0 viadrn 0 viagate 0
 }
 
@@ -591,15 +475,15 @@ proc nmos_half::dummy {name xc yc side} {
     finger $name $xc $yc
 
     # Tie gate, source and drain together
-    rect metal1 [expr {$xc - 5.32}] [expr {$yc - 1.18}] [expr {$xc - 5.06}] [expr {$yc + 1.67}]
-    rect metal1 [expr {$xc + 5.06}] [expr {$yc - 1.18}] [expr {$xc + 5.32}] [expr {$yc + 1.67}]
-    rect metal1 [expr {$xc - 5.32}] [expr {$yc + 1.39}] [expr {$xc + 5.32}] [expr {$yc + 1.67}]
+    draw::rect metal1 [expr {$xc - 5.32}] [expr {$yc - 1.18}] [expr {$xc - 5.06}] [expr {$yc + 1.67}]
+    draw::rect metal1 [expr {$xc + 5.06}] [expr {$yc - 1.18}] [expr {$xc + 5.32}] [expr {$yc + 1.67}]
+    draw::rect metal1 [expr {$xc - 5.32}] [expr {$yc + 1.39}] [expr {$xc + 5.32}] [expr {$yc + 1.67}]
 
     # Join the outer strip to the tap column
     if {$side < 0} {
-        rect metal1 [expr {$mid - $tap_outer}] [expr {$yc - 0.14}] [expr {$xc - 5.06}] [expr {$yc + 0.14}]
+        draw::rect metal1 [expr {$mid - $tap_outer}] [expr {$yc - 0.14}] [expr {$xc - 5.06}] [expr {$yc + 0.14}]
     } else {
-        rect metal1 [expr {$xc + 5.06}] [expr {$yc - 0.14}] [expr {$mid + $tap_outer}] [expr {$yc + 0.14}]
+        draw::rect metal1 [expr {$xc + 5.06}] [expr {$yc - 0.14}] [expr {$mid + $tap_outer}] [expr {$yc + 0.14}]
     }
 }
 
@@ -650,7 +534,7 @@ proc nmos_half::row {name yc gate pattern roles slots} {
     foreach net [dict keys $vias] {
         set y [expr {$yc + [lindex [dict get $slots $net] 0]}]
         foreach x [dict get $vias $net] {
-            via via1 $x $y
+            draw::via via1 $x $y
         }
     }
 
@@ -668,7 +552,7 @@ proc nmos_half::row {name yc gate pattern roles slots} {
             set x2 [expr {[column_x $net R] + 0.15}]
             dict lappend trunk_rows "$net R" $y
         }
-        rect metal2 $x1 [expr {$y - 0.13}] $x2 [expr {$y + 0.13}]
+        draw::rect metal2 $x1 [expr {$y - 0.13}] $x2 [expr {$y + 0.13}]
     }
 
     # Strap the gates on Metal1 at both ends and carry them out on Metal2
@@ -676,11 +560,11 @@ proc nmos_half::row {name yc gate pattern roles slots} {
     set gate_x2 [expr {$first + 8 * $pitch + 4.98}]
     foreach end {1 -1} {
         set y [expr {$yc + $end * 1.53}]
-        rect metal1 $gate_x1 [expr {$y - 0.14}] $gate_x2 [expr {$y + 0.14}]
+        draw::rect metal1 $gate_x1 [expr {$y - 0.14}] $gate_x2 [expr {$y + 0.14}]
         for {set p 0} {$p < 8} {incr p} {
-            via via1 [expr {$first + ($p + 1) * $pitch}] $y
+            draw::via via1 [expr {$first + ($p + 1) * $pitch}] $y
         }
-        rect metal2 [expr {[column_x $gate L] - 0.15}] [expr {$y - 0.14}] \
+        draw::rect metal2 [expr {[column_x $gate L] - 0.15}] [expr {$y - 0.14}] \
             [expr {[column_x $gate R] + 0.15}] [expr {$y + 0.14}]
         dict lappend trunk_rows "$gate L" $y
         dict lappend trunk_rows "$gate R" $y
@@ -693,16 +577,16 @@ proc nmos_half::tap_stripe {y} {
     variable tap_outer
     set x1 [expr {$mid - $tap_outer}]
     set x2 [expr {$mid + $tap_outer}]
-    rect psd $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
-    rect psc [expr {$x1 + 0.07}] [expr {$y - 0.08}] [expr {$x2 - 0.07}] [expr {$y + 0.08}]
-    rect metal1 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+    draw::rect psd $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+    draw::rect psc [expr {$x1 + 0.07}] [expr {$y - 0.08}] [expr {$x2 - 0.07}] [expr {$y + 0.08}]
+    draw::rect metal1 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
 }
 
 # Draw a vertical substrate tie on vss
 proc nmos_half::tap_column {x1 x2 y1 y2} {
-    rect psd $x1 [expr {$y1 - 0.15}] $x2 [expr {$y2 + 0.15}]
-    rect psc [expr {$x1 + 0.07}] [expr {$y1 - 0.08}] [expr {$x2 - 0.07}] [expr {$y2 + 0.08}]
-    rect metal1 $x1 [expr {$y1 - 0.15}] $x2 [expr {$y2 + 0.15}]
+    draw::rect psd $x1 [expr {$y1 - 0.15}] $x2 [expr {$y2 + 0.15}]
+    draw::rect psc [expr {$x1 + 0.07}] [expr {$y1 - 0.08}] [expr {$x2 - 0.07}] [expr {$y2 + 0.08}]
+    draw::rect metal1 $x1 [expr {$y1 - 0.15}] $x2 [expr {$y2 + 0.15}]
 }
 
 # Build the track map of a row: the first device's nets above the centre,
@@ -768,8 +652,6 @@ proc nmos_half::steered_row {name yc} {
 
 # Draw the whole NMOS half with its lower left corner at (x, y)
 proc nmos_half::draw {x y} {
-    variable ox
-    variable oy
     variable mid
     variable row_pitch
     variable stripe_gap
@@ -779,10 +661,8 @@ proc nmos_half::draw {x y} {
     variable trunk_rows
     variable top_ports
     variable bottom_ports
-    set ox $x
-    set oy $y
+    draw::origin $x $y
     set trunk_rows [dict create]
-    set saved_units [units]
 
     # Stack the sinks from the bottom tap stripe upward, level 4 lowest
     set bottom_stripe 1.0
@@ -824,42 +704,34 @@ proc nmos_half::draw {x y} {
         if {$net in $bottom_ports} {
             set y1 0.0
         }
-        rect metal3 [expr {$column - 0.15}] $y1 [expr {$column + 0.15}] $y2
+        draw::rect metal3 [expr {$column - 0.15}] $y1 [expr {$column + 0.15}] $y2
         foreach y $ys {
-            via via2 $column $y
+            draw::via via2 $column $y
         }
     }
 
     # Label the stubs; the bottom nets are labelled on the left trunk only
     foreach net {x y gca gcb} side {L R L R} {
         set column [column_x $net $side]
-        label_port $net metal3 [expr {$column - 0.15}] [expr {$height - 0.5}] [expr {$column + 0.15}] $height
+        draw::pin $net metal3 [expr {$column - 0.15}] [expr {$height - 0.5}] [expr {$column + 0.15}] $height
     }
     foreach net {vcmfb vbn vssf} {
         set column [column_x $net L]
-        label_port $net metal3 [expr {$column - 0.15}] 0.0 [expr {$column + 0.15}] 0.5
+        draw::pin $net metal3 [expr {$column - 0.15}] 0.0 [expr {$column + 0.15}] 0.5
     }
 
     # Bring vss down to the bottom edge from the bottom stripe
-    label_port vss metal1 [expr {$mid - 0.5}] 0.0 [expr {$mid + 0.5}] [expr {$bottom_stripe + 0.15}]
-    units {*}$saved_units
-}
-
-# Paint a rectangle given in um
-proc paint_um {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
+    draw::pin vss metal1 [expr {$mid - 0.5}] 0.0 [expr {$mid + 0.5}] [expr {$bottom_stripe + 0.15}]
 }
 
 # Join an NMOS stub to a PMOS stub through one Metal2 track in the channel
 proc join_stubs {x_low y_low x_high y_high y_track} {
     set h 0.16
-    paint_um m3 [expr {$x_low - $h}] $y_low [expr {$x_low + $h}] [expr {$y_track + $h}]
-    paint_um m3 [expr {$x_high - $h}] [expr {$y_track - $h}] [expr {$x_high + $h}] $y_high
-    paint_um m2 [expr {min($x_low, $x_high) - $h}] [expr {$y_track - $h}] \
-        [expr {max($x_low, $x_high) + $h}] [expr {$y_track + $h}]
+    draw::rect m3 [expr {$x_low - $h}] $y_low [expr {$x_low + $h}] [expr {$y_track + $h}]
+    draw::rect m3 [expr {$x_high - $h}] [expr {$y_track - $h}] [expr {$x_high + $h}] $y_high
+    draw::hline m2 $x_low $x_high $y_track [expr {2 * $h}]
     foreach x [list $x_low $x_high] {
-        paint_um via2 [expr {$x - 0.1}] [expr {$y_track - 0.1}] [expr {$x + 0.1}] [expr {$y_track + 0.1}]
+        draw::via via2 $x $y_track
     }
 }
 
@@ -893,6 +765,7 @@ units microns
 
 # Join x, y, gca and gcb across the channel; x and y share one track, gca and gcb the next
 puts "pb_input: joining the halves"
+draw::origin 0 0
 foreach net {x gca gcb y} side {L L R R} track {54.5 56.0 56.0 54.5} {
     set column [nmos_half::column_x $net $side]
     join_stubs [expr {$nmos_x + $column}] $nmos_top [stub_x $stubs $net] $pmos_y $track
