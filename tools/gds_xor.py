@@ -2,10 +2,7 @@
 import argparse
 import sys
 
-try:
-    from tools.gds_flat import CheckError, flat, load_top
-except ImportError:
-    from gds_flat import CheckError, flat, load_top
+from gds_flat import CheckError, flat, load_top
 
 
 def layers(layout):
