@@ -15,13 +15,17 @@ vcmsrc vcmr 0 0.4
 rcm vcmr vcmo 100k
 vmvcm vcmo vcm 0
 
-* en_bias and every channel enable held low
+* en_bias held low and every channel enable high (channel_enables=1), the state of full
+* power-down that leaves the channels' own enables the most to do; channel_enables=0 holds
+* them low too
+.param channel_enables=1
 venin enin 0 pwl(0 0 10u {vdd})
+venon enon 0 pwl(0 0 10u {vdd * (1 - channel_enables)})
 xenbias enin en_bias vddr pb_en_driver
-xen0 enin en0 vddr pb_en_driver
-xen1 enin en1 vddr pb_en_driver
-xen2 enin en2 vddr pb_en_driver
-xen3 enin en3 vddr pb_en_driver
+xen0 enon en0 vddr pb_en_driver
+xen1 enon en1 vddr pb_en_driver
+xen2 enon en2 vddr pb_en_driver
+xen3 enon en3 vddr pb_en_driver
 
 * inputs at 0.45 and 0.35 V through 1 MOhm, channel 0's pin currents measured
 vinp sp 0 0.45

@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {Channel power switches and clamps} 0 -920 0 0 0.6 0.6 {}
-T {en switches the channel's foot switch in at once through early. Once the shared bias is valid, enable_b, enable and release open the headers, the clamps and the vcmfb seed.} 0 -860 0 0 0.3 0.3 {}
-T {early enable buffer} 380 -770 0 0 0.3 0.3 {}
+T {en and en_bias switch the channel's foot switch in at once through early. Once the shared bias is valid, enable_b, enable and release open the headers, the clamps and the vcmfb seed.} 0 -860 0 0 0.3 0.3 {}
+T {early enable, en and en_bias} 380 -770 0 0 0.3 0.3 {}
 T {foot switch} 990 -770 0 0 0.3 0.3 {}
 T {internal enable} 1380 -770 0 0 0.3 0.3 {}
 T {enable buffers} 2030 -770 0 0 0.3 0.3 {}
@@ -17,6 +17,12 @@ T {MEA1 holds early_b low
 during a slow vdd ramp.
 MEA2 L = 0.2 um cuts
 its leakage 3x.} 510 -450 0 0 0.2 0.2 {}
+T {NAND with en_bias. Only
+a full power-down opens
+the foot switch, else the
+clamps' leakage returns
+through it. MEA3 and MEA4
+as MEA1 and MEA2.} 510 -360 0 0 0.2 0.2 {}
 T {Drive the foot
 switch gate} 910 -450 0 0 0.2 0.2 {}
 T {Channel foot switch,
@@ -87,11 +93,6 @@ N 425 -600 425 -645 {}
 N 425 -645 420 -645 {}
 N 420 -570 420 -530 {}
 N 420 -530 420 -490 {}
-N 420 -430 420 -415 {}
-N 420 -415 420 720 {}
-N 420 -460 425 -460 {}
-N 425 -460 425 -415 {}
-N 425 -415 420 -415 {}
 N 380 -600 380 -530 {}
 N 380 -530 380 -460 {}
 N 320 -530 380 -530 {}
@@ -246,7 +247,19 @@ N 4420 -630 4420 -660 {}
 N 4420 -600 4425 -600 {}
 N 4425 -600 4425 -700 {}
 N 4420 -570 4420 -520 {}
+N 420 -430 420 -400 {}
+N 420 -340 420 720 {}
+N 420 -460 425 -460 {}
+N 425 -460 425 -320 {}
+N 425 -320 420 -320 {}
+N 420 -370 425 -370 {}
+N 580 -570 580 -530 {}
+N 580 -630 580 -700 {}
+N 580 -600 585 -600 {}
+N 585 -600 585 -650 {}
+N 585 -650 580 -650 {}
 C {iopin.sym} 30 -600 0 0 {name=p1 lab=en}
+C {iopin.sym} 30 -640 0 0 {name=p18 lab=en_bias}
 C {iopin.sym} 30 -560 0 0 {name=p2 lab=valid}
 C {iopin.sym} 30 -520 0 0 {name=p3 lab=vbp}
 C {iopin.sym} 30 -480 0 0 {name=p4 lab=vsrc}
@@ -493,3 +506,20 @@ C {lab_pin.sym} 4420 -520 0 1 {name=l40 lab=outn}
 C {lab_pin.sym} 3320 630 0 0 {name=l41 lab=vssf}
 C {lab_pin.sym} 3520 630 0 0 {name=l42 lab=vssf}
 C {lab_pin.sym} 3720 250 0 0 {name=l43 lab=vssf}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -370 0 0 {name=MEA3
+model=sg13_lv_nmos
+spiceprefix=X
+w=0.5u
+l=0.13u
+ng=1
+m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 -600 0 0 {name=MEA4
+model=sg13_lv_pmos
+spiceprefix=X
+w=0.6u
+l=0.2u
+ng=1
+m=1}
+C {lab_pin.sym} 380 -370 0 0 {name=l44 lab=en_bias}
+C {lab_pin.sym} 540 -600 0 0 {name=l45 lab=en_bias}
+C {lab_wire.sym} 420 -400 0 1 {name=l46 lab=early_n}

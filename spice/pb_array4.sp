@@ -16,10 +16,10 @@ xreference3 ibias_int vssb vss pb_reference
 xbias ibias_int vbn vbp vbpc vrc vdd vssb vss pb_bias
 
 * channels
-xchannel0 in1p0 in1n0 in2p0 in2n0 sensep0 sensen0 outp0 outn0 vcm en0 valid vbn vbp vbpc vrc vdd vss pb_channel
-xchannel1 inp1 outp1 outn1 inn1 outp1 outn1 outp1 outn1 vcm en1 valid vbn vbp vbpc vrc vdd vss pb_channel
-xchannel2 inp2 outp2 outn2 inn2 outp2 outn2 outp2 outn2 vcm en2 valid vbn vbp vbpc vrc vdd vss pb_channel
-xchannel3 inp3 outp3 outn3 inn3 outp3 outn3 outp3 outn3 vcm en3 valid vbn vbp vbpc vrc vdd vss pb_channel
+xchannel0 in1p0 in1n0 in2p0 in2n0 sensep0 sensen0 outp0 outn0 vcm en0 en_bias valid vbn vbp vbpc vrc vdd vss pb_channel
+xchannel1 inp1 outp1 outn1 inn1 outp1 outn1 outp1 outn1 vcm en1 en_bias valid vbn vbp vbpc vrc vdd vss pb_channel
+xchannel2 inp2 outp2 outn2 inn2 outp2 outn2 outp2 outn2 vcm en2 en_bias valid vbn vbp vbpc vrc vdd vss pb_channel
+xchannel3 inp3 outp3 outn3 inn3 outp3 outn3 outp3 outn3 vcm en3 en_bias valid vbn vbp vbpc vrc vdd vss pb_channel
 
 * shared rails along the array, 600 um of Metal2 each for four 150 um channels
 xwirevbn vbn vss cparasitic C=60f

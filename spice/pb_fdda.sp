@@ -9,7 +9,7 @@ xreference ibias_int vssb vss pb_reference
 xbias ibias_int vbn vbp vbpc vrc vdd vssb vss pb_bias
 
 * the channel, enabled with the bias
-xchannel in1p in1n in2p in2n sensep sensen outp outn vcm en valid vbn vbp vbpc vrc vdd vss pb_channel
+xchannel in1p in1n in2p in2n sensep sensen outp outn vcm en en valid vbn vbp vbpc vrc vdd vss pb_channel
 
 * wires between the bias and the channel
 xwirevbnfeed vbn vss cparasitic C=20f
