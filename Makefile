@@ -14,7 +14,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 SCHEMATIC_PNGS := $(CELLS:%=doc/plots/%_schematic.png)
 
 .PHONY: all netlists layout model rules layout-png schematic-png example test check signoff typical gmb op wake-long \
-	follow-cm schematic-figures crossings mismatch model-follow model-records datasheet-plots clean
+	follow-cm schematic-figures crossings mismatch array-samples model-follow model-records datasheet-plots clean
 
 all: netlists layout model
 
@@ -152,6 +152,20 @@ mismatch: netlists layout
 	  $(SIM) offset --corner tt --samples 300 --out build/mismatch/offset 2>&1 || echo "signoff sim ended non-zero on offset (a sample failed to run)"; \
 	  $(PYTHON) tools/sample_summary.py build/mismatch/offset/spec/offset vos_mv 2>&1; } \
 	  | tee doc/results/mismatch.txt
+
+# the array's crosstalk and neighbour switching over 8 mismatch samples at tt and slow_hot,
+# each summarised over its sample runs, failed runs listed
+ARRAY_SAMPLE_BENCHES := x4_crosstalk x4_neighbour
+array-samples: netlists layout
+	@mkdir -p doc/results
+	{ echo "# written by make array-samples"; \
+	  for bench in $(ARRAY_SAMPLE_BENCHES); do \
+	    signoff sim signoff/pocketbuffer_x4.toml $$bench --corner tt,slow_hot --samples 8 --out build/array_samples/$$bench 2>&1 \
+	      || echo "signoff sim ended non-zero on $$bench (a sample missed or a run failed)"; \
+	  done; \
+	  $(PYTHON) tools/sample_summary.py build/array_samples/x4_crosstalk/spec/x4_crosstalk xtalk_db --max -60 2>&1; \
+	  $(PYTHON) tools/sample_summary.py build/array_samples/x4_neighbour/spec/x4_neighbour dev_mv --max 1 2>&1; } \
+	  | tee doc/results/array_samples.txt
 
 # the model against the transistors' follow record at input common modes away from vcm
 CORNERS := tt slow_cold slow_hot fast_hot

@@ -44,6 +44,29 @@ def test_two_pole_margin(cases, monkeypatch, capsys, bench):
     assert figures["pm_deg"] == pytest.approx(margin, abs=0.5)
 
 
+def test_array_loop_checks_its_operating_point(cases, monkeypatch, capsys):
+    status, figures, _ = run_post(monkeypatch, capsys, cases / "two_pole", "loop_dm", "--operating-point")
+    assert status == 0
+    assert figures["op_valid_v"] == pytest.approx(0.6)
+    assert figures["op_vssf_v"] == pytest.approx(0.003)
+    assert figures["op_ocm_dev_mv"] == pytest.approx(1.5)
+    assert figures["pm_deg"] == pytest.approx(loop_answer()[1], abs=0.5)
+
+
+@pytest.mark.parametrize("case, node", [("op_halfway", "valid"), ("op_floating", "vssf"), ("op_unbalanced", "balance")])
+def test_array_loop_off_its_rails_fails(cases, monkeypatch, capsys, case, node):
+    status, figures, err = run_post(monkeypatch, capsys, cases / case, "loop_dm", "--operating-point")
+    assert status == 1
+    assert "pm_deg" not in figures
+    assert node in err
+
+
+def test_array_loop_without_operating_point_fails(cases, monkeypatch, capsys):
+    status, _, err = run_post(monkeypatch, capsys, cases / "one_pole", "loop_dm", "--operating-point")
+    assert status == 1
+    assert "op.raw" in err
+
+
 def test_one_pole_margin_is_ninety():
     freq = np.logspace(0, 6, 121)
     loop = 1000 / (1 + 1j * freq / 10)

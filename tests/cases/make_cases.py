@@ -32,6 +32,12 @@ X4_NEIGHBOUR_CASES = {"x4_neighbour": (0.3e-3, 0.7e-3, True), "x4_neighbour_reve
 X4_STANDBY = (200e-9, 40e-9, -2e-9, 10e-6, 300e-6)
 # crosstalk: 1 kHz amplitude of each channel's differential output, in both orders
 X4_CROSSTALK_CASES = {"x4_crosstalk": (0.1, 1e-4, 1e-5, 3e-5), "x4_crosstalk_reversed": (0.1, 3e-5, 1e-5, 1e-4)}
+# operating point of an array loop bench: every node at its rail, x and y balanced; each bad
+# case moves one node, where valid stops half-way, vssf floats, or y leaves x
+ARRAY_OP = {"vdd": 0.6, "vcm": 0.4, "outp": 0.402, "outn": 0.401, "en_bias": 0.6, "en": 0.6, "valid": 0.6,
+            "bias_early": 0.6, "early": 0.6, "enable": 0.6, "release": 0.6, "vsrc": 0.595, "vso": 0.598,
+            "enable_b": 0.0, "vssf": 0.003, "x": 0.25, "y": 0.2502}
+ARRAY_OP_FAULTS = {"op_halfway": ("valid", 0.3), "op_floating": ("vssf", 0.2), "op_unbalanced": ("y", 0.22)}
 # full power-down of four channels: vdd, ibias, vcm, inp and inn pin currents
 X4_POWERDOWN = (40e-9, 2e-9, -1e-9, -0.1e-9, -0.7e-9)
 
@@ -73,6 +79,16 @@ def main(folder):
           [freq, -loop / 2, loop / 2, 0.5 + 0 * freq, -0.5 + 0 * freq], True)
     write(folder / "two_pole" / "loop_cm.raw", "AC Analysis", ["frequency", "outp", "outn", "fbp", "fbn"],
           [freq, -loop, -loop, 1 + 0 * freq, 1 + 0 * freq], True)
+
+    # the array loop benches' operating points, good and bad, beside the same loop gain
+    cases = {"two_pole": {}, **{case: dict([fault]) for case, fault in ARRAY_OP_FAULTS.items()}}
+    for case, moved in cases.items():
+        point = dict(ARRAY_OP, **moved)
+        write(folder / case / "op.raw", "Operating Point", [f"{name}_v" for name in point],
+              [[value] for value in point.values()])
+        if case != "two_pole":
+            write(folder / case / "loop_dm.raw", "AC Analysis", ["frequency", "outp", "outn", "fbp", "fbn"],
+                  [freq, -loop / 2, loop / 2, 0.5 + 0 * freq, -0.5 + 0 * freq], True)
 
     # rising and falling steps
     amplitude, tau, edge = STEP
