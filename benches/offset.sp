@@ -1,4 +1,4 @@
-* Input offset
+* Input offset and output common mode
 .include spice/pb_fdda.sp
 .include spice/pocketbuffer.sp
 .include benches/fixture.sp
@@ -32,14 +32,18 @@ xloadn outn pb_load
 
 .control
 set num_threads=1
-save outp outn
+save outp outn vcm
 tran 1u 600u 0 0.5u uic
 let vod = v(outp) - v(outn)
+let voc = (v(outp) + v(outn)) / 2 - v(vcm)
+meas tran voc_final find voc at=600u
 meas tran vos_early find vod at=500u
 meas tran vos_final find vod at=600u
 let vos_mv = vos_final * 1e3
 let drift_uv = (vos_final - vos_early) * 1e6
 echo "vos_mv = $&vos_mv"
 echo "drift_uv = $&drift_uv"
+let ocm_dev_mv = abs(voc_final) * 1e3
+echo "ocm_dev_mv = $&ocm_dev_mv"
 .endc
 .end
