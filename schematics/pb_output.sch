@@ -13,17 +13,12 @@ driver gm puts the LHP zero
 above p2.} 20 -230 0 0 0.2 0.2 {}
 T {Cc 3.3 pF, top plate (cm)
 on the quiet side} 560 280 0 0 0.2 0.2 {}
-T {Rc to Cc link, about 50 um
-of Metal2 plus the Cc top
-plate edge} 300 150 0 0 0.2 0.2 {}
 T {Source, 200 nA, ten fingers
 of the vbp diode. Short L
 keeps vbp quick to settle
 at wake. Source on the
 channel's output header,
 bulk on vdd.} 900 -240 0 0 0.2 0.2 {}
-T {About 500 um of Metal2
-to the ADC input} 960 40 0 0 0.2 0.2 {}
 T {Driver, 200 nA. Vgs 0.165 V
 at fast_hot to 0.27 V at
 slow_cold, 0.44 pF on in.} 900 350 0 0 0.2 0.2 {}
@@ -50,8 +45,6 @@ N 380 -10 380 20 {}
 N 380 20 480 20 {}
 N 480 20 620 20 {}
 N 620 20 620 170 {}
-N 480 20 480 50 {}
-N 480 110 480 140 {}
 N 620 230 620 260 {}
 N 620 260 780 260 {}
 N 780 -230 780 -260 {}
@@ -64,8 +57,6 @@ N 780 0 780 260 {}
 N 780 260 780 350 {}
 N 780 0 860 0 {}
 N 860 0 920 0 {}
-N 860 0 860 30 {}
-N 860 90 860 560 {}
 N 780 410 780 500 {}
 N 780 380 785 380 {}
 N 785 380 785 560 {}
@@ -118,18 +109,7 @@ spiceprefix=X
 w=47u
 l=47u
 m=1}
-C {sg13g2_pr/cap_cpara.sym} 860 60 0 0 {name=PO
-model=cparasitic
-spiceprefix=X
-C=50f
-m=1}
-C {sg13g2_pr/cap_cpara.sym} 480 80 0 0 {name=PM
-model=cparasitic
-spiceprefix=X
-C=10f
-m=1}
 C {lab_wire.sym} 380 -175 0 1 {name=l1 lab=rc1}
 C {lab_wire.sym} 380 -85 0 1 {name=l2 lab=rc2}
 C {lab_wire.sym} 440 20 0 0 {name=l3 lab=cm}
 C {lab_pin.sym} 375 60 0 0 {name=l4 lab=vss}
-C {lab_pin.sym} 480 140 0 1 {name=l5 lab=vss}
