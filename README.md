@@ -64,6 +64,27 @@ matched, and the input current of the cell alone at 0.35 V through 1 MOhm, 0.612
 20 um of a substrate tie) and the wide-line spacing rules on the built GDS with the project's
 own scripts: 0 violations in 130 N+ areas and in 6 spacing rules.
 
+## Layout of pb_output
+
+pb_output, one class-A output stage, is drawn in Magic by `layout/pb_output.tcl` (4 001 um2,
+83 x 48.2 um) and placed twice by the level above. Cc is one 47 x 47 um cap_cmim on the left,
+its Metal5 bottom plate on out and its TopMetal1 top plate on cm, joined to the Rc stack through
+a TopVia1 and a Metal5 island beside the plate. The devices stand in a column on its right: the
+ten-finger source on top, the driver below it and the three Rc devices in a row at the bottom,
+each in its own guard ring. The routing runs on Metal3 and Metal4 only, so it stays clear of the
+gencells' Metal2 strips. Every port except in, vss and vdd is labelled on the right edge.
+
+`signoff run signoff/pb_output.toml` signs the drawn cell off on its own: DRC clean, LVS matched,
+and the transconductance of the stage alone at its balanced point (out at 0.40 V, 10 pF load),
+3.49 uS against 1.8 uS at fast_hot (SIGNOFF PASS).
+
+| Corner | gm |
+|---|---|
+| tt | 4.05 uS |
+| slow_cold | 4.40 uS |
+| slow_hot | 3.52 uS |
+| fast_hot | 3.49 uS |
+
 ## Results
 
 The limits are those of the specification. Each figure is the worst over the four corners, or
@@ -240,8 +261,8 @@ margins at slow_hot, fast_hot and slow_cold), `make wake-long` (wake after 10 ms
 power-down), `make follow-cm`, `make model-follow` (the model against the transistors' follow
 record at 0.36 and 0.44 V) and `make model-records` (gain against input common mode,
 distortion against amplitude and the harmonics of a long full-scale run, from the model).
-`make layout` draws pb_input into `build/`, `make rules` runs the LU.b and wide-spacing
-scripts on it, and `make layout-png` renders its picture.
+`make layout` draws pb_input and pb_output into `build/`, `make rules` runs the LU.b and
+wide-spacing scripts on them, and `make layout-png` renders their pictures.
 
 `make datasheet-plots` draws the datasheet's plots into `doc/plots/` from runs that are
 already made: the closed-loop response, both loop gains, wake and power-up from the sign-off
@@ -275,7 +296,7 @@ runs it with ngspice from the project's root.
 | Path | Contents |
 |---|---|
 | `schematics/` | the leaf cells drawn in xschem (the sources of `build/*.spice`), the buffer's symbol and an example testbench |
-| `layout/` | the Magic script that draws pb_input and writes its well junctions |
+| `layout/` | the shared layout primitives and the Magic scripts that draw pb_input (with its well junctions) and pb_output |
 | `spice/` | the levels above the leaves (pb_channel, pb_fdda and pocketbuffer, pb_array4 and pocketbuffer_x4), the well junction element and the model's wrapper |
 | `benches/` | ngspice testbenches, one a row, and the bench fixtures |
 | `model/` | the Verilog-A model of the FD-DDA |
