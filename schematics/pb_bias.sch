@@ -10,7 +10,9 @@ T {vbn pass} 330 -770 0 0 0.3 0.3 {}
 T {vbp} 830 -770 0 0 0.3 0.3 {}
 T {vbpc, wide swing} 1220 -770 0 0 0.3 0.3 {}
 T {vrc, output stage replica} 1640 -770 0 0 0.3 0.3 {}
-T {wire estimates} 2140 480 0 0 0.3 0.3 {}
+T {The NMOS mirror devices are drawn in the 2.5/10 um finger of the sinks and loads,
+because their ratio to the reference sets every stage current. The PMOS diodes, the
+replicas and the pass copy other devices or set no ratio, so they keep their own sizes.} 0 -830 0 0 0.2 0.2 {}
 T {Triode pass, keeps the
 vbn fan-out kickback
 off the reference diodes} 520 170 0 0 0.2 0.2 {}
@@ -38,14 +40,11 @@ at fast_hot. MRC3 source
 sits at the driver Vgs.} 1870 -470 0 0 0.2 0.2 {}
 T {Driver replica, ten in
 series, 20 nA at the
-driver density} 1870 -150 0 0 0.2 0.2 {}
-T {PN   vbn, about 300 um of Metal2 to every mirror
-PP   vbp, about 200 um of Metal2 to both output stages
-PC   vbpc, about 200 um of Metal2 to the input and CMFB cascodes
-PR   vrc, about 200 um of Metal2 to both output stages} 2140 830 0 0 0.2 0.2 {}
+driver density. Keeps the
+output driver's 3/10 um} 1870 -150 0 0 0.2 0.2 {}
 N 150 -700 1850 -700 {}
 N 150 740 1850 740 {}
-N 150 800 2640 800 {}
+N 150 800 1775 800 {}
 N 420 170 420 100 {}
 N 380 200 340 200 {}
 N 420 230 420 300 {}
@@ -205,14 +204,6 @@ N 1775 360 1775 450 {}
 N 1775 450 1775 540 {}
 N 1775 540 1775 630 {}
 N 1775 630 1775 800 {}
-N 2200 600 2200 560 {}
-N 2320 600 2320 560 {}
-N 2440 600 2440 560 {}
-N 2560 600 2560 560 {}
-N 2200 660 2200 800 {}
-N 2320 660 2320 800 {}
-N 2440 660 2440 800 {}
-N 2560 660 2560 800 {}
 C {iopin.sym} 30 -500 0 0 {name=p1 lab=ibias_int}
 C {iopin.sym} 30 -460 0 0 {name=p2 lab=vbn}
 C {iopin.sym} 30 -420 0 0 {name=p3 lab=vbp}
@@ -431,26 +422,6 @@ w=3u
 l=10u
 ng=1
 m=1}
-C {sg13g2_pr/cap_cpara.sym} 2200 630 0 0 {name=PN
-model=cparasitic
-spiceprefix=X
-C=30f
-m=1}
-C {sg13g2_pr/cap_cpara.sym} 2320 630 0 0 {name=PP
-model=cparasitic
-spiceprefix=X
-C=20f
-m=1}
-C {sg13g2_pr/cap_cpara.sym} 2440 630 0 0 {name=PC
-model=cparasitic
-spiceprefix=X
-C=20f
-m=1}
-C {sg13g2_pr/cap_cpara.sym} 2560 630 0 0 {name=PR
-model=cparasitic
-spiceprefix=X
-C=20f
-m=1}
 C {lab_pin.sym} 420 100 0 1 {name=l1 lab=vbn}
 C {lab_pin.sym} 340 200 0 0 {name=l2 lab=vdd}
 C {lab_pin.sym} 320 300 0 0 {name=l3 lab=ibias_int}
@@ -483,7 +454,3 @@ C {lab_wire.sym} 1770 315 0 0 {name=l29 lab=d6}
 C {lab_wire.sym} 1770 405 0 0 {name=l30 lab=d7}
 C {lab_wire.sym} 1770 495 0 0 {name=l31 lab=d8}
 C {lab_wire.sym} 1770 585 0 0 {name=l32 lab=d9}
-C {lab_pin.sym} 2200 560 0 0 {name=l33 lab=vbn}
-C {lab_pin.sym} 2320 560 0 0 {name=l34 lab=vbp}
-C {lab_pin.sym} 2440 560 0 0 {name=l35 lab=vbpc}
-C {lab_pin.sym} 2560 560 0 0 {name=l36 lab=vrc}

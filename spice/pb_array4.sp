@@ -21,6 +21,12 @@ xchannel1 inp1 outp1 outn1 inn1 outp1 outn1 outp1 outn1 vcm en1 valid vbn vbp vb
 xchannel2 inp2 outp2 outn2 inn2 outp2 outn2 outp2 outn2 vcm en2 valid vbn vbp vbpc vrc vdd vss pb_channel
 xchannel3 inp3 outp3 outn3 inn3 outp3 outn3 outp3 outn3 vcm en3 valid vbn vbp vbpc vrc vdd vss pb_channel
 
+* wires inside pb_bias, estimated for its schematic runs (--at schematic_wires=1)
+xwirebiasvbn vbn vss cparasitic C={30f*schematic_wires}
+xwirebiasvbp vbp vss cparasitic C={20f*schematic_wires}
+xwirebiasvbpc vbpc vss cparasitic C={20f*schematic_wires}
+xwirebiasvrc vrc vss cparasitic C={20f*schematic_wires}
+
 * shared rails along the array, 600 um of Metal2 each for four 150 um channels
 xwirevbn vbn vss cparasitic C=60f
 xwirevbp vbp vss cparasitic C=60f
