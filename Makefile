@@ -120,7 +120,7 @@ follow-cm: netlists layout
 	    $(SIM) follow --corner $$corner --at vic=0.36,0.44 2>&1 || echo "signoff sim ended non-zero at $$corner (a row missed or a run failed)"; \
 	  done; } | tee doc/results/follow_cm.txt
 
-# schematic column: every row's bench at its corners with pb_input's wire estimates in place
+# schematic column: every row's bench at its corners with the drawn leaves' wire estimates in place
 ROW_BENCHES := closed_loop loop_dm loop_cm cmrr wake input_current powerdown quiescent follow powerup noise offset duty model
 schematic-figures: netlists layout
 	@mkdir -p doc/results

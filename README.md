@@ -64,6 +64,31 @@ matched, and the input current of the cell alone at 0.35 V through 1 MOhm, 0.612
 20 um of a substrate tie) and the wide-line spacing rules on the built GDS with the project's
 own scripts: 0 violations in 130 N+ areas and in 6 spacing rules.
 
+## Layout of the bias
+
+pb_bias and pb_reference are drawn by `layout/pb_bias.tcl` (2 342 um2) and
+`layout/pb_reference.tcl` (546 um2). The NMOS mirror devices of pb_bias use the 2.5/10 um
+unit finger of the sinks and loads, because their ratio to the reference sets every stage
+current. Each level of the vbp mirror (two fingers) and of the vbpc mirror (one finger)
+shares a row, in the order P B P between dummies, and the four levels are stacked with
+substrate ties above and below. The driver replica (ten 3/10 um devices, the output
+driver's size) runs in two rows under the mirror, with the Rc replica and the pass beside
+it, and the PMOS diodes and the vbpc chain share one well on vdd above the mirror.
+
+pb_reference is one reference unit, four levels of two unit fingers in one row (levels 1 2
+3 4 4 3 2 1) between dummies. ibias_int, vssf and the vss ties run from edge to edge, so that
+the four-channel array can abut four units in a row.
+
+| Cell | Row | Limit | Figure |
+|---|---|---|---|
+| pb_bias | settling of vbn, vbp, vbpc and vrc to 1 mV after 160 nA switches on, four channels' gates | at most 300 us | 262.8 us, slow_cold |
+| pb_reference | unit voltage at 40 nA | at most 0.45 V | 0.249 V, slow_cold |
+
+`signoff run signoff/pb_bias.toml` and `signoff run signoff/pb_reference.toml` each give
+SIGNOFF PASS (DRC clean, LVS matched, the row met). The bias testbench feeds four reference
+units from four host mirrors through a MOS switch like the bias switch of pb_biasctl, and
+loads each rail with devices of the same gate area as the four channels' gates on it.
+
 ## Results
 
 The limits are those of the specification. Each figure is the worst over the four corners, or
@@ -240,8 +265,8 @@ margins at slow_hot, fast_hot and slow_cold), `make wake-long` (wake after 10 ms
 power-down), `make follow-cm`, `make model-follow` (the model against the transistors' follow
 record at 0.36 and 0.44 V) and `make model-records` (gain against input common mode,
 distortion against amplitude and the harmonics of a long full-scale run, from the model).
-`make layout` draws pb_input into `build/`, `make rules` runs the LU.b and wide-spacing
-scripts on it, and `make layout-png` renders its picture.
+`make layout` draws pb_input, pb_bias and pb_reference into `build/`, `make rules` runs the
+LU.b and wide-spacing scripts on them, and `make layout-png` renders their pictures.
 
 `make datasheet-plots` draws the datasheet's plots into `doc/plots/` from runs that are
 already made: the closed-loop response, both loop gains, wake and power-up from the sign-off
@@ -275,7 +300,7 @@ runs it with ngspice from the project's root.
 | Path | Contents |
 |---|---|
 | `schematics/` | the leaf cells drawn in xschem (the sources of `build/*.spice`), the buffer's symbol and an example testbench |
-| `layout/` | the Magic script that draws pb_input and writes its well junctions |
+| `layout/` | the Magic scripts that draw pb_input (and write its well junctions), pb_bias and pb_reference, and their shared primitives |
 | `spice/` | the levels above the leaves (pb_channel, pb_fdda and pocketbuffer, pb_array4 and pocketbuffer_x4), the well junction element and the model's wrapper |
 | `benches/` | ngspice testbenches, one a row, and the bench fixtures |
 | `model/` | the Verilog-A model of the FD-DDA |
