@@ -89,6 +89,13 @@ SIGNOFF PASS (DRC clean, LVS matched, the row met). The bias testbench feeds fou
 units from four host mirrors through a MOS switch like the bias switch of pb_biasctl, and
 loads each rail with devices of the same gate area as the four channels' gates on it.
 
+Both parts now simulate pb_bias and pb_reference from their extractions. With them, the
+buffer gives 24.3 kHz of closed-loop bandwidth, 83.5 us of wake, 79.7 us of power-up,
+0.732 uW of quiescent power and 24.7 kHz of model bandwidth at tt, and 105.6 us of wake at
+slow_cold. The array wakes in 109.2 us from full power-down and in 63.1 us from bias standby
+at slow_cold. The Results tables below were recorded with these two leaves from their
+schematics.
+
 ## Results
 
 The limits are those of the specification. Each figure is the worst over the four corners, or
