@@ -85,6 +85,38 @@ and the transconductance of the stage alone at its balanced point (out at 0.40 V
 | slow_hot | 3.52 uS |
 | fast_hot | 3.49 uS |
 
+## Layout of the bias
+
+pb_bias and pb_reference are drawn by `layout/pb_bias.tcl` (2 342 um2) and
+`layout/pb_reference.tcl` (546 um2). The NMOS mirror devices of pb_bias use the 2.5/10 um
+unit finger of the sinks and loads, because their ratio to the reference sets every stage
+current. Each level of the vbp mirror (two fingers) and of the vbpc mirror (one finger)
+shares a row, in the order P B P between dummies, and the four levels are stacked with
+substrate ties above and below. The driver replica (ten 3/10 um devices, the output
+driver's size) runs in two rows under the mirror, with the Rc replica and the pass beside
+it, and the PMOS diodes and the vbpc chain share one well on vdd above the mirror.
+
+pb_reference is one reference unit, four levels of two unit fingers in one row (levels 1 2
+3 4 4 3 2 1) between dummies. ibias_int, vssf and the vss ties run from edge to edge, so that
+the four-channel array can abut four units in a row.
+
+| Cell | Row | Limit | Figure |
+|---|---|---|---|
+| pb_bias | settling of vbn, vbp, vbpc and vrc to 1 mV after 160 nA switches on, four channels' gates | at most 300 us | 262.8 us, slow_cold |
+| pb_reference | unit voltage at 40 nA | at most 0.45 V | 0.249 V, slow_cold |
+
+`signoff run signoff/pb_bias.toml` and `signoff run signoff/pb_reference.toml` each give
+SIGNOFF PASS (DRC clean, LVS matched, the row met). The bias testbench feeds four reference
+units from four host mirrors through a MOS switch like the bias switch of pb_biasctl, and
+loads each rail with devices of the same gate area as the four channels' gates on it.
+
+Both parts now simulate pb_bias and pb_reference from their extractions. With them, the
+buffer gives 24.3 kHz of closed-loop bandwidth, 83.5 us of wake, 79.7 us of power-up,
+0.732 uW of quiescent power and 24.7 kHz of model bandwidth at tt, and 105.6 us of wake at
+slow_cold. The array wakes in 109.2 us from full power-down and in 63.1 us from bias standby
+at slow_cold. The Results tables below were recorded with these two leaves from their
+schematics.
+
 ## Results
 
 The limits are those of the specification. Each figure is the worst over the four corners, or
@@ -261,8 +293,8 @@ margins at slow_hot, fast_hot and slow_cold), `make wake-long` (wake after 10 ms
 power-down), `make follow-cm`, `make model-follow` (the model against the transistors' follow
 record at 0.36 and 0.44 V) and `make model-records` (gain against input common mode,
 distortion against amplitude and the harmonics of a long full-scale run, from the model).
-`make layout` draws pb_input and pb_output into `build/`, `make rules` runs the LU.b and
-wide-spacing scripts on them, and `make layout-png` renders their pictures.
+`make layout` draws every leaf that has a script in `layout/` into `build/`, `make rules` runs the
+LU.b and wide-spacing scripts on each of them, and `make layout-png` renders their pictures.
 
 `make datasheet-plots` draws the datasheet's plots into `doc/plots/` from runs that are
 already made: the closed-loop response, both loop gains, wake and power-up from the sign-off
@@ -296,7 +328,7 @@ runs it with ngspice from the project's root.
 | Path | Contents |
 |---|---|
 | `schematics/` | the leaf cells drawn in xschem (the sources of `build/*.spice`), the buffer's symbol and an example testbench |
-| `layout/` | the shared layout primitives and the Magic scripts that draw pb_input (with its well junctions) and pb_output |
+| `layout/` | the shared layout primitives and the Magic scripts that draw the leaves (pb_input and pb_cmfb also write their well junctions) |
 | `spice/` | the levels above the leaves (pb_channel, pb_fdda and pocketbuffer, pb_array4 and pocketbuffer_x4), the well junction element and the model's wrapper |
 | `benches/` | ngspice testbenches, one a row, and the bench fixtures |
 | `model/` | the Verilog-A model of the FD-DDA |
