@@ -6,6 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON ?= python3
 SIM := signoff sim $(CONFIG)
+CORNERS := tt slow_cold slow_hot fast_hot
 
 # every leaf with a layout script; primitives.tcl holds the shapes that they share
 LAYOUTS := $(filter-out primitives,$(basename $(notdir $(wildcard layout/*.tcl))))
@@ -14,7 +15,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 SCHEMATIC_PNGS := $(CELLS:%=doc/plots/%_schematic.png)
 
 .PHONY: all netlists layout model rules layout-png schematic-png example test check signoff typical gmb op wake-long \
-	follow-cm schematic-figures crossings mismatch array-samples model-follow model-records datasheet-plots clean
+	follow-cm schematic-figures crossings mismatch array-samples supply-rejection model-follow model-records datasheet-plots clean
 
 all: netlists layout model
 
@@ -159,16 +160,29 @@ ARRAY_SAMPLE_BENCHES := x4_crosstalk x4_neighbour
 array-samples: netlists layout
 	@mkdir -p doc/results
 	{ echo "# written by make array-samples"; \
-	  for bench in $(ARRAY_SAMPLE_BENCHES); do \
-	    signoff sim signoff/pocketbuffer_x4.toml $$bench --corner tt,slow_hot --samples 8 --out build/array_samples/$$bench 2>&1 \
-	      || echo "signoff sim ended non-zero on $$bench (a sample missed or a run failed)"; \
-	  done; \
-	  $(PYTHON) tools/sample_summary.py build/array_samples/x4_crosstalk/spec/x4_crosstalk xtalk_db --max -60 2>&1; \
-	  $(PYTHON) tools/sample_summary.py build/array_samples/x4_neighbour/spec/x4_neighbour dev_mv --max 1 2>&1; } \
-	  | tee doc/results/array_samples.txt
+	  for corner in tt slow_hot; do \
+	    for bench in $(ARRAY_SAMPLE_BENCHES); do \
+	      signoff sim signoff/pocketbuffer_x4.toml $$bench --corner $$corner --samples 8 --out build/array_samples/$$corner 2>&1 \
+	        || echo "signoff sim ended non-zero on $$bench at $$corner (a sample missed or a run failed)"; \
+	    done; \
+	    $(PYTHON) tools/sample_summary.py build/array_samples/$$corner/spec/x4_crosstalk xtalk_db --max -60 2>&1; \
+	    $(PYTHON) tools/sample_summary.py build/array_samples/$$corner/spec/x4_neighbour dev_mv --max 1 2>&1; \
+	  done; } | tee doc/results/array_samples.txt
+
+# supply rejection at 50 Hz and 1 kHz at every corner over 30 mismatch samples
+SUPPLY_FIGURES := psrr_dm_50_db psrr_dm_1k_db psrr_cm_50_db psrr_cm_1k_db
+supply-rejection: netlists layout
+	@mkdir -p doc/results
+	{ echo "# written by make supply-rejection"; \
+	  for corner in $(CORNERS); do \
+	    $(SIM) supply_rejection --corner $$corner --samples 30 --out build/supply_rejection/$$corner 2>&1 \
+	      || echo "signoff sim ended non-zero at $$corner (a run failed)"; \
+	    for figure in $(SUPPLY_FIGURES); do \
+	      $(PYTHON) tools/sample_summary.py build/supply_rejection/$$corner/spec/supply_rejection $$figure 2>&1; \
+	    done; \
+	  done; } | tee doc/results/supply_rejection.txt
 
 # the model against the transistors' follow record at input common modes away from vcm
-CORNERS := tt slow_cold slow_hot fast_hot
 model-follow: netlists layout model
 	@mkdir -p doc/results
 	{ echo "# written by make model-follow"; \
