@@ -93,12 +93,12 @@ def operating_points(setup, bias, vx0):
     """Output stage at its operating point, input and CMFB cells against vcmfb, cell laws."""
     f = AC_FREQUENCY
     return head("Block operating points and cell laws", setup) + block_sources(bias) + f"""
-* output stage at the input level that balances it
+* output stage at the input level that balances it, with the channel's wires on it
 vstagevdd vdd vdds 0
 vin in 0 {vx0:.9g}
 vout out 0 {VCM}
 xstage in out vbp vrc vdds vdds 0 0 pb_output
-""" + input_stage(bias, vx0, bias["vbn"]) + control(f"""
+""" + output_loads(setup.root) + input_stage(bias, vx0, bias["vbn"]) + control(f"""
 dc vout {VCM - 0.02} {VCM + 0.02} 1m
 write {setup.dir}/output_go.raw v(out) i(vout)
 alter vout ac = 1
@@ -119,8 +119,8 @@ write {setup.dir}/law_b.raw v(in2p) v(gca) v(gcb) i(vx) i(vy) i(v2p)
 """)
 
 
-def fdda_loads(root):
-    """Well junctions and wires that the channel and pb_fdda add around the blocks, at top level."""
+def level_loads(root):
+    """Well junction includes and wire and well lines of pb_channel and pb_fdda, as written."""
     lines = []
     for cell in ("pb_channel", "pb_fdda"):
         inside = False
@@ -133,10 +133,32 @@ def fdda_loads(root):
             elif inside and words and (words[0].lower() == ".include"
                                        or words[0][0] in "xX" and any(w in ("pb_nwell", "cparasitic") for w in words)):
                 lines.append(line)
+    return lines
+
+
+def on_output(line):
+    """Whether a load line sits on an output or inside an output stage."""
+    return any(node in ("outp", "outn") or node.startswith(("xoutp.", "xoutn.")) for node in line.split()[1:3])
+
+
+def fdda_loads(root):
+    """Well junctions and wires that the channel and pb_fdda add around the first stage, at top level."""
+    lines = [line for line in level_loads(root) if not on_output(line)]
     if not any(line.lower().startswith(".include") for line in lines):
         raise ValueError("pb_channel holds no well file include")
     return "\n".join(["* wells and wires of pb_channel and pb_fdda", "vvss vss 0 0", "vvssf vssf 0 0",
                       "vvssb vssb 0 0", "vvso vso 0 0"] + lines) + "\n"
+
+
+def output_loads(root):
+    """The channel's wires on outp and inside its output stage, moved onto the stage of the block runs."""
+    lines = []
+    for line in level_loads(root):
+        words = line.split()
+        if on_output(line) and not any(n == "outn" or n.startswith("xoutn.") for n in words[1:3]):
+            words[1:3] = ["out" if n == "outp" else n.replace("xoutp.", "xstage.") for n in words[1:3]]
+            lines.append(" ".join(words))
+    return "\n".join(["* wires of pb_channel on outp and inside its output stage", "vvss vss 0 0"] + lines) + "\n"
 
 
 def input_sinks_loads(vx0, vfb0, gate):

@@ -38,15 +38,15 @@ xwireiny y vss cparasitic C={15f*schematic_wires}
 xwiregca gca vss cparasitic C={5f*schematic_wires}
 xwiregcb gcb vss cparasitic C={5f*schematic_wires}
 
-* wires inside pb_output: each output over about 500 um of Metal2 to the ADC input, each Rc to
-* Cc link over about 50 um of Metal2 and the Cc top plate edge
+* wires inside pb_output: each Rc to Cc link over about 50 um of Metal2 and the Cc top plate edge
 * The link node cm is internal to pb_output, so it is reached by its hierarchical name.
-xwireoutp outp vss cparasitic C={50f*schematic_wires}
-xwireoutn outn vss cparasitic C={50f*schematic_wires}
 xwirecmp xoutp.cm vss cparasitic C={10f*schematic_wires}
 xwirecmn xoutn.cm vss cparasitic C={10f*schematic_wires}
 
-* wires between the channel's blocks, estimated from a 150 x 250 um floor plan
+* wires between the channel's blocks, estimated from a 150 x 250 um floor plan, and each output
+* over about 500 um of Metal2 to the ADC input
+xwireoutp outp vss cparasitic C=50f
+xwireoutn outn vss cparasitic C=50f
 xwirex x vss cparasitic C=20f
 xwirey y vss cparasitic C=20f
 xwirevbn vbn vss cparasitic C=40f

@@ -202,6 +202,14 @@ def test_fdda_loads_carry_wells_and_wires():
     assert "xwellsp vss sensep pb_nwell" in loads
     assert "xwirex x vss cparasitic" in loads
     assert "pb_input" not in loads.replace("pb_input_wells", "")
+    assert "outp" not in loads and "outn" not in loads
+
+
+def test_output_loads_move_onto_the_stage():
+    loads = decks.output_loads(ROOT)
+    assert "xwireoutp out vss cparasitic C=50f" in loads
+    assert "xwirecmp xstage.cm vss cparasitic" in loads
+    assert "outn" not in loads and "xoutp." not in loads
 
 
 # records
