@@ -26,7 +26,7 @@ build/%.spice: schematics/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) -o $(CURDIR)/build --tcl 'set undo_type memory' $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
-# draw the leaves; pb_input's script also writes the drawn wells' diode lines that pb_channel includes
+# draw the leaves; the scripts of pb_input and pb_cmfb also write the drawn wells' diode lines that pb_channel includes
 layout: $(LAYOUTS:%=build/%.gds)
 
 build/%.gds: layout/%.tcl layout/primitives.tcl
@@ -36,6 +36,9 @@ build/%.gds: layout/%.tcl layout/primitives.tcl
 
 build/pb_input_wells.sp: build/pb_input.gds
 	@test -s $@ || { echo "magic wrote no well diodes for pb_input"; exit 1; }
+
+build/pb_cmfb_wells.sp: build/pb_cmfb.gds
+	@test -s $@ || { echo "magic wrote no well diodes for pb_cmfb"; exit 1; }
 
 # compile the Verilog-A model of the buffer
 model: build/pocketbuffer.osdi

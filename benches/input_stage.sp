@@ -33,7 +33,10 @@ vfb fb 0 0.35
 vx x 0 0.22
 vy y 0 0.22
 
-xdut in1p fb fb in2n x y gca gcb vbn vbn vbpc vdd 0 0 pb_input
+* the CMFB replicas' sink held at the same level; vcmfb on vbn sets the vcmfb diode's bias too
+vgcc gcc 0 0.22
+
+xdut in1p fb fb in2n x y gca gcb gcc vbn vbn vbpc vdd 0 0 pb_input
 
 .control
 set num_threads=1

@@ -432,7 +432,7 @@ proc pb_pmos::write_wells {path} {
     puts "pb_pmos: wrote [llength $wells] well diodes to $path"
 }
 
-# NMOS half: interdigitated sinks and loads
+# NMOS half: interdigitated sinks and loads, with the CMFB replicas' sink and the vcmfb diode
 namespace eval nmos_half {
     # Finger 10.68 um wide, 0.32 um gap keeps diffusion and Metal1 apart
     variable pitch 11.0
@@ -447,16 +447,17 @@ namespace eval nmos_half {
     # Innermost trunk column and trunk pitch (0.3 um Metal3, 0.5 um space)
     variable column0 56.4
     variable column_pitch 0.8
-    variable height 50.8
+    variable height 58.0
 
     # Trunk column of each net, counted outward from the tap column
     variable column {
         lx1 0 lx3 0 sa1 0 sa3 0 ly1 0 ly3 0 sb1 0 sb3 0
         lx2 1 sa2 1 ly2 1 sb2 1
         vssf 2 vbn 3 vcmfb 4 gca 5 gcb 5 x 6 y 6
+        gcc 5
     }
     variable top_ports {x y gca gcb}
-    variable bottom_ports {vssf vbn vcmfb}
+    variable bottom_ports {vssf vbn vcmfb gcc}
 
     # Via2 heights collected per net and side while rows are drawn
     variable trunk_rows
@@ -499,7 +500,7 @@ proc nmos_half::column_x {net side} {
     return [expr {$mid + $offset}]
 }
 
-# Draw one row of eight unit fingers between two dummies.
+# Draw one row of unit fingers (eight, or fewer around the centre line) between two dummies.
 # pattern: device per position; roles: device -> {upper lower};
 # slots: net -> {track offset, extent L, R, B (both) or N (inside the row)}
 proc nmos_half::row {name yc gate pattern roles slots} {
@@ -508,18 +509,19 @@ proc nmos_half::row {name yc gate pattern roles slots} {
     variable trunk_rows
 
     # Place dummies and active fingers
-    set first [expr {$mid - 4.5 * $pitch}]
+    set count [llength $pattern]
+    set first [expr {$mid - ($count / 2 + 0.5) * $pitch}]
     dummy ${name}_d0 $first $yc -1
-    dummy ${name}_d9 [expr {$first + 9 * $pitch}] $yc 1
+    dummy ${name}_d9 [expr {$first + ($count + 1) * $pitch}] $yc 1
     set vias {}
-    for {set p 0} {$p < 8} {incr p} {
+    for {set p 0} {$p < $count} {incr p} {
         set xc [expr {$first + ($p + 1) * $pitch}]
         set device [lindex $pattern $p]
         finger ${name}_${p}_$device $xc $yc
 
         # Mirror the two halves so each device has both current directions
         lassign [dict get $roles $device] upper lower
-        if {$p < 4} {
+        if {$p < $count / 2} {
             set upper_x [expr {$xc - 5.19}]
             set lower_x [expr {$xc + 5.19}]
         } else {
@@ -543,7 +545,7 @@ proc nmos_half::row {name yc gate pattern roles slots} {
         lassign [dict get $slots $net] offset extent
         set y [expr {$yc + $offset}]
         set x1 [expr {$first + $pitch - 5.34}]
-        set x2 [expr {$first + 8 * $pitch + 5.34}]
+        set x2 [expr {$first + $count * $pitch + 5.34}]
         if {$extent in {L B}} {
             set x1 [expr {[column_x $net L] - 0.15}]
             dict lappend trunk_rows "$net L" $y
@@ -557,11 +559,11 @@ proc nmos_half::row {name yc gate pattern roles slots} {
 
     # Strap the gates on Metal1 at both ends and carry them out on Metal2
     set gate_x1 [expr {$first + $pitch - 4.98}]
-    set gate_x2 [expr {$first + 8 * $pitch + 4.98}]
+    set gate_x2 [expr {$first + $count * $pitch + 4.98}]
     foreach end {1 -1} {
         set y [expr {$yc + $end * 1.53}]
         draw::rect metal1 $gate_x1 [expr {$y - 0.14}] $gate_x2 [expr {$y + 0.14}]
-        for {set p 0} {$p < 8} {incr p} {
+        for {set p 0} {$p < $count} {incr p} {
             draw::via via1 [expr {$first + ($p + 1) * $pitch}] $y
         }
         draw::rect metal2 [expr {[column_x $gate L] - 0.15}] [expr {$y - 0.14}] \
@@ -650,6 +652,20 @@ proc nmos_half::steered_row {name yc} {
     row $name $yc vcmfb {X1 Y1 X2 Y2 Y2 X2 Y1 X1} $roles $slots
 }
 
+# Draw the CMFB replicas' sink, two fingers a level, each level centred on the middle
+proc nmos_half::cmfb_sink_row {name yc} {
+    set roles [dict create C1 {gcc sc1} C2 {sc1 sc2} C3 {sc2 sc3} C4 {sc3 vssf}]
+    set slots [dict create gcc {1.0 L} sc1 {0.5 N} vssf {0.0 B} sc2 {-0.5 N} sc3 {-1.0 N}]
+    row $name $yc vbn {C1 C2 C3 C4 C4 C3 C2 C1} $roles $slots
+}
+
+# Draw the vcmfb diode, one finger a level, in a short row on the centre line
+proc nmos_half::diode_row {name yc} {
+    set roles [dict create D1 {vcmfb dc1} D2 {dc1 vssf}]
+    set slots [dict create vcmfb {1.0 L} dc1 {0.5 N} vssf {0.0 B}]
+    row $name $yc vcmfb {D1 D2} $roles $slots
+}
+
 # Draw the whole NMOS half with its lower left corner at (x, y)
 proc nmos_half::draw {x y} {
     variable mid
@@ -664,7 +680,7 @@ proc nmos_half::draw {x y} {
     draw::origin $x $y
     set trunk_rows [dict create]
 
-    # Stack the sinks from the bottom tap stripe upward, level 4 lowest
+    # Stack the sinks from the bottom tap stripe upward, level 4 lowest, the CMFB sink at their centre
     set bottom_stripe 1.0
     set yc [expr {$bottom_stripe + $stripe_gap}]
     foreach level {4 3 2 1} {
@@ -672,11 +688,17 @@ proc nmos_half::draw {x y} {
             sink_row S$level$variant $yc $level $variant
             set yc [expr {$yc + $row_pitch}]
         }
+        if {$level == 3} {
+            cmfb_sink_row C $yc
+            set yc [expr {$yc + $row_pitch}]
+        }
     }
     set middle_stripe [expr {$yc - $row_pitch + $stripe_gap}]
 
-    # Stack the steered row and the fixed loads above the middle stripe
+    # Stack the vcmfb diode, the steered row and the fixed loads above the middle stripe
     set yc [expr {$middle_stripe + $stripe_gap}]
+    diode_row D $yc
+    set yc [expr {$yc + $row_pitch}]
     steered_row F $yc
     foreach level {4 3 2 1} {
         set yc [expr {$yc + $row_pitch}]
@@ -715,7 +737,7 @@ proc nmos_half::draw {x y} {
         set column [column_x $net $side]
         draw::pin $net metal3 [expr {$column - 0.15}] [expr {$height - 0.5}] [expr {$column + 0.15}] $height
     }
-    foreach net {vcmfb vbn vssf} {
+    foreach net {vcmfb vbn vssf gcc} {
         set column [column_x $net L]
         draw::pin $net metal3 [expr {$column - 0.15}] 0.0 [expr {$column + 0.15}] 0.5
     }
@@ -748,8 +770,8 @@ proc stub_x {stubs net} {
 
 # Floor plan: NMOS half at the bottom, the routing channel, PMOS half above, both centred
 set nmos_x 8.35
-set nmos_top 50.8
-set pmos_y 58.8
+set nmos_top 58.0
+set pmos_y 66.0
 
 file mkdir build
 cellname create pb_input
@@ -766,7 +788,7 @@ units microns
 # Join x, y, gca and gcb across the channel; x and y share one track, gca and gcb the next
 puts "pb_input: joining the halves"
 draw::origin 0 0
-foreach net {x gca gcb y} side {L L R R} track {54.5 56.0 56.0 54.5} {
+foreach net {x gca gcb y} side {L L R R} track {61.7 63.2 63.2 61.7} {
     set column [nmos_half::column_x $net $side]
     join_stubs [expr {$nmos_x + $column}] $nmos_top [stub_x $stubs $net] $pmos_y $track
 }

@@ -123,7 +123,7 @@ def fit_operating_points(setup, p):
 
     # CMFB diode against the sense current at the same vcmfb
     sweep = plot(setup, "cmfb_fb")
-    control, into_fb = sweep["cfb"].real, sweep["i(vcf)"].real
+    control, into_fb = sweep["vcmfb"].real, sweep["i(vfb)"].real
     p["is0"] = fit.value_at(control, into_fb, 0.0)
     p["id0"] = p["is0"] - fit.value_at(control, into_fb, p["vfb0"])
     p["gd"] = -fit.slope(control, into_fb, p["vfb0"], SLOPE_SPAN)
@@ -169,7 +169,7 @@ def fit_small_signal(setup, p):
     p["gox"] = -fit.slope(sweep["x"].real, sweep["i(vx)"].real, p["vx0"], 2 * SLOPE_SPAN)
     # sense law: the diode is held, so the sense current is the diode's plus what the source takes
     sweep = plot(setup, "cmfb_sense")
-    sense, into_fb = sweep["sensep"].real, sweep["i(vcf)"].real
+    sense, into_fb = sweep["sensep"].real, sweep["i(vfb)"].real
     total = into_fb + p["id0"]
     p["gsense"] = -fit.slope(sense, into_fb, VCM, 2 * SLOPE_SPAN)
     p["is0"] = fit.value_at(sense, total, VCM)
@@ -180,8 +180,7 @@ def fit_small_signal(setup, p):
     # node capacitances: block, wells and wires of pb_channel and pb_fdda, and the output stage's input
     p["cin"] = fit.capacitance(AC_FREQUENCY, admittance(setup, "v1p"))
     p["cx"] = fit.capacitance(AC_FREQUENCY, admittance(setup, "vx")) + p["cin_stage"]
-    p["cfb"] = fit.capacitance(AC_FREQUENCY, admittance(setup, "vfb")) \
-        + fit.capacitance(AC_FREQUENCY, admittance(setup, "vcf"))
+    p["cfb"] = fit.capacitance(AC_FREQUENCY, admittance(setup, "vfb"))
     p["csense"] = 0.5 * fit.capacitance(AC_FREQUENCY, admittance(setup, "vcs"))
     p["cvcm"] = fit.capacitance(AC_FREQUENCY, admittance(setup, "vcv"))
     p["cvbn"] = fit.capacitance(AC_FREQUENCY, admittance(setup, "vbn"))

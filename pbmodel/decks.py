@@ -77,15 +77,16 @@ v2n in2n 0 {VCM}
 vx x 0 {vx0:.9g}
 vy y 0 {vx0:.9g}
 vfb vcmfb 0 {vfb:.9g}
-xinput in1p in1n in2p in2n x y gca gcb vcmfb vbn vbpc vsrc 0 0 pb_input
+xinput in1p in1n in2p in2n x y gca gcb gcc vcmfb vbn vbpc vsrc 0 0 pb_input
 
-* CMFB cell: both sense inputs on one source, its diode node held
+* CMFB cell: both sense inputs on one source, its replicas on the CMFB sink and its output
+* on the vcmfb diode, both in pb_input; vfb holds vcmfb, so i(vfb) is the sense current less
+* the diode's, as the steered loads' gates draw none
 vcsrc vdd csrc 0
 vcs sensep 0 {VCM}
 vtie sensen sensep 0
 vcv vcm 0 {VCM}
-vcf cfb 0 {vfb:.9g}
-xcmfb sensep sensen vcm cfb gcc vbn vbpc csrc 0 0 pb_cmfb
+xcmfb sensep sensen vcm vcmfb gcc vbpc csrc pb_cmfb
 """
 
 
@@ -110,8 +111,7 @@ ac lin 1 {f} {f}
 write {setup.dir}/output_ac_in.raw i(vin) i(vout)
 dc vfb 0 0.5 1m
 write {setup.dir}/input_fb.raw v(vcmfb) i(vx) i(vy)
-dc vcf 0 0.5 1m
-write {setup.dir}/cmfb_fb.raw v(cfb) i(vcf)
+write {setup.dir}/cmfb_fb.raw v(vcmfb) i(vfb)
 dc v1p 0.28 0.52 2m
 write {setup.dir}/law_a.raw v(in1p) v(gca) v(gcb) i(vx) i(vy) i(v1p)
 dc v2p 0.28 0.52 2m
@@ -150,15 +150,16 @@ vino ino 0 {VCM}
 vxo xo 0 {vx0:.9g}
 vyo yo 0 {vx0:.9g}
 vfbo fbo 0 {vfb0:.9g}
+vgco gcco 0 {gate:.9g}
 vbno vbno 0 {{vbn_level}}
-xoff ino ino ino ino xo yo gcao gcbo fbo vbno vbpc vsrco 0 0 pb_input
+xoff ino ino ino ino xo yo gcao gcbo gcco fbo vbno vbpc vsrco 0 0 pb_input
 """
 
 
 def small_signal(setup, bias, vx0, vfb0, gate):
     """Input and CMFB cells at the balancing vcmfb: conductances and node capacitances."""
     f = AC_FREQUENCY
-    sources = ["v1p", "vx", "vfb", "vcf", "vcs", "vcv", "vbn"]
+    sources = ["v1p", "vx", "vfb", "vcs", "vcv", "vbn"]
     runs = []
     for k, source in enumerate(sources):
         if k:
@@ -170,11 +171,11 @@ def small_signal(setup, bias, vx0, vfb0, gate):
         + input_stage(bias, vx0, vfb0) + fdda_loads(setup.root) \
         + input_sinks_loads(vx0, vfb0, gate).replace("{vbn_level}", f"{bias['vbn']:.9g}") + control(f"""
 op
-write {setup.dir}/input_op.raw i(vx) i(vy) i(vcf) i(vsrc) i(vcsrc) i(vgao) i(vgbo) i(vxo) i(vyo)
+write {setup.dir}/input_op.raw i(vx) i(vy) i(vfb) i(vsrc) i(vcsrc) i(vgao) i(vgbo) i(vxo) i(vyo)
 dc vx {vx0 - 0.02:.9g} {vx0 + 0.02:.9g} 1m
 write {setup.dir}/input_gox.raw v(x) i(vx)
 dc vcs {VCM - 0.1} {VCM + 0.1} 2m
-write {setup.dir}/cmfb_sense.raw v(sensep) i(vcf)
+write {setup.dir}/cmfb_sense.raw v(sensep) i(vfb)
 """ + "\n".join(runs))
 
 

@@ -76,6 +76,21 @@ the CMFB diode. Half the
 stack keeps the vcmfb
 pole above the CM
 crossover.} 3070 -40 0 0 0.2 0.2 {}
+T {CMFB replicas' sink and vcmfb diode} 3340 -480 0 0 0.3 0.3 {}
+T {CMFB replica sink,
+40 nA, four in series
+of 2 unit fingers, a
+quarter of a 2Ib sink.
+Drawn in the sinks'
+array so the ratio
+holds.} 3480 -40 0 0 0.2 0.2 {}
+T {vcmfb diode, two in
+series of 1 finger,
+40 nA. Same stack as
+the steered loads, so
+they take twice its
+current. Drawn in
+their array.} 3780 -40 0 0 0.2 0.2 {}
 N 150 -420 3260 -420 {}
 N 150 340 3260 340 {}
 N 150 400 3260 400 {}
@@ -259,6 +274,7 @@ C {iopin.sym} 30 -140 0 0 {name=p5 lab=x}
 C {iopin.sym} 30 -100 0 0 {name=p6 lab=y}
 C {iopin.sym} 30 -60 0 0 {name=p7 lab=gca}
 C {iopin.sym} 30 -20 0 0 {name=p8 lab=gcb}
+C {iopin.sym} 30 140 0 0 {name=p15 lab=gcc}
 C {iopin.sym} 30 20 0 0 {name=p9 lab=vcmfb}
 C {iopin.sym} 30 60 0 0 {name=p10 lab=vbn}
 C {iopin.sym} 30 100 0 0 {name=p11 lab=vbpc}
@@ -537,3 +553,69 @@ C {lab_pin.sym} 2930 -210 0 0 {name=l45 lab=vbpc}
 C {lab_wire.sym} 2970 -260 0 0 {name=l46 lab=db2}
 C {lab_wire.sym} 2970 15 0 0 {name=l47 lab=fy1}
 C {lab_pin.sym} 2930 -30 0 0 {name=l48 lab=vcmfb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3400 -30 0 0 {name=MSC1
+model=sg13_lv_nmos
+spiceprefix=X
+w=5u
+l=10u
+ng=2
+m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3400 60 0 0 {name=MSC2
+model=sg13_lv_nmos
+spiceprefix=X
+w=5u
+l=10u
+ng=2
+m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3400 150 0 0 {name=MSC3
+model=sg13_lv_nmos
+spiceprefix=X
+w=5u
+l=10u
+ng=2
+m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3400 240 0 0 {name=MSC4
+model=sg13_lv_nmos
+spiceprefix=X
+w=5u
+l=10u
+ng=2
+m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3700 -30 0 0 {name=MDC1
+model=sg13_lv_nmos
+spiceprefix=X
+w=2.5u
+l=10u
+ng=1
+m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3700 60 0 0 {name=MDC2
+model=sg13_lv_nmos
+spiceprefix=X
+w=2.5u
+l=10u
+ng=1
+m=1}
+C {lab_pin.sym} 3420 -60 0 0 {name=l90 lab=gcc}
+C {lab_wire.sym} 3420 0 0 0 {name=l91 lab=sc1}
+C {lab_pin.sym} 3380 -30 0 0 {name=l92 lab=vbn}
+C {lab_pin.sym} 3420 -30 0 0 {name=l93 lab=vss}
+C {lab_wire.sym} 3420 30 0 0 {name=l94 lab=sc1}
+C {lab_wire.sym} 3420 90 0 0 {name=l95 lab=sc2}
+C {lab_pin.sym} 3380 60 0 0 {name=l96 lab=vbn}
+C {lab_pin.sym} 3420 60 0 0 {name=l97 lab=vss}
+C {lab_wire.sym} 3420 120 0 0 {name=l98 lab=sc2}
+C {lab_wire.sym} 3420 180 0 0 {name=l99 lab=sc3}
+C {lab_pin.sym} 3380 150 0 0 {name=l100 lab=vbn}
+C {lab_pin.sym} 3420 150 0 0 {name=l101 lab=vss}
+C {lab_wire.sym} 3420 210 0 0 {name=l102 lab=sc3}
+C {lab_pin.sym} 3420 270 0 0 {name=l103 lab=vssf}
+C {lab_pin.sym} 3380 240 0 0 {name=l104 lab=vbn}
+C {lab_pin.sym} 3420 240 0 0 {name=l105 lab=vss}
+C {lab_pin.sym} 3720 -60 0 0 {name=l106 lab=vcmfb}
+C {lab_wire.sym} 3720 0 0 0 {name=l107 lab=dc1}
+C {lab_pin.sym} 3680 -30 0 0 {name=l108 lab=vcmfb}
+C {lab_pin.sym} 3720 -30 0 0 {name=l109 lab=vss}
+C {lab_wire.sym} 3720 30 0 0 {name=l110 lab=dc1}
+C {lab_pin.sym} 3720 90 0 0 {name=l111 lab=vssf}
+C {lab_pin.sym} 3680 60 0 0 {name=l112 lab=vcmfb}
+C {lab_pin.sym} 3720 60 0 0 {name=l113 lab=vss}

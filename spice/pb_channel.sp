@@ -1,7 +1,7 @@
 * One buffer channel
 .include spice/pb_nwell.sp
 
-* wires inside pb_input, estimated for its schematic runs (--at schematic_wires=1)
+* wires inside pb_input and pb_cmfb, estimated for their schematic runs (--at schematic_wires=1)
 * The extracted runs leave them at zero, because the extraction holds the drawn wires.
 .param schematic_wires=0
 
@@ -11,21 +11,16 @@
 xpower en valid vbp vsrc vso vssf gca gcb gcc x y vcmfb outp outn vcm vdd vss pb_power
 
 * first stage and common-mode feedback
-xinput in1p in1n in2p in2n x y gca gcb vcmfb vbn vbpc vsrc vssf vss pb_input
-xcmfb sensep sensen vcm vcmfb gcc vbn vbpc vsrc vssf vss pb_cmfb
+xinput in1p in1n in2p in2n x y gca gcb gcc vcmfb vbn vbpc vsrc vssf vss pb_input
+xcmfb sensep sensen vcm vcmfb gcc vbpc vsrc pb_cmfb
 
 * output stages
 xoutp x outp vbp vrc vso vdd vssf vss pb_output
 xoutn y outn vbp vrc vso vdd vssf vss pb_output
 
-* input-cell wells as drawn, written by the layout script
+* input-cell and CMFB wells as drawn, written by the layout scripts
 .include build/pb_input_wells.sp
-
-* CMFB wells, sense devices and replicas (planned 12 x 13 um each)
-xwellsp vss sensep pb_nwell area=156 pj=50
-xwellsn vss sensen pb_nwell area=156 pj=50
-xwellcm1 vss vcm pb_nwell area=156 pj=50
-xwellcm2 vss vcm pb_nwell area=156 pj=50
+.include build/pb_cmfb_wells.sp
 
 * wires inside pb_input: x and y to the output stages, the control nodes local to their
 * cells, each input over four wells and 100 um of Metal2
@@ -38,11 +33,22 @@ xwireiny y vss cparasitic C={15f*schematic_wires}
 xwiregca gca vss cparasitic C={5f*schematic_wires}
 xwiregcb gcb vss cparasitic C={5f*schematic_wires}
 
-* wires between the channel's blocks, estimated from a 150 x 250 um floor plan
+* wires inside pb_cmfb: vcmfb to both load pairs, gcc local, each sense input and vcm over
+* two wells and 100 um of Metal2
+xwirecmfbout vcmfb vss cparasitic C={20f*schematic_wires}
+xwirecmfbgcc gcc vss cparasitic C={5f*schematic_wires}
+xwiresensep sensep vss cparasitic C={10f*schematic_wires}
+xwiresensen sensen vss cparasitic C={10f*schematic_wires}
+xwirevcm vcm vss cparasitic C={10f*schematic_wires}
+
+* wires between the channel's blocks, estimated from a 150 x 250 um floor plan; vcmfb and gcc
+* run from pb_cmfb to the sink and diode in pb_input's NMOS array
 xwirex x vss cparasitic C=20f
 xwirey y vss cparasitic C=20f
 xwirevbn vbn vss cparasitic C=40f
 xwirevsrc vsrc vss cparasitic C=40f
 xwirevso vso vss cparasitic C=20f
 xwirevssf vssf vss cparasitic C=40f
+xwirevcmfb vcmfb vss cparasitic C=10f
+xwiregcc gcc vss cparasitic C=10f
 .ends

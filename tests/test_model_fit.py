@@ -199,9 +199,10 @@ def test_wrapper_passes_every_parameter():
 def test_fdda_loads_carry_wells_and_wires():
     loads = decks.fdda_loads(ROOT)
     assert ".include build/pb_input_wells.sp" in loads
-    assert "xwellsp vss sensep pb_nwell" in loads
+    assert ".include build/pb_cmfb_wells.sp" in loads
     assert "xwirex x vss cparasitic" in loads
     assert "pb_input" not in loads.replace("pb_input_wells", "")
+    assert "pb_cmfb" not in loads.replace("pb_cmfb_wells", "")
 
 
 # records
