@@ -39,14 +39,16 @@ pb_bias), with en driving both the bias enable and the channel enable.
 ![pb_input as drawn](doc/plots/pb_input_layout.png)
 
 pb_input, the two input cells with their cascodes, sinks and loads, is drawn in Magic by
-`layout/pb_input.tcl` (`make layout`, 13 752 um2). Above, the sixteen bulk-driven PMOS units
+`layout/pb_input.tcl` (`make layout`, 14 755 um2). Above, the sixteen bulk-driven PMOS units
 (10/10 um, two for each main device and replica) stand in a common-centroid array of two
 rows, each unit in its own n-well with its tap on its input, so each main device shares its
 centroid with its pair partner and its replica, and cell A with cell B; a dummy in a well on
 vsrc closes each row end. The four cascodes share one well at vsrc. Below, the NMOS sinks and
-loads are 130 unit fingers of 2.5/10 um in interdigitated rows, the two sinks sharing a centroid
+loads are 144 unit fingers of 2.5/10 um in interdigitated rows, the two sinks sharing a centroid
 and the x and y loads sharing one, with dummies at the row ends and substrate ties in stripes
-and columns. The inputs, x and y run in mirrored tracks. The picture is rendered from the built
+and columns. The CMFB cell's replica sink (two fingers a level, four levels) has a row of its
+own at the centre of the sinks, and the vcmfb diode (one finger a level, two levels) a short
+row beside the steered loads, so both stay in the arrays whose ratios they set. The inputs, x and y run in mirrored tracks. The picture is rendered from the built
 GDS by `tools/plot_layout.py` (`make layout-png`).
 
 Read back from the extraction: each bulk-driven unit has a source junction of 3.4 um2 and
@@ -59,10 +61,27 @@ over a well as poly-to-well capacitance, about 35 fF of each input's figure, so 
 it gives is somewhat pessimistic.
 
 `signoff run signoff/pb_input.toml` signs the drawn cell off on its own: DRC clean, LVS
-matched, and the input current of the cell alone at 0.35 V through 1 MOhm, 0.612 nA against
+matched, and the input current of the cell alone at 0.35 V through 1 MOhm, 0.616 nA against
 1 nA at fast_hot (SIGNOFF PASS). `make rules` measures LU.b (every N+ area outside a well within
 20 um of a substrate tie) and the wide-line spacing rules on the built GDS with the project's
 own scripts: 0 violations in 130 N+ areas and in 6 spacing rules.
+
+## Layout of pb_cmfb
+
+pb_cmfb, the CMFB cell's sense devices, replicas and cascodes, is drawn by `layout/pb_cmfb.tcl`
+(1 733 um2, 82.9 x 20.9 um). The four bulk-driven units (10/10 um) stand in one
+common-centroid row, dummy, MP, MRP, MRN, MN, dummy, each in its own n-well with its tap on
+its bulk net (sensep, vcm, vcm, sensen), so the sense pair and the replica pair share one
+centroid. The dummies' wells are on vsrc, as in pb_input. Both cascodes share a well at vsrc
+below the row. The replicas' sink and the vcmfb diode are drawn in pb_input's NMOS array, so
+gcc and vcmfb are ports that run to it.
+
+Each drawn well of the cell is 149.1 um2 with 48.8 um of perimeter (planned at 156 um2 and
+50 um), and the script writes one junction per well, the three on vsrc included, into
+`build/pb_cmfb_wells.sp` for pb_channel to include. `signoff run signoff/pb_cmfb.toml` signs
+the cell off on its own: DRC clean, LVS matched, and the largest current drawn by sensep,
+sensen and vcm of the cell alone at 0.35 V through 1 MOhm, 0.317 nA (vcm, two wells) against
+1 nA at fast_hot (SIGNOFF PASS).
 
 ## Results
 
@@ -240,8 +259,8 @@ margins at slow_hot, fast_hot and slow_cold), `make wake-long` (wake after 10 ms
 power-down), `make follow-cm`, `make model-follow` (the model against the transistors' follow
 record at 0.36 and 0.44 V) and `make model-records` (gain against input common mode,
 distortion against amplitude and the harmonics of a long full-scale run, from the model).
-`make layout` draws pb_input into `build/`, `make rules` runs the LU.b and wide-spacing
-scripts on it, and `make layout-png` renders its picture.
+`make layout` draws pb_input and pb_cmfb into `build/`, `make rules` runs the LU.b and wide-spacing
+scripts on them, and `make layout-png` renders their pictures.
 
 `make datasheet-plots` draws the datasheet's plots into `doc/plots/` from runs that are
 already made: the closed-loop response, both loop gains, wake and power-up from the sign-off
@@ -275,7 +294,7 @@ runs it with ngspice from the project's root.
 | Path | Contents |
 |---|---|
 | `schematics/` | the leaf cells drawn in xschem (the sources of `build/*.spice`), the buffer's symbol and an example testbench |
-| `layout/` | the Magic script that draws pb_input and writes its well junctions |
+| `layout/` | the Magic scripts that draw pb_input and pb_cmfb and write their well junctions, and the primitives they share |
 | `spice/` | the levels above the leaves (pb_channel, pb_fdda and pocketbuffer, pb_array4 and pocketbuffer_x4), the well junction element and the model's wrapper |
 | `benches/` | ngspice testbenches, one a row, and the bench fixtures |
 | `model/` | the Verilog-A model of the FD-DDA |
