@@ -159,6 +159,19 @@ def test_lu_b_missing_layers_fail(tmp_path, capsys, shapes, message):
     assert "did not run" in lines[-1] and message in lines[-1]
 
 
+def test_lu_b_declared_without_nplus_passes(tmp_path, capsys):
+    gds = write_gds(tmp_path / "lu.gds", {ACTIV: TIE, PSD: TIE})
+    status, lines = run(LU_B, capsys, gds, "--no-nplus")
+    assert status == 0
+    assert lines[-1] == "LU.b: 0 violations in 0 N+ areas"
+
+
+def test_lu_b_declared_without_nplus_still_measures(tmp_path, capsys):
+    gds = write_gds(tmp_path / "lu.gds", {ACTIV: [(30, 0, 31, 1)] + TIE, PSD: TIE})
+    status, lines = run(LU_B, capsys, gds, "--no-nplus")
+    assert status == 1
+
+
 # Wide-line spacing
 
 def pair_layout(tmp_path, layer, width, space, run, neighbour=0.2, length=None):

@@ -50,14 +50,17 @@ def flat(layout, top, layer):
     return region
 
 
-def run_rule(argv, description, check, say, noun, tail=""):
-    # command line shared by the rule scripts: exit 1 on a violation, 2 when the check can't run
+def run_rule(argv, description, check, say, noun, tail="", flags=()):
+    # command line shared by the rule scripts: exit 1 on a violation, 2 when the check can't run;
+    # each flag is (name, help) and reaches the check as a keyword
     parser = argparse.ArgumentParser(description=description)
     parser.add_argument("gds")
     parser.add_argument("top", nargs="?", help="top cell (default: the only top cell)")
+    for name, text in flags:
+        parser.add_argument(f"--{name.replace('_', '-')}", dest=name, action="store_true", help=text)
     args = parser.parse_args(argv)
     try:
-        violations, measured = check(args.gds, args.top)
+        violations, measured = check(args.gds, args.top, **{name: getattr(args, name) for name, _ in flags})
     except CheckError as error:
         say(f"FAILED, check did not run: {error}")
         return 2

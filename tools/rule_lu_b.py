@@ -45,7 +45,7 @@ def farthest_corner(piece, tie_edges):
                for point in piece.each_point_hull())
 
 
-def check(path, top_name):
+def check(path, top_name, no_nplus=False):
     say(f"reading {path}")
     layout, top = load_top(path, top_name)
     dbu = layout.dbu
@@ -61,6 +61,9 @@ def check(path, top_name):
         raise CheckError("no Activ (1/0) shapes, nothing to measure")
     say(f"{nplus.count()} N+ areas and {ties.count()} substrate ties outside NWell")
     if nplus.is_empty():
+        if no_nplus:
+            say("no N+ active outside NWell, as declared for this cell")
+            return 0, 0
         raise CheckError("no N+ active outside NWell, nothing to measure")
     if ties.is_empty():
         raise CheckError(f"{nplus.count()} N+ areas but no substrate tie (Activ with pSD outside NWell)")
@@ -85,7 +88,8 @@ def check(path, top_name):
 
 
 def main(argv=None):
-    return run_rule(argv, "Measure LU.b: every part of N+ active outside NWell within 20 um of a substrate tie.", check, say, "N+ area")
+    return run_rule(argv, "Measure LU.b: every part of N+ active outside NWell within 20 um of a substrate tie.", check, say, "N+ area",
+                    flags=[("no_nplus", "the cell is declared to hold no N+ active outside NWell, so none is no error; any N+ found is still measured")])
 
 
 if __name__ == "__main__":

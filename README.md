@@ -64,7 +64,7 @@ it gives is somewhat pessimistic.
 matched, and the input current of the cell alone at 0.35 V through 1 MOhm, 0.616 nA against
 1 nA at fast_hot (SIGNOFF PASS). `make rules` measures LU.b (every N+ area outside a well within
 20 um of a substrate tie) and the wide-line spacing rules on the built GDS with the project's
-own scripts: 0 violations in 130 N+ areas and in 6 spacing rules.
+own scripts: 0 violations in 144 N+ areas and in 6 spacing rules.
 
 ## Layout of pb_cmfb
 
@@ -81,7 +81,8 @@ Each drawn well of the cell is 149.1 um2 with 48.8 um of perimeter (planned at 1
 `build/pb_cmfb_wells.sp` for pb_channel to include. `signoff run signoff/pb_cmfb.toml` signs
 the cell off on its own: DRC clean, LVS matched, and the largest current drawn by sensep,
 sensen and vcm of the cell alone at 0.35 V through 1 MOhm, 0.317 nA (vcm, two wells) against
-1 nA at fast_hot (SIGNOFF PASS).
+1 nA at fast_hot (SIGNOFF PASS). The cell holds no N+ outside its wells, so `make rules` runs
+LU.b on it with `--no-nplus`, and the wide-line spacing rules find 0 violations.
 
 ## Results
 
