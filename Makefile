@@ -27,7 +27,7 @@ build/%.spice: schematics/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) -o $(CURDIR)/build --tcl 'set undo_type memory' $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
-# draw the leaves; pb_input's script also writes the drawn wells' diode lines that pb_channel includes
+# draw the leaves; the scripts of pb_input and pb_cmfb also write the drawn wells' diode lines that pb_channel includes
 layout: $(LAYOUTS:%=build/%.gds)
 
 build/%.gds: layout/%.tcl layout/primitives.tcl
@@ -38,6 +38,9 @@ build/%.gds: layout/%.tcl layout/primitives.tcl
 build/pb_input_wells.sp: build/pb_input.gds
 	@test -s $@ || { echo "magic wrote no well diodes for pb_input"; exit 1; }
 
+build/pb_cmfb_wells.sp: build/pb_cmfb.gds
+	@test -s $@ || { echo "magic wrote no well diodes for pb_cmfb"; exit 1; }
+
 # compile the Verilog-A model of the buffer
 model: build/pocketbuffer.osdi
 
@@ -46,10 +49,13 @@ build/pocketbuffer.osdi: model/pocketbuffer.va
 	openvaf $< -o $@
 	@test -s $@ || { echo "openvaf wrote no OSDI for $<"; exit 1; }
 
-# own measurement of LU.b and the wide-line spacing on every drawn GDS; a violation fails
+# own measurement of LU.b and the wide-line spacing on every drawn GDS; a violation fails.
+# pb_cmfb holds PMOS in wells only, so LU.b finds no N+ there and is told to expect none.
+NO_NPLUS := pb_cmfb
 rules: layout
 	for cell in $(LAYOUTS); do \
-	  $(PYTHON) tools/rule_lu_b.py build/$$cell.gds $$cell || exit 1; \
+	  case " $(NO_NPLUS) " in *" $$cell "*) lu_flags=--no-nplus ;; *) lu_flags= ;; esac; \
+	  $(PYTHON) tools/rule_lu_b.py build/$$cell.gds $$cell $$lu_flags || exit 1; \
 	  $(PYTHON) tools/rule_wide_space.py build/$$cell.gds $$cell || exit 1; \
 	done
 

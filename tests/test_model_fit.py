@@ -199,10 +199,11 @@ def test_wrapper_passes_every_parameter():
 def test_fdda_loads_carry_wells_and_wires():
     loads = decks.fdda_loads(ROOT)
     assert ".include build/pb_input_wells.sp" in loads
-    assert "xwellsp vss sensep pb_nwell" in loads
+    assert ".include build/pb_cmfb_wells.sp" in loads
     assert "xwirex x vss cparasitic" in loads
     assert "pb_input" not in loads.replace("pb_input_wells", "")
     assert "outp" not in loads and "outn" not in loads
+    assert "pb_cmfb" not in loads.replace("pb_cmfb_wells", "")
 
 
 def test_output_loads_move_onto_the_stage():
