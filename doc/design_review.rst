@@ -289,17 +289,16 @@ Bench names in this table refer to ``signoff/pocketbuffer_x4.toml`` where they b
      - The model fault goes blind once pb_bias is drawn
      - a slip patched into the schematic alone leaves the extraction untouched
      - medium
-     - not built yet: the fault's patch will cover the layout script of every drawn leaf it
-       touches. The reference diode it changes now sits in its own leaf, pb_reference
-     - not built yet; the fault still patches a schematic, which the rows simulate today
+     - the fault's patch makes the same slip in pb_reference's schematic and its layout
+       script, and its build remakes both views
+     - the fault's own run in ``signoff run``, with pb_reference from its extraction
    * - 28
      - Block rows too loose to catch a broken stage
      - an output-stage floor of 0.63 uS would pass a stage whose 10 pF pole sits below the
        loops' crossover
      - low
-     - not built yet: the output stage's row takes its floor from the loop (1.8 uS) when
-       that leaf is drawn
-     - not built yet
+     - the output stage's row takes its floor from the loop, 1.8 uS
+     - ``output_stage``, the locked row of pb_output
    * - 29
      - Enable edges move a shared vcm
      - the single buffer moved a vcm driven through 100 kOhm by +27 mV at its wake edge and
@@ -310,3 +309,77 @@ Bench names in this table refer to ``signoff/pocketbuffer_x4.toml`` where they b
        still moves by up to 19.2 mV (slow_cold) at a neighbour's edges, and the running
        channels' differential outputs stay within 0.64 mV against the 1 mV row
      - ``x4_neighbour`` at every corner, with vcm through 100 kOhm
+
+Review of the third landing and of the leaf-drawing plan
+--------------------------------------------------------
+
+Findings 30, 31, 35 and 36 come from runs of the landed array, 32 to 34 from a reading of the
+plan for drawing the other leaves. Bench names follow the table above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 26 7 22 17
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 30
+     - Full power-down with the channel enables high misses 20 nA per channel
+     - with en_bias low and en0 to en3 high the array drew 27.2 nA a channel at fast_hot,
+       because a channel's early enable closed its foot switch while the header stayed open,
+       and the clamped nodes leaked through the off sinks and drivers to vss
+     - high
+     - a channel's early enable is the NAND of its enable and en_bias, so full power-down
+       opens every foot switch (``doc/notes/full-power-down-foot-switch.md``)
+     - ``x4_powerdown``, the locked power-down row, with every channel enable high
+   * - 31
+     - A mismatch sample fails the array's functional checks
+     - the final-value checks allowed 1 % plus 2 mV, below the offset sigma of 2.74 mV, so
+       x4_crosstalk stopped in its post for every mismatch sample
+     - low
+     - the allowance is five offset sigmas of the 300-sample run (14.1 mV), named beside its
+       constant in pbmeas
+     - ``make array-samples``: x4_crosstalk and x4_neighbour with 8 samples at tt and slow_hot
+   * - 32
+     - The CMFB's current ratios cross the leaf boundary
+     - the CMFB sink and diode mirror into the input stage's sinks and steered loads, and
+       drawn in pb_cmfb they would sit tens of micrometres from them
+     - medium
+     - the sink and diode move into pb_input and are drawn as unit fingers in its NMOS rows
+     - ``output_common_mode``, an own row: the output common mode against vcm over 30
+       mismatch samples at fast_hot, at most 20 mV
+   * - 33
+     - The bias row was planned on one channel's load
+     - 40 nA into one reference unit with one channel's gates would not show the array's
+       slower vbp, vbpc and vrc
+     - medium
+     - ``bias_stage`` feeds 160 nA into four reference units and loads each rail with the
+       gates of four channels
+     - ``bias_stage``, the locked row of pb_bias
+   * - 34
+     - The CMFB row misses its replica wells
+     - the replicas' wells sit on vcm with their sources at the supply, and a row on the
+       sense inputs alone would not see them
+     - low
+     - the row is the largest of the sensep, sensen and vcm currents
+     - ``cmfb_stage``, the locked row of pb_cmfb
+   * - 35
+     - ``.ci/run`` stops on a Debian machine's own Python
+     - Debian's python3 is externally managed and refuses pip outside a virtual environment
+     - medium
+     - ``.ci/run`` makes ``build/venv`` with the system's python3, installing python3-venv
+       with apt where it is missing, installs the packages there and puts it first on PATH
+     - ``.ci/run`` run with PATH reduced to the system's directories and an empty HOME
+   * - 36
+     - The array's loop benches take their operating point from a power-up transient, unchecked
+     - an enable, valid or clamp node left half-way by the transient would go unnoticed, and
+       the loop would be measured on a half-biased channel
+     - low
+     - both benches write the enables, the clamp gates, channel 0's switched rails and x and
+       y at the operating point, and the post fails unless each sits within 30 mV of its
+       rail and x within 10 mV of y
+     - ``x4_loop_dm`` and ``x4_loop_cm``, with known-answer cases of a node half-way, a
+       floating vssf and an unbalanced y
