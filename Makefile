@@ -168,11 +168,11 @@ array-samples: netlists layout
 	{ echo "# written by make array-samples"; \
 	  for corner in tt slow_hot; do \
 	    for bench in $(ARRAY_SAMPLE_BENCHES); do \
-	      signoff sim signoff/pocketbuffer_x4.toml $$bench --corner $$corner --samples 8 --out build/array_samples/$$corner 2>&1 \
+	      signoff sim signoff/pocketbuffer_x4.toml $$bench --corner $$corner --samples 8 --out build/array_samples/$$corner/$$bench 2>&1 \
 	        || echo "signoff sim ended non-zero on $$bench at $$corner (a sample missed or a run failed)"; \
 	    done; \
-	    $(PYTHON) tools/sample_summary.py build/array_samples/$$corner/spec/x4_crosstalk xtalk_db --max -60 2>&1; \
-	    $(PYTHON) tools/sample_summary.py build/array_samples/$$corner/spec/x4_neighbour dev_mv --max 1 2>&1; \
+	    $(PYTHON) tools/sample_summary.py build/array_samples/$$corner/x4_crosstalk/spec/x4_crosstalk xtalk_db --max -60 2>&1; \
+	    $(PYTHON) tools/sample_summary.py build/array_samples/$$corner/x4_neighbour/spec/x4_neighbour dev_mv --max 1 2>&1; \
 	  done; } | tee doc/results/array_samples.txt
 
 # supply rejection at 50 Hz and 1 kHz at every corner over 30 mismatch samples
