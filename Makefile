@@ -150,14 +150,14 @@ crossings: netlists layout
 	    done; \
 	  done; } | tee doc/results/crossings.txt
 
-# cmrr and offset over 300 mismatch samples at tt, each summarised over its sample runs, failed runs listed
+# offset and cmrr over 300 mismatch samples at tt, each summarised over its sample runs, failed runs listed
 mismatch: netlists layout
 	@mkdir -p doc/results
 	{ echo "# written by make mismatch"; \
-	  $(SIM) cmrr --corner tt --samples 300 --out build/mismatch/cmrr 2>&1 || echo "signoff sim ended non-zero on cmrr (a sample missed or a run failed)"; \
-	  $(PYTHON) tools/sample_summary.py build/mismatch/cmrr/spec/cmrr cmrr_db --min 30 2>&1; \
 	  $(SIM) offset --corner tt --samples 300 --out build/mismatch/offset 2>&1 || echo "signoff sim ended non-zero on offset (a sample failed to run)"; \
-	  $(PYTHON) tools/sample_summary.py build/mismatch/offset/spec/offset vos_mv 2>&1; } \
+	  $(PYTHON) tools/sample_summary.py build/mismatch/offset/spec/offset vos_mv 2>&1; \
+	  $(SIM) cmrr --corner tt --samples 300 --out build/mismatch/cmrr 2>&1 || echo "signoff sim ended non-zero on cmrr (a sample missed or a run failed)"; \
+	  $(PYTHON) tools/sample_summary.py build/mismatch/cmrr/spec/cmrr cmrr_db --min 30 2>&1; } \
 	  | tee doc/results/mismatch.txt
 
 # the array's crosstalk and neighbour switching over 8 mismatch samples at tt and slow_hot,

@@ -12,9 +12,9 @@ from . import measure, raw
 FULL_SCALE = 0.1
 GAIN_ERROR = 0.01
 # Allow five offset sigmas on top of the gain error when judging a final value, so that a
-# mismatch sample still passes: 2.82 mV is the sigma of 300 samples of make mismatch at tt,
-# whose worst sample ends 8.45 mV off
-OFFSET_SIGMA = 2.82e-3
+# mismatch sample still passes: 3.13 mV is the sigma of 300 samples of make mismatch at tt
+# on the five drawn leaves extracted, whose worst sample ends 10.7 mV off
+OFFSET_SIGMA = 3.13e-3
 STATED_OFFSET = 5 * OFFSET_SIGMA
 CM_TOLERANCE = 0.02
 # largest distance of a logic node or switched rail from its rail at an operating point, and
