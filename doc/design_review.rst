@@ -340,7 +340,7 @@ plan for drawing the other leaves. Bench names follow the table above.
      - the final-value checks allowed 1 % plus 2 mV, below the offset sigma of 2.74 mV, so
        x4_crosstalk stopped in its post for every mismatch sample
      - low
-     - the allowance is five offset sigmas of the 300-sample run (14.1 mV), named beside its
+     - the allowance is five offset sigmas of the 300-sample run (15.7 mV), named beside its
        constant in pbmeas
      - ``make array-samples``: x4_crosstalk and x4_neighbour with 8 samples at tt and slow_hot
    * - 32

@@ -34,145 +34,137 @@ The single buffer is one channel (pb_power, pb_input, pb_cmfb and two pb_output,
 hand-written `pb_channel`) beside one shared bias (pb_biasctl, one pb_reference unit and
 pb_bias), with en driving both the bias enable and the channel enable.
 
-## Layout of pb_input
+## Layout
+
+Five of the seven leaves are drawn in Magic, each by a short Tcl script in `layout/` that
+places the kit's devices with their generators and types out the wiring from the leaf's floor
+plan. The shapes that every script repeats (a rectangle, a line, a via, a device placed at its
+centre, a port label and the well junction lines) sit in `layout/primitives.tcl`. `make layout`
+draws every leaf into `build/`, `make rules` measures LU.b and the wide-line spacing rules on
+each GDS with the project's own scripts, and `make layout-png` renders the pictures below.
+pb_biasctl and pb_power are still schematics with their wire estimates in the levels, and
+the channel and the array are not drawn as macros yet; `signoff/pending` lists these three
+parts under keys of the project's own.
+
+Each drawn leaf is signed off on its own by `signoff run signoff/LEAF.toml`, which runs the
+kit's DRC deck, LVS with Magic and Netgen, and the leaf's one locked row on its capacitance
+extraction. The figures below come from those runs, each SIGNOFF PASS.
+
+| Leaf | Area | DRC | LVS | Locked row | Figure |
+|---|---|---|---|---|---|
+| pb_input | 14 755 um2 | clean | matched | input current at 0.35 V, at most 1 nA | 0.616 nA, fast_hot |
+| pb_cmfb | 1 733 um2 | clean | matched | largest of the sensep, sensen and vcm currents at 0.35 V, at most 1 nA | 0.317 nA (vcm), fast_hot |
+| pb_output | 4 001 um2 | clean | matched | transconductance at the balanced point, at least 1.8 uS | 3.49 uS, fast_hot |
+| pb_bias | 2 342 um2 | clean | matched | settling of vbn, vbp, vbpc and vrc to 1 mV after 160 nA switches on, at most 300 us | 262.8 us (vrc), slow_cold |
+| pb_reference | 546 um2 | clean | matched | unit voltage at 40 nA, at most 0.45 V | 0.249 V, slow_cold |
+
+`make rules` finds 0 violations on every leaf (`doc/results/rules.txt`). pb_cmfb holds no N+
+outside its wells, so LU.b is run on it with `--no-nplus`.
+
+In `signoff/pocketbuffer.toml` and `signoff/pocketbuffer_x4.toml` all five leaves take their
+layout with capacitance extraction, so every row, mismatch sample and planted fault of both
+parts runs on the five extracted leaves. The wiring between the leaves stays estimated in the
+hand-written levels (`spice/pb_channel.sp`, `spice/pb_fdda.sp`, `spice/pb_array4.sp`). Each
+leaf's own wire estimates sit there too, behind the parameter `schematic_wires`, so the
+schematic column (`--schematic --at schematic_wires=1`) keeps them while the extracted runs
+take the drawn wiring.
+
+### pb_input
 
 ![pb_input as drawn](doc/plots/pb_input_layout.png)
 
-pb_input, the two input cells with their cascodes, sinks and loads, is drawn in Magic by
-`layout/pb_input.tcl` (`make layout`, 14 755 um2). Above, the sixteen bulk-driven PMOS units
-(10/10 um, two for each main device and replica) stand in a common-centroid array of two
-rows, each unit in its own n-well with its tap on its input, so each main device shares its
-centroid with its pair partner and its replica, and cell A with cell B; a dummy in a well on
-vsrc closes each row end. The four cascodes share one well at vsrc. Below, the NMOS sinks and
-loads are 144 unit fingers of 2.5/10 um in interdigitated rows, the two sinks sharing a centroid
-and the x and y loads sharing one, with dummies at the row ends and substrate ties in stripes
-and columns. The CMFB cell's replica sink (two fingers a level, four levels) has a row of its
-own at the centre of the sinks, and the vcmfb diode (one finger a level, two levels) a short
-row beside the steered loads, so both stay in the arrays whose ratios they set. The inputs, x and y run in mirrored tracks. The picture is rendered from the built
-GDS by `tools/plot_layout.py` (`make layout-png`).
+The sixteen bulk-driven PMOS units (10/10 um, two for each main device and replica) stand in a
+common-centroid array of two rows, each unit in its own n-well with its tap on its input, so
+each main device shares its centroid with its pair partner and its replica, and cell A with
+cell B. A dummy in a well on vsrc closes each row end, and the four cascodes share one well at
+vsrc. Below, 144 NMOS unit fingers of 2.5/10 um form the sinks and loads in interdigitated rows
+with dummies at the row ends and substrate ties in stripes and columns. The CMFB cell's sink
+(two fingers a level, four levels) has a row of its own at the centre of the input sinks, and
+the vcmfb diode (one finger a level, two levels) a short row beside the steered loads, so both
+sit in the arrays whose ratios they set. The inputs, x and y run in mirrored tracks.
 
-Read back from the extraction: each bulk-driven unit has a source junction of 3.4 um2 and
-20.68 um, the same as the schematic's two-unit devices (6.8 um2, 41.36 um); each drawn well
-is 149.1 um2 with 48.8 um of perimeter, whose junction (25.6 fF) the layout script writes into
-`build/pb_input_wells.sp` for pb_fdda to include. The extracted wiring and device capacitance
-is 103 to 105 fF on each input, 93 fF on x and y and 272 fF on gca and gcb (summed from the
-extracted netlist of `signoff run signoff/pocketbuffer.toml`). Magic's extraction counts poly
-over a well as poly-to-well capacitance, about 35 fF of each input's figure, so the input pole
-it gives is somewhat pessimistic.
+Each drawn well is 149.1 um2 with 48.8 um of perimeter. Magic's extraction has no
+well-to-substrate junction, so the script writes one junction element per well into
+`build/pb_input_wells.sp`, which pb_channel includes. Magic counts poly over a well as
+poly-to-well capacitance, about 35 fF of each input's extracted figure, so the input pole it
+gives is somewhat pessimistic.
 
-`signoff run signoff/pb_input.toml` signs the drawn cell off on its own: DRC clean, LVS
-matched, and the input current of the cell alone at 0.35 V through 1 MOhm, 0.616 nA against
-1 nA at fast_hot (SIGNOFF PASS). `make rules` measures LU.b (every N+ area outside a well within
-20 um of a substrate tie) and the wide-line spacing rules on the built GDS with the project's
-own scripts: 0 violations in 144 N+ areas and in 6 spacing rules.
+### pb_cmfb
 
-## Layout of pb_cmfb
+![pb_cmfb as drawn](doc/plots/pb_cmfb_layout.png)
 
-pb_cmfb, the CMFB cell's sense devices, replicas and cascodes, is drawn by `layout/pb_cmfb.tcl`
-(1 733 um2, 82.9 x 20.9 um). The four bulk-driven units (10/10 um) stand in one
-common-centroid row, dummy, MP, MRP, MRN, MN, dummy, each in its own n-well with its tap on
-its bulk net (sensep, vcm, vcm, sensen), so the sense pair and the replica pair share one
-centroid. The dummies' wells are on vsrc, as in pb_input. Both cascodes share a well at vsrc
-below the row. The replicas' sink and the vcmfb diode are drawn in pb_input's NMOS array, so
-gcc and vcmfb are ports that run to it.
+The two sense devices and the two replicas (10/10 um) stand in one common-centroid row (dummy,
+MP, MRP, MRN, MN, dummy), each in its own n-well tapped on its bulk net (sensep, vcm, vcm,
+sensen), so the sense pair and the replica pair share one centroid. Both cascodes share a well
+at vsrc below the row. The script writes the junctions of the four wells, the dummies' and the
+cascodes' into `build/pb_cmfb_wells.sp`.
 
-Each drawn well of the cell is 149.1 um2 with 48.8 um of perimeter (planned at 156 um2 and
-50 um), and the script writes one junction per well, the three on vsrc included, into
-`build/pb_cmfb_wells.sp` for pb_channel to include. `signoff run signoff/pb_cmfb.toml` signs
-the cell off on its own: DRC clean, LVS matched, and the largest current drawn by sensep,
-sensen and vcm of the cell alone at 0.35 V through 1 MOhm, 0.317 nA (vcm, two wells) against
-1 nA at fast_hot (SIGNOFF PASS). The cell holds no N+ outside its wells, so `make rules` runs
-LU.b on it with `--no-nplus`, and the wide-line spacing rules find 0 violations.
+### pb_output
 
-## Layout of pb_output
+![pb_output as drawn](doc/plots/pb_output_layout.png)
 
-pb_output, one class-A output stage, is drawn in Magic by `layout/pb_output.tcl` (4 001 um2,
-83 x 48.2 um) and placed twice by the level above. Cc is one 47 x 47 um cap_cmim on the left,
-its Metal5 bottom plate on out and its TopMetal1 top plate on cm, joined to the Rc stack through
-a TopVia1 and a Metal5 island beside the plate. The devices stand in a column on its right: the
-ten-finger source on top, the driver below it and the three Rc devices in a row at the bottom,
-each in its own guard ring. The routing runs on Metal3 and Metal4 only, so it stays clear of the
-gencells' Metal2 strips. Every port except in, vss and vdd is labelled on the right edge.
+The level above places this stage twice. Cc is one 47 x 47 um cap_cmim on the left, its bottom
+plate on out and its top plate on the quiet node cm. The ten-finger source, the driver and the
+three Rc devices stand in a column on its right, each in its own guard ring, with the routing
+on Metal3 and Metal4. The stage's transconductance is 4.05 uS at tt, 4.40 uS at slow_cold and
+3.52 uS at slow_hot.
 
-`signoff run signoff/pb_output.toml` signs the drawn cell off on its own: DRC clean, LVS matched,
-and the transconductance of the stage alone at its balanced point (out at 0.40 V, 10 pF load),
-3.49 uS against 1.8 uS at fast_hot (SIGNOFF PASS).
+### pb_bias and pb_reference
 
-| Corner | gm |
-|---|---|
-| tt | 4.05 uS |
-| slow_cold | 4.40 uS |
-| slow_hot | 3.52 uS |
-| fast_hot | 3.49 uS |
+![pb_bias as drawn](doc/plots/pb_bias_layout.png)
 
-## Layout of the bias
+![pb_reference as drawn](doc/plots/pb_reference_layout.png)
 
-pb_bias and pb_reference are drawn by `layout/pb_bias.tcl` (2 342 um2) and
-`layout/pb_reference.tcl` (546 um2). The NMOS mirror devices of pb_bias use the 2.5/10 um
-unit finger of the sinks and loads, because their ratio to the reference sets every stage
-current. Each level of the vbp mirror (two fingers) and of the vbpc mirror (one finger)
-shares a row, in the order P B P between dummies, and the four levels are stacked with
-substrate ties above and below. The driver replica (ten 3/10 um devices, the output
-driver's size) runs in two rows under the mirror, with the Rc replica and the pass beside
-it, and the PMOS diodes and the vbpc chain share one well on vdd above the mirror.
-
-pb_reference is one reference unit, four levels of two unit fingers in one row (levels 1 2
-3 4 4 3 2 1) between dummies. ibias_int, vssf and the vss ties run from edge to edge, so that
-the four-channel array can abut four units in a row.
-
-| Cell | Row | Limit | Figure |
-|---|---|---|---|
-| pb_bias | settling of vbn, vbp, vbpc and vrc to 1 mV after 160 nA switches on, four channels' gates | at most 300 us | 262.8 us, slow_cold |
-| pb_reference | unit voltage at 40 nA | at most 0.45 V | 0.249 V, slow_cold |
-
-`signoff run signoff/pb_bias.toml` and `signoff run signoff/pb_reference.toml` each give
-SIGNOFF PASS (DRC clean, LVS matched, the row met). The bias testbench feeds four reference
-units from four host mirrors through a MOS switch like the bias switch of pb_biasctl, and
-loads each rail with devices of the same gate area as the four channels' gates on it.
-
-Both parts now simulate pb_bias and pb_reference from their extractions. With them, the
-buffer gives 24.3 kHz of closed-loop bandwidth, 83.5 us of wake, 79.7 us of power-up,
-0.732 uW of quiescent power and 24.7 kHz of model bandwidth at tt, and 105.6 us of wake at
-slow_cold. The array wakes in 109.2 us from full power-down and in 63.1 us from bias standby
-at slow_cold. The Results tables below were recorded with these two leaves from their
-schematics.
+The NMOS mirror devices of pb_bias use the 2.5/10 um unit finger of the sinks and loads,
+because their ratio to the reference sets every stage current. Each level of the vbp mirror
+(two fingers) and of the vbpc mirror (one finger) shares a row, in the order P B P between
+dummies. The driver replica keeps the output driver's 3/10 um device, so that Rc tracks the
+driver, and the PMOS diodes share one well on vdd. pb_reference is one reference unit, four
+levels of two unit fingers in one row (levels 1 2 3 4 4 3 2 1) between dummies. Its ibias_int,
+vssf and vss run from edge to edge, so the array can abut four units in a row.
 
 ## Results
 
 The limits are those of the specification. Each figure is the worst over the four corners, or
 over the corners that its row names where it names fewer, with the corner where it falls.
 The schematic column is `make schematic-figures` (`signoff sim signoff/pocketbuffer.toml BENCH
---schematic --at schematic_wires=1`, pb_input from its schematic with its wire estimates in
-pb_channel), recorded in `doc/results/schematic.txt`. The extracted column is `signoff run
-signoff/pocketbuffer.toml`, with pb_input from its capacitance extraction and the drawn wells'
-junctions; the other blocks are schematics in both columns. The model column is the
-Verilog-A model, with its parameters measured on the blocks at the same corner: the bandwidth
-comes from the `model` bench of the sign-off run, and the gain error and THD at 0.40 V from
-`make model-records`. [The datasheet](doc/datasheet.md) gives the same table with the curves.
+--schematic --at schematic_wires=1`, every leaf from its schematic with the drawn leaves' wire
+estimates in the levels), recorded in `doc/results/schematic.txt`. The extracted column is
+`signoff run signoff/pocketbuffer.toml`, with pb_input, pb_cmfb, both pb_output, pb_bias and
+pb_reference from their capacitance extraction and the drawn wells' junctions; pb_biasctl and
+pb_power are schematics in both columns, which is why the sign-off reports each row as met on
+the schematic. The model column is the Verilog-A model, with its parameters measured on the
+blocks at the same corner: the bandwidth comes from the `model` bench of the sign-off run, and
+the gain error and THD at 0.40 V from `make model-records`. [The datasheet](doc/datasheet.md)
+gives the same table with the curves.
 
 | Row | Limit | Schematic | Extracted | Model |
 |---|---|---|---|---|
 | closed-loop bandwidth | at least 10 kHz | 19.4 kHz, slow_cold | 19.6 kHz, slow_cold | 20.3 kHz, slow_hot |
-| phase margin, differential loop | at least 50 deg | 78.8 deg, fast_hot | 78.3 deg, fast_hot | not run |
-| phase margin, common-mode loop | at least 50 deg | 61.7 deg, fast_hot | 58.1 deg, fast_hot | not run |
-| DC CMRR, worst of 30 samples | at least 30 dB | 36.7 dB, tt | 35.1 dB, tt | not run |
-| wake time to 1 mV | at most 300 us | 97.2 us, slow_cold | 104.9 us, slow_cold | not run |
-| wake time in duty cycling, every edge | at most 300 us | 97.1 us, slow_cold | 107.0 us, slow_cold | not run |
+| phase margin, differential loop | at least 50 deg | 78.8 deg, fast_hot | 78.1 deg, fast_hot | not run |
+| phase margin, common-mode loop | at least 50 deg | 61.6 deg, fast_hot | 58.3 deg, fast_hot | not run |
+| DC CMRR, worst of 30 samples | at least 30 dB | 38.1 dB, tt | 36.0 dB, tt | not run |
+| wake time to 1 mV | at most 300 us | 96.9 us, slow_cold | 102.7 us, slow_cold | not run |
+| wake time in duty cycling, every edge | at most 300 us | 96.8 us, slow_cold | 106.2 us, slow_cold | not run |
 | input current at 0.35 V | at most 1 nA | 0.600 nA, fast_hot | 0.600 nA, fast_hot | not run |
-| power-down current | at most 20 nA | 9.43 nA, fast_hot | 9.42 nA, fast_hot | not run |
+| power-down current | at most 20 nA | 9.23 nA, fast_hot | 9.20 nA, fast_hot | not run |
 | quiescent power | at most 1.2 uW | 0.732 uW, tt | 0.732 uW, tt | not run |
-| gain error, 1 kHz full scale | at most 1 % | 0.58 %, fast_hot | 0.58 %, fast_hot | 0.59 %, fast_hot |
-| THD, 1 kHz full scale | at most -50 dB | -57.1 dB, tt | -57.1 dB, tt | -57.2 dB, tt |
-| power-up time to 1 mV | at most 300 us | 100.4 us, slow_cold | 108.8 us, slow_cold | not run |
-| model against transistors, bandwidth | at most 15 % | 4.21 %, slow_cold | 3.86 %, slow_cold | |
+| gain error, 1 kHz full scale | at most 1 % | 0.58 %, fast_hot | 0.58 %, fast_hot | MODEL_GAIN |
+| THD, 1 kHz full scale | at most -50 dB | -57.1 dB, tt | -57.1 dB, tt | MODEL_THD |
+| power-up time to 1 mV | at most 300 us | 99.9 us, slow_cold | 106.4 us, slow_cold | not run |
+| model against transistors, bandwidth | at most 15 % | 4.18 %, slow_cold | 3.85 %, slow_cold | |
+| output common mode against vcm, 30 samples (own row) | at most 20 mV | 8.23 mV, fast_hot | 8.45 mV, fast_hot | not run |
 | input noise at 1 kHz (stretch) | at most 2 uV/rtHz | 1.24 uV/rtHz, tt | 1.24 uV/rtHz, tt | not run |
-| offset sigma, 30 samples (stretch) | at most 10 mV | 2.89 mV, tt | 2.74 mV, tt | not run |
+| offset sigma, 30 samples (stretch) | at most 10 mV | 3.26 mV, tt | 3.01 mV, tt | not run |
 
 The agreement row compares the model with the transistor buffer in one closed-loop deck at
 each corner, so its schematic and extracted figures differ only in the input stage under the
-transistors. Two rows are the project's own. The model's own bandwidth must be at least
-10 kHz at every corner, like the transistors' (20.2 kHz at slow_hot with the schematic input stage under
-the block runs, 20.3 kHz at slow_hot with the extracted one). The duty-cycle row runs four
+transistors. Three rows are the project's own. The model's own bandwidth must be at least
+10 kHz at every corner, like the transistors' (20.2 kHz at slow_hot with the schematic leaves
+under the block runs, 20.3 kHz at slow_hot with the extracted ones). The output common mode row
+holds the buffer's output common mode, with the inputs and vcm at 0.40 V, to within 20 mV of
+vcm over 30 mismatch samples at fast_hot, the common-mode allowance of the functional checks
+(bench `offset`, figure `ocm_dev_mv`). The duty-cycle row runs four
 cycles of 100 us off and 400 us on in the bench `duty`, with the input's sign swapped while
 the buffer is off, and takes the longest settling to 1 mV after any enable edge.
 
@@ -190,10 +182,10 @@ from `crossings/crossings.toml`). All 42 runs ran and met their rows; the worst 
 0.57 V), 0.813 uW of quiescent power and 9.42 nA in power-down (both ff with wcs), and
 98.7 us of wake (slow_cold, 0.63 V).
 
-The common-mode-to-differential gain at tt is at most 1.76 % on the extracted input stage
-(delta_pct of the cmrr bench, worst of 30 samples). During wake and power-up the largest
-forward bias of a bulk-driven well is 0.31 V at fast_hot, set by the outputs dipping below
-their final common mode.
+The common-mode-to-differential gain at tt is at most 1.58 % on the five extracted leaves
+(delta_pct of the cmrr bench in the sign-off run, worst of 30 samples). During wake and
+power-up the largest forward bias of a bulk-driven well is 0.31 V (309 mV, wake at fast_hot,
+same run), set by the outputs dipping below their final common mode.
 
 ## Pins
 
@@ -253,34 +245,39 @@ specification apply to channel 0 with its neighbours in the state that loads it 
 three rows are the project's own. Every array testbench drives vcm from a 0.40 V source
 through 100 kOhm, the output impedance of a low-power reference, and prints the vcm pin
 current. The figures below are the worst over the corners that each row names, from that
-run, with pb_input from its extraction and the other leaves from their schematics.
+run, with the five drawn leaves from their extraction and pb_biasctl and pb_power from their
+schematics.
 
 | Row | Limit | Figure |
 |---|---|---|
 | closed-loop bandwidth, channel 0, the others enabled | at least 10 kHz | 20.0 kHz, slow_cold |
-| phase margin, differential loop, the others in standby | at least 50 deg | 78.2 deg, fast_hot |
-| phase margin, common-mode loop, the others in standby | at least 50 deg | 58.0 deg, fast_hot |
-| wake from full power-down, all four channels, worst channel | at most 300 us | 108.6 us, slow_cold |
-| power-down current per channel, 0.63 V | at most 20 nA | 6.81 nA, fast_hot |
+| phase margin, differential loop, the others in standby | at least 50 deg | 78.0 deg, fast_hot |
+| phase margin, common-mode loop, the others in standby | at least 50 deg | 58.2 deg, fast_hot |
+| wake from full power-down, all four channels, worst channel | at most 300 us | 109.6 us, slow_cold |
+| power-down current per channel, 0.63 V, every channel enable high | at most 20 nA | 6.76 nA, fast_hot |
 | quiescent power per channel, bias included | at most 1.2 uW | 0.696 uW, tt |
-| wake from bias standby (own row) | at most 300 us | 63.3 us, slow_hot |
-| crosstalk at 1 kHz, full-scale tone on channel 0 (own row) | at most -60 dB | below -178 dB, tt and slow_hot |
-| running channels' deviation while a neighbour switches (own row) | at most 1 mV | 0.64 mV, slow_cold |
+| wake from bias standby (own row) | at most 300 us | 68.5 us, slow_cold |
+| crosstalk at 1 kHz, full-scale tone on channel 0 (own row) | at most -60 dB | below -169 dB, tt and slow_hot |
+| running channels' deviation while a neighbour switches (own row) | at most 1 mV | 0.61 mV, slow_cold |
 
 In bias standby the array draws 70.3 nA per channel at fast_hot (61.1 nA at tt), all of it the
 shared bias and its reference. While channel 0 wakes and returns to standby twice, vcm moves
-by at most 19.2 mV (slow_cold) and the running channels' differential outputs by at most
-0.64 mV. The crosstalk figure is a nominal run: the channels are symmetric, so a
+by at most 19.1 mV (slow_cold) and the running channels' differential outputs by at most
+0.61 mV. The crosstalk figure is a nominal run: the channels are symmetric, so a
 differential tone on channel 0 reaches the shared rails only at its even harmonics, and what
 remains at 1 kHz is the simulator's rounding. A planted fault, a clamp of the shared vrc left
-in the channel's power block, takes the common-mode margin to 41.8 deg at fast_hot (47.2 deg at tt) and is
+in the channel's power block, takes the common-mode margin to 42.0 deg at fast_hot (47.4 deg at tt) and is
 caught by that row.
 
 ## Running it
 
-You need ngspice 45, xschem, Magic, Netgen, KLayout with its Python module, OpenVAF, the IHP SG13G2 PDK
-under `PDK_ROOT`, Python 3 with numpy, scipy, pytest, matplotlib and spicelib, make and patch. The
-sign-off tool `signoff` must also be installed, because the test command ends in it.
+You need ngspice 45, xschem, Magic, Netgen, KLayout, OpenVAF, the IHP SG13G2 PDK under
+`PDK_ROOT`, Python 3 with numpy, scipy, pytest, klayout, matplotlib and spicelib, make and
+patch. The sign-off tool `signoff` must also be installed, because the test command ends in
+it. The benches' post scripts run as `python3 -m pbmeas`, so the Python that has those packages
+must come first on PATH. `.ci/run` makes a virtual environment in `build/venv` with the
+system's python3 (Debian's own interpreter refuses pip outside one), installs the packages
+there and puts it first on PATH.
 
 The main job runs the whole buffer at tt through 1 MOhm sources into 10 pF loads, and prints
 the bandwidth, the common-mode-to-differential gain over 30 mismatch samples and the wake
@@ -288,8 +285,9 @@ time:
 
     make typical
 
-The tests are the measurement package's and the rule scripts' known-answer tests, the rule
-scripts on the drawn input stage, then `signoff run` on every configuration in `signoff/`:
+The tests are the known-answer tests of the measurement package, the model fit, the rule
+scripts and the GDS comparison, the rule scripts on every drawn leaf, then `signoff run` on
+every configuration in `signoff/`:
 
     make check
 
@@ -297,7 +295,8 @@ The last line of `signoff run` is its verdict, and only SIGNOFF PASS means signe
 SIGNOFF OPEN means that every check that failed stands in `signoff/pending`, with its reason.
 The sign-off also runs the four planted faults and requires each to be caught: a replica bulk
 on the wrong input (cmrr), a layout with the bottom wells untapped (LVS), the reference diode
-at the sinks' finger count (the model's own bandwidth), and in the array a clamp of the shared
+at the sinks' finger count in its schematic and its layout script alike (the model's own
+bandwidth), and in the array a clamp of the shared
 vrc left in the channel's power block (the common-mode phase margin).
 
 Both configurations simulate with backward Euler (`maxord=1`) and a truncation tolerance of 1
@@ -310,9 +309,12 @@ Other targets, each writing its result to `doc/results/`: `make schematic-figure
 row's bench on the schematic with wire estimates), `make crossings`, `make mismatch`, `make
 gmb` (body transconductance of one input device at tt and slow_hot), `make op` (headroom
 margins at slow_hot, fast_hot and slow_cold), `make wake-long` (wake after 10 ms of
-power-down), `make follow-cm`, `make model-follow` (the model against the transistors' follow
-record at 0.36 and 0.44 V) and `make model-records` (gain against input common mode,
-distortion against amplitude and the harmonics of a long full-scale run, from the model).
+power-down), `make follow-cm`, `make array-samples` (the array's crosstalk and neighbour
+switching over 8 mismatch samples at tt and slow_hot), `make supply-rejection` (differential
+and common-mode supply rejection at 50 Hz and 1 kHz over 30 mismatch samples at every corner),
+`make model-follow` (the model against the transistors' follow record at 0.36 and 0.44 V) and
+`make model-records` (gain against input common mode, distortion against amplitude and the
+harmonics of a long full-scale run, from the model).
 `make layout` draws every leaf that has a script in `layout/` into `build/`, `make rules` runs the
 LU.b and wide-spacing scripts on each of them, and `make layout-png` renders their pictures.
 
@@ -354,7 +356,7 @@ runs it with ngspice from the project's root.
 | `model/` | the Verilog-A model of the FD-DDA |
 | `pbmeas/` | measurements that need more than `.meas`, run as each bench's post script |
 | `pbmodel/` | the model's fitting bench, its follow check and records |
-| `tools/` | the rule scripts, the layout and schematic pictures, the datasheet plots, the mismatch summary and a Newton-iteration probe for ngspice |
+| `tools/` | the rule scripts, a layer-by-layer GDS comparison, the layout and schematic pictures, the datasheet plots, the mismatch summary and a Newton-iteration probe for ngspice |
 | `tests/` | known-answer tests, their cases and the planted faults |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
 | `crossings/` | the configuration of the two passive-against-MOS corners that only `make crossings` uses |

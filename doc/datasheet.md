@@ -60,11 +60,12 @@ worst-case passives), slow_hot (ss, 0.57 V, 70 C, worst-case passives) and fast_
 Each figure is the worst over the corners that its row names, with the corner where it falls.
 The columns come from three runs:
 
-- Schematic: `make schematic-figures`, every row's bench with pb_input from its schematic and
-  its wire estimates (`doc/results/schematic.txt`).
-- Extracted: `signoff run signoff/pocketbuffer.toml`, with pb_input from its capacitance
-  extraction and the drawn wells' junctions. The other blocks are schematics with their
-  wire estimates in both columns.
+- Schematic: `make schematic-figures`, every row's bench with every leaf from its schematic
+  and the drawn leaves' wire estimates in the levels (`doc/results/schematic.txt`).
+- Extracted: `signoff run signoff/pocketbuffer.toml`, with pb_input, pb_cmfb, both pb_output,
+  pb_bias and pb_reference from their capacitance extraction and the drawn wells' junctions.
+  pb_biasctl and pb_power are schematics with their wire estimates in both columns, which is
+  why the sign-off reports each row as met on the schematic.
 - Model: the Verilog-A model with its parameters from the same corner's block runs, in the
   `model` bench of the sign-off run (bandwidth) and in `make model-records` (gain error and
   THD at 0.40 V and 100 mV amplitude, `doc/results/model/distortion_CORNER.csv`). The model
@@ -75,27 +76,30 @@ The columns come from three runs:
 | Row | Limit | Schematic | Extracted | Model |
 |---|---|---|---|---|
 | closed-loop bandwidth, 10 pF | at least 10 kHz | 19.4 kHz, slow_cold | 19.6 kHz, slow_cold | 20.3 kHz, slow_hot |
-| phase margin, differential loop | at least 50 deg | 78.8 deg, fast_hot | 78.3 deg, fast_hot | not run |
-| phase margin, common-mode loop | at least 50 deg | 61.7 deg, fast_hot | 58.1 deg, fast_hot | not run |
-| gain error, 1 kHz, 100 mV differential | at most 1 % | 0.58 %, fast_hot | 0.58 %, fast_hot | 0.59 %, fast_hot |
-| THD, 1 kHz, 100 mV differential | at most -50 dB | -57.1 dB, tt | -57.1 dB, tt | -57.2 dB, tt |
+| phase margin, differential loop | at least 50 deg | 78.8 deg, fast_hot | 78.1 deg, fast_hot | not run |
+| phase margin, common-mode loop | at least 50 deg | 61.6 deg, fast_hot | 58.3 deg, fast_hot | not run |
+| gain error, 1 kHz, 100 mV differential | at most 1 % | 0.58 %, fast_hot | 0.58 %, fast_hot | MODEL_GAIN |
+| THD, 1 kHz, 100 mV differential | at most -50 dB | -57.1 dB, tt | -57.1 dB, tt | MODEL_THD |
 | input current at 0.35 V | at most 1 nA | 0.600 nA, fast_hot | 0.600 nA, fast_hot | not run |
 | quiescent power, bias included | at most 1.2 uW | 0.732 uW, tt | 0.732 uW, tt | not run |
-| model bandwidth against transistors | at most 15 % | 4.21 %, slow_cold | 3.86 %, slow_cold | |
+| model bandwidth against transistors | at most 15 % | 4.18 %, slow_cold | 3.85 %, slow_cold | |
+| output common mode against vcm, inputs at vcm, 30 samples | at most 20 mV | 8.23 mV, fast_hot | 8.45 mV, fast_hot | not run |
 
 The model's bandwidth row compares the model with the transistor buffer in one closed-loop
 deck at each corner; its schematic figure is the same bench run with `--schematic --at
 schematic_wires=1`. The model's own bandwidth is held to the transistors' limit of 10 kHz at
-every corner as a row of the project's own.
+every corner as a row of the project's own, and so is the output common mode: with the
+inputs and vcm at 0.40 V, it stays within 20 mV of vcm over 30 mismatch samples at fast_hot,
+the common-mode allowance of the functional checks.
 
 ### Power-down, wake and power-up
 
 | Row | Limit | Schematic | Extracted |
 |---|---|---|---|
-| power-down current, vdd, ibias and vcm, 0.63 V | at most 20 nA | 9.43 nA, fast_hot | 9.42 nA, fast_hot |
-| wake time to 1 mV after enable | at most 300 us | 97.2 us, slow_cold | 104.9 us, slow_cold |
-| wake time in duty cycling, every edge | at most 300 us | 97.1 us, slow_cold | 107.0 us, slow_cold |
-| power-up time to 1 mV, 10 us supply ramp | at most 300 us | 100.4 us, slow_cold | 108.8 us, slow_cold |
+| power-down current, vdd, ibias and vcm, 0.63 V | at most 20 nA | 9.23 nA, fast_hot | 9.20 nA, fast_hot |
+| wake time to 1 mV after enable | at most 300 us | 96.9 us, slow_cold | 102.7 us, slow_cold |
+| wake time in duty cycling, every edge | at most 300 us | 96.8 us, slow_cold | 106.2 us, slow_cold |
+| power-up time to 1 mV, 10 us supply ramp | at most 300 us | 99.9 us, slow_cold | 106.4 us, slow_cold |
 
 en closes the bias switch and the foot switches at once. The bias-valid detector then waits
 until vbn is within about 80 mV of its final level before it turns on the headers of the input
@@ -107,8 +111,8 @@ with the input's sign swapped while the buffer is off.
 
 | Row | Limit | Schematic | Extracted |
 |---|---|---|---|
-| DC CMRR, 0.35 to 0.45 V, worst of 30 samples | at least 30 dB | 36.7 dB, tt | 35.1 dB, tt |
-| input offset sigma, 30 samples (stretch) | at most 10 mV | 2.89 mV, tt | 2.74 mV, tt |
+| DC CMRR, 0.35 to 0.45 V, worst of 30 samples | at least 30 dB | 38.1 dB, tt | 36.0 dB, tt |
+| input offset sigma, 30 samples (stretch) | at most 10 mV | 3.26 mV, tt | 3.01 mV, tt |
 | input noise at 1 kHz, source resistors excluded (stretch) | at most 2 uV/rtHz | 1.24 uV/rtHz, tt | 1.24 uV/rtHz, tt |
 
 Over 300 samples at tt on the extracted input stage (`make mismatch`), every sample ran: the
@@ -144,35 +148,38 @@ one pb_reference unit per channel) is built once.
 | Mode | en_bias | Channel enable | Channel | Figure |
 |---|---|---|---|---|
 | running | high | high | amplifies | 0.696 uW per channel, tt |
-| bias standby | high | low | off, clamped, bias valid | 70.3 nA per channel at fast_hot, wakes in 63.3 us (slow_hot) |
-| full power-down | low | any | off, bias off | 6.81 nA per channel at fast_hot, wakes in 108.6 us (slow_cold) |
+| bias standby | high | low | off, clamped, bias valid | 70.3 nA per channel at fast_hot, wakes in 68.5 us (slow_cold) |
+| full power-down | low | any | off, bias off | 6.76 nA per channel at fast_hot, wakes in 109.6 us (slow_cold) |
 
 A channel in bias standby has its header, its output-source header and its foot switch open,
 and its nodes clamped to its own rails, so it draws nothing from the shared bias rails. The
 standby current is that of the shared bias alone, divided by four. A channel enabled while
-en_bias is low stays off, because its internal enable is the AND of its enable and bias valid.
+en_bias is low stays off, because its internal enable is the AND of its enable and bias valid,
+and its early enable, which closes its foot switch, the AND of its enable and en_bias. The
+power-down figure is taken with every channel enable high, the state that draws most.
 
-The figures are from `signoff run signoff/pocketbuffer_x4.toml`, with pb_input extracted and
-the other leaves from their schematics. Channel 0 is measured with its neighbours in the state
+The figures are from `signoff run signoff/pocketbuffer_x4.toml`, with pb_input, pb_cmfb,
+pb_output, pb_bias and pb_reference from their capacitance extraction, and pb_biasctl and
+pb_power from their schematics. Channel 0 is measured with its neighbours in the state
 that loads it most, and vcm is driven through 100 kOhm.
 
 | Row | Limit | Figure |
 |---|---|---|
 | closed-loop bandwidth, the others enabled | at least 10 kHz | 20.0 kHz, slow_cold |
-| phase margin, differential loop, the others in standby | at least 50 deg | 78.2 deg, fast_hot |
-| phase margin, common-mode loop, the others in standby | at least 50 deg | 58.0 deg, fast_hot |
-| wake from full power-down, four channels together | at most 300 us | 108.6 us, slow_cold |
-| power-down current per channel, 0.63 V | at most 20 nA | 6.81 nA, fast_hot |
+| phase margin, differential loop, the others in standby | at least 50 deg | 78.0 deg, fast_hot |
+| phase margin, common-mode loop, the others in standby | at least 50 deg | 58.2 deg, fast_hot |
+| wake from full power-down, four channels together | at most 300 us | 109.6 us, slow_cold |
+| power-down current per channel, 0.63 V, every channel enable high | at most 20 nA | 6.76 nA, fast_hot |
 | quiescent power per channel, bias included | at most 1.2 uW | 0.696 uW, tt |
-| wake from bias standby | at most 300 us | 63.3 us, slow_hot |
-| crosstalk at 1 kHz from a full-scale tone on channel 0 | at most -60 dB | below -178 dB, tt and slow_hot |
-| running channels' deviation while channel 0 switches twice | at most 1 mV | 0.64 mV, slow_cold |
+| wake from bias standby | at most 300 us | 68.5 us, slow_cold |
+| crosstalk at 1 kHz from a full-scale tone on channel 0 | at most -60 dB | below -169 dB, tt and slow_hot |
+| running channels' deviation while channel 0 switches twice | at most 1 mV | 0.61 mV, slow_cold |
 
 The last three rows are the project's own. The crosstalk row is a nominal run, in which the
 symmetric channels couple only at even harmonics of the tone, so its figure is the
 simulator's rounding and not a measure of mismatch. While channel 0 wakes and returns to
-standby, vcm through 100 kOhm moves by at most 19.2 mV (slow_cold), and the running channels'
-differential outputs stay within 0.64 mV.
+standby, vcm through 100 kOhm moves by at most 19.1 mV (slow_cold), and the running channels'
+differential outputs stay within 0.61 mV.
 
 ## Curves
 
@@ -203,13 +210,52 @@ model records (`make model-records`). The gain follows the ratio of the body tra
 at the input bulks to that at the feedback bulks, so it is above one below vcm and below one
 above it.
 
+The plots are drawn by `tools/plot_datasheet.py` (`make datasheet-plots`) from the runs'
+own output files.
+
+## Layout
+
+Five of the seven leaves are drawn in Magic by the scripts in `layout/`; pb_biasctl and
+pb_power are still schematics, and the wiring between the leaves is estimated in the
+hand-written levels. Each drawn leaf is signed off on its own by `signoff run
+signoff/LEAF.toml` (DRC with the kit's deck, LVS with Magic and Netgen, and its locked row on
+its capacitance extraction), each SIGNOFF PASS. `make rules` finds no LU.b or wide-spacing
+violation in any of them (`doc/results/rules.txt`).
+
+| Leaf | Area | DRC | LVS | Locked row | Figure |
+|---|---|---|---|---|---|
+| pb_input | 14 755 um2 | clean | matched | input current at 0.35 V, at most 1 nA | 0.616 nA, fast_hot |
+| pb_cmfb | 1 733 um2 | clean | matched | largest of the sensep, sensen and vcm currents at 0.35 V, at most 1 nA | 0.317 nA (vcm), fast_hot |
+| pb_output, placed twice | 4 001 um2 | clean | matched | transconductance at the balanced point, at least 1.8 uS | 3.49 uS, fast_hot |
+| pb_bias | 2 342 um2 | clean | matched | settling of vbn, vbp, vbpc and vrc to 1 mV after 160 nA switches on, at most 300 us | 262.8 us (vrc), slow_cold |
+| pb_reference, one unit a channel | 546 um2 | clean | matched | unit voltage at 40 nA, at most 0.45 V | 0.249 V, slow_cold |
+
+The drawn leaves of one buffer (pb_input, pb_cmfb, two pb_output, pb_bias and one
+pb_reference) cover about 27 400 um2 before pb_biasctl, pb_power and the wiring between them.
+
 ![pb_input layout](plots/pb_input_layout.png)
 
-pb_input as drawn, 13 752 um2: the sixteen bulk-driven PMOS units in a common-centroid array
-of two rows, each in its own n-well, above the NMOS sinks and loads.
+pb_input: the sixteen bulk-driven PMOS units (10/10 um) in a common-centroid array of two
+rows, each in its own n-well tapped on its input, above 144 NMOS unit fingers (2.5/10 um)
+of the sinks, the steered loads and the CMFB's sink and diode in interdigitated rows.
 
-The plots are drawn by `tools/plot_datasheet.py` (`make datasheet-plots`) from the runs'
-own output files, and the layout by `tools/plot_layout.py` (`make layout-png`).
+![pb_cmfb layout](plots/pb_cmfb_layout.png)
+
+pb_cmfb: the sense pair and the two replicas in one common-centroid row between dummies, each
+in its own n-well, with the two cascodes in a shared well below.
+
+![pb_output layout](plots/pb_output_layout.png)
+
+pb_output: Cc, one 47 x 47 um MIM capacitor, beside the output source, the driver and the
+triode Rc stack.
+
+![pb_bias layout](plots/pb_bias_layout.png)
+![pb_reference layout](plots/pb_reference_layout.png)
+
+pb_bias with its mirror devices in the 2.5/10 um unit finger, interdigitated, and one
+pb_reference unit, whose rails run from edge to edge so that four units abut in a row.
+
+The pictures are drawn from the built GDS by `tools/plot_layout.py` (`make layout-png`).
 
 ## Schematics
 
@@ -228,7 +274,7 @@ The seven leaves as drawn in xschem, exported by `make schematic-png`.
 The buffer is the SPICE subcircuit `pocketbuffer` in `spice/pocketbuffer.sp`, with the pins
 in the order inp, inn, outp, outn, vcm, en, ibias, vdd, vss. It needs `spice/pb_fdda.sp`
 (which includes `spice/pb_channel.sp` and `spice/pb_nwell.sp`), the leaf netlists that `make` writes into `build/` and the drawn wells' junctions in
-`build/pb_input_wells.sp`. The Verilog-A model has the same pins as `pocketbuffer_model` in
+`build/pb_input_wells.sp` and `build/pb_cmfb_wells.sp`, which `make layout` writes. The Verilog-A model has the same pins as `pocketbuffer_model` in
 `spice/pocketbuffer_model.sp`, after `make model` has compiled `build/pocketbuffer.osdi`.
 Its equations and fitted parameters are described in `doc/model.md`.
 
@@ -243,7 +289,7 @@ example`).
 
 ## Open items
 
-None of the specification's rows or parts is open, and `signoff/pending` is empty. The two
-runs outside the sign-off that used to stop (quiescent at slow_cold and 0.63 V, and offset
-sample 104 of 300) now run; the note on vsrc well junctions in `doc/notes/` records the cause
-and the attempts.
+Every row of the specification is met. `signoff/pending` lists three parts of the plan not
+built yet, each under a key of the project's own: pb_biasctl and pb_power are not drawn, and
+the channel and the array are not drawn as macros, so the wiring between the leaves is still
+an estimate.

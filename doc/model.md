@@ -38,14 +38,15 @@ the on-conductance of the power-down clamps, is the only parameter that is not m
 ## Fitting bench
 
 The command bench `model` (`python3 -m pbmodel`) runs through the corner's sign-off header and
-netlist, with pb_input from its capacitance extraction, and simulates the blocks alone:
+netlist, with the five drawn leaves from their capacitance extraction, and simulates the
+blocks alone:
 
 1. pb_bias with one pb_reference unit on the bench's host reference gives vbn, vbp, vbpc and
    vrc. One pb_output with its output held at vcm has its input swept, which gives the
    balancing input level vx0, the source current and gm2.
 2. pb_output at vx0 gives go2 and, from the admittances at 20 kHz, Rc, Cc and its own node
    capacitances. pb_input with x and y at vx0 has vcmfb swept to find the level vfb0 that
-   balances x, and pb_cmfb has its diode node swept. Then in1p and in2p are each swept with
+   balances x, and pb_cmfb with the vcmfb diode in pb_input has the diode node swept. Then in1p and in2p are each swept with
    every other input at vcm.
 3. At vfb0, a copy of pb_input with its PMOS off (vsrc, gca and gcb at the control level)
    gives the sink and load currents, and with them the main-device current of each cell.
@@ -62,14 +63,15 @@ reference diode moves vbn and every current.
 
 ## Results
 
-`signoff sim signoff/pocketbuffer.toml model --corner CORNER`, pb_input extracted:
+The `model` bench of `signoff run signoff/pocketbuffer.toml`, with the five drawn leaves
+extracted:
 
 | Corner | Transistors | Model | Error |
 |---|---|---|---|
-| tt | 24.41 kHz | 24.71 kHz | 1.24 % |
-| slow_cold | 19.41 kHz | 20.32 kHz | 4.73 % |
-| slow_hot | 20.11 kHz | 20.32 kHz | 1.00 % |
-| fast_hot | 27.24 kHz | 27.94 kHz | 2.57 % |
+| tt | 24.33 kHz | 24.74 kHz | 1.68 % |
+| slow_cold | 19.59 kHz | 20.34 kHz | 3.85 % |
+| slow_hot | 19.94 kHz | 20.33 kHz | 1.99 % |
+| fast_hot | 27.20 kHz | 27.97 kHz | 2.83 % |
 
 Fitted at tt:
 
@@ -80,8 +82,8 @@ Fitted at tt:
 | main-device current | 81.2 nA |
 | output conductance at x | 36.6 nS |
 | driver gm, output conductance | 4.17 uS, 92.1 nS |
-| Cc, Rc | 3.32 pF, 624 kOhm (2.60 over gm2) |
-| capacitance at x, at each input | 338 fF, 1228 fF |
+| Cc, Rc | 3.33 pF, 623 kOhm (2.60 over gm2) |
+| capacitance at x, at each input | 355 fF, 1228 fF |
 
 `make model-follow` runs the transistors' follow record and the model at input common
 modes of 0.36 and 0.44 V at each corner, into `doc/results/model_follow.txt`. Over the four
