@@ -149,8 +149,8 @@ gives the same table with the curves.
 | input current at 0.35 V | at most 1 nA | 0.600 nA, fast_hot | 0.600 nA, fast_hot | not run |
 | power-down current | at most 20 nA | 9.23 nA, fast_hot | 9.20 nA, fast_hot | not run |
 | quiescent power | at most 1.2 uW | 0.732 uW, tt | 0.732 uW, tt | not run |
-| gain error, 1 kHz full scale | at most 1 % | 0.58 %, fast_hot | 0.58 %, fast_hot | MODEL_GAIN |
-| THD, 1 kHz full scale | at most -50 dB | -57.1 dB, tt | -57.1 dB, tt | MODEL_THD |
+| gain error, 1 kHz full scale | at most 1 % | 0.58 %, fast_hot | 0.58 %, fast_hot | 0.60 %, fast_hot |
+| THD, 1 kHz full scale | at most -50 dB | -57.1 dB, tt | -57.1 dB, tt | -57.2 dB, tt |
 | power-up time to 1 mV | at most 300 us | 99.9 us, slow_cold | 106.4 us, slow_cold | not run |
 | model against transistors, bandwidth | at most 15 % | 4.18 %, slow_cold | 3.85 %, slow_cold | |
 | output common mode against vcm, 30 samples (own row) | at most 20 mV | 8.23 mV, fast_hot | 8.45 mV, fast_hot | not run |
@@ -336,7 +336,7 @@ the pins of `pocketbuffer`. `make model` compiles it with OpenVAF into
 corner and compares it with the transistors on closed-loop bandwidth. Checked once against
 the transistors' follow record at input common modes of 0.36 and 0.44 V at every corner
 (`make model-follow`, `doc/results/model_follow.txt`), its gain error is within 0.28 points
-and its THD within 0.92 dB. `doc/model.md` describes the equations, the fit and the records.
+and its THD within 0.91 dB. `doc/model.md` describes the equations, the fit and the records.
 
 ## Using the buffer in a schematic
 

@@ -78,8 +78,8 @@ The columns come from three runs:
 | closed-loop bandwidth, 10 pF | at least 10 kHz | 19.4 kHz, slow_cold | 19.6 kHz, slow_cold | 20.3 kHz, slow_hot |
 | phase margin, differential loop | at least 50 deg | 78.8 deg, fast_hot | 78.1 deg, fast_hot | not run |
 | phase margin, common-mode loop | at least 50 deg | 61.6 deg, fast_hot | 58.3 deg, fast_hot | not run |
-| gain error, 1 kHz, 100 mV differential | at most 1 % | 0.58 %, fast_hot | 0.58 %, fast_hot | MODEL_GAIN |
-| THD, 1 kHz, 100 mV differential | at most -50 dB | -57.1 dB, tt | -57.1 dB, tt | MODEL_THD |
+| gain error, 1 kHz, 100 mV differential | at most 1 % | 0.58 %, fast_hot | 0.58 %, fast_hot | 0.60 %, fast_hot |
+| THD, 1 kHz, 100 mV differential | at most -50 dB | -57.1 dB, tt | -57.1 dB, tt | -57.2 dB, tt |
 | input current at 0.35 V | at most 1 nA | 0.600 nA, fast_hot | 0.600 nA, fast_hot | not run |
 | quiescent power, bias included | at most 1.2 uW | 0.732 uW, tt | 0.732 uW, tt | not run |
 | model bandwidth against transistors | at most 15 % | 4.18 %, slow_cold | 3.85 %, slow_cold | |

@@ -88,7 +88,7 @@ Fitted at tt:
 `make model-follow` runs the transistors' follow record and the model at input common
 modes of 0.36 and 0.44 V at each corner, into `doc/results/model_follow.txt`. Over the four
 corners and both common modes the model's gain error is within 0.28 points of the
-transistors' (2.11 to 3.81 %) and its THD within 0.92 dB (-55.8 to -59.2 dB). At tt the
+transistors' (2.11 to 3.81 %) and its THD within 0.91 dB (-55.8 to -59.2 dB). At tt the
 model gives 3.43 % against 3.16 % and 2.41 % against 2.60 %, and -57.0 dB against -56.4 dB
 and -57.4 dB against -57.6 dB.
 
@@ -100,9 +100,9 @@ multiple of 1 kHz up to 20 kHz). The whole spectrum of each corner stays in
 `build/model_spectrum_CORNER.csv`. It also writes `build/model_gain_cm.csv`, with the columns corner, vic_v and gain_error_pct (signed, in
 percent) after one comment line, for the datasheet.
 
-From the records, the model's gain error falls from 3.9 to 4.4 % at an input common mode of
-0.35 V to -2.3 to -4.3 % at 0.45 V, through zero within 0.56 % of 0.40 V at every corner.
+From the records, the model's gain error falls from 3.8 to 4.4 % at an input common mode of
+0.35 V to -2.4 to -4.3 % at 0.45 V, through zero within 0.60 % of 0.40 V at every corner.
 The THD grows by about 40 dB a decade of amplitude, as a third harmonic from the common-mode
-ripple should: at 0.40 V and tt it is -84.8 dB at 20 mV, -57.2 dB at 100 mV and -46.7 dB at
+ripple should: at 0.40 V and tt it is -84.9 dB at 20 mV, -57.2 dB at 100 mV and -46.8 dB at
 200 mV. The third harmonic is the only one above -95 dBc in the long run (-57.2 dBc at tt,
 -55.7 dBc at fast_hot).
