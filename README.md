@@ -173,6 +173,13 @@ core, `doc/results/mismatch.txt`): every sample ran. CMRR worst 34.2 dB (sample 
 48.5 dB, sigma 7.7 dB, 300 of 300 samples at least 30 dB; offset sigma 2.82 mV over 300
 samples, worst 8.45 mV (sample 130).
 
+Supply rejection, `make supply-rejection` (bench `supply_rejection`, 30 mismatch samples at
+each corner on the five extracted leaves, `doc/results/supply_rejection.txt`): from vdd, with
+the host's bias mirror on the same rail, to the differential output at least 29.9 dB at 50 Hz
+and 1 kHz (slow_cold, sample 26; 45.4 to 46.6 dB at the other corners), and to the output
+common mode at least 22.0 dB (slow_cold). The specification holds no row on it; the
+datasheet gives each corner.
+
 Crossings of the ranges, `make crossings` (`doc/results/crossings.txt`): input_current,
 loop_dm, loop_cm, closed_loop, quiescent, powerdown and wake at slow_cold and 0.63 V, fast_hot
 and 0.57 V, fast_hot at 0 C, slow_hot and 0.63 V, and with the passives at the opposite corner
@@ -290,6 +297,17 @@ scripts and the GDS comparison, the rule scripts on every drawn leaf, then `sign
 every configuration in `signoff/`:
 
     make check
+
+The last `.ci/run`, on a clean clone of 17f86a1 with PATH reduced to the system's own
+directories and an empty HOME, passed in 86.0 min (`doc/results/ci_run.txt`): 2.8 min to make
+the virtual environment, build, run the rule scripts and the tests and sign off the five
+leaves, 49.1 min for `signoff/pocketbuffer.toml` (rows 37.0 min, faults 12.1 min) and 34.1 min
+for `signoff/pocketbuffer_x4.toml` (rows 25.9 min, fault 8.1 min). That run shared the eight
+cores with the recorded runs of `make mismatch`, at equal priority for the buffer's first
+30 min and at the lowest priority after, so it is longer than CI alone would be and does not
+show the 60 min aim met. Run alone on eight cores on the same circuit, the buffer's rows took
+18.2 min (1094 s) and the array's rows and fault 21.9 min (958 s and 358 s), which with the
+buffer's faults and the rest comes to about 55 min; a whole `.ci/run` alone was not timed.
 
 The last line of `signoff run` is its verdict, and only SIGNOFF PASS means signed off.
 SIGNOFF OPEN means that every check that failed stands in `signoff/pending`, with its reason.

@@ -119,6 +119,28 @@ Over 300 samples at tt on the extracted input stage (`make mismatch`), every sam
 CMRR is at least 34.2 dB (mean 48.5 dB, every sample at least 30 dB), and the offset sigma is
 2.82 mV.
 
+### Supply rejection
+
+A ripple on vdd, with the host's bias mirror on the same rail, reaches the outputs as below
+(`make supply-rejection`, `doc/results/supply_rejection.txt`): the bench `supply_rejection`
+drives vdd and the host mirror's supply with 1 V of AC, holds both inputs at 0.40 V through
+1 MOhm and vcm at 0.40 V, loads each output with 10 pF, and takes the differential and the
+common-mode output over 30 mismatch samples at each corner, on the five extracted leaves. The
+differential figure rests on mismatch alone, since the two halves are symmetric; the
+common-mode figure is set by the common-mode loop's gain.
+
+| Corner | Differential, 50 Hz, worst (mean) | Differential, 1 kHz, worst (mean) | Common mode, 50 Hz, worst to best | Common mode, 1 kHz, worst to best |
+|---|---|---|---|---|
+| tt | 46.6 dB (59.6 dB) | 46.6 dB (58.6 dB) | 28.9 to 32.5 dB | 28.9 to 32.5 dB |
+| slow_cold | 29.9 dB (55.9 dB) | 29.9 dB (54.9 dB) | 22.0 to 27.4 dB | 22.0 to 27.4 dB |
+| slow_hot | 46.3 dB (59.4 dB) | 46.3 dB (58.5 dB) | 26.1 to 28.6 dB | 26.1 to 28.6 dB |
+| fast_hot | 45.4 dB (57.5 dB) | 45.4 dB (57.1 dB) | 31.9 to 38.7 dB | 31.9 to 38.7 dB |
+
+The specification holds no row on supply rejection. A user on a shared 0.6 V rail should
+expect at least about 30 dB differential and 22 dB common mode: 1 mV of ripple on vdd moves
+the differential output by up to 32 uV (slow_cold, the worst sample) and the output common
+mode by up to 80 uV, which a differential ADC sees only through its own common-mode rejection.
+
 ## Four-channel variant
 
 `pocketbuffer_x4` places four channels beside one shared bias. Each channel is the single
