@@ -168,10 +168,15 @@ vcm over 30 mismatch samples at fast_hot, the common-mode allowance of the funct
 cycles of 100 us off and 400 us on in the bench `duty`, with the input's sign swapped while
 the buffer is off, and takes the longest settling to 1 mV after any enable edge.
 
-Mismatch beyond the sign-off's 30 samples, `make mismatch` (300 samples at tt on the extracted
-core, `doc/results/mismatch.txt`): every sample ran. CMRR worst 34.2 dB (sample 99), mean
-48.5 dB, sigma 7.7 dB, 300 of 300 samples at least 30 dB; offset sigma 2.82 mV over 300
-samples, worst 8.45 mV (sample 130).
+Mismatch beyond the sign-off's 30 samples, `make mismatch` (300 samples at tt on the five
+extracted leaves, `doc/results/mismatch.txt`): every sample ran. CMRR worst 34.4 dB (sample
+150), mean 48.5 dB, sigma 8.1 dB, 300 of 300 samples at least 30 dB; offset sigma 3.13 mV over
+300 samples, worst 10.7 mV (sample 263); output common mode within 8.98 mV of vcm in every
+sample. The functional checks of the benches' posts allow five of these offset sigmas on top
+of the gain error.
+
+Wake after 10 ms of power-down, `make wake-long` (`doc/results/wake_long.txt`): at most
+108.5 us (slow_cold), against 102.7 us after the sign-off's shorter power-down.
 
 Supply rejection, `make supply-rejection` (bench `supply_rejection`, 30 mismatch samples at
 each corner on the five extracted leaves, `doc/results/supply_rejection.txt`): from vdd, with

@@ -104,7 +104,8 @@ the common-mode allowance of the functional checks.
 en closes the bias switch and the foot switches at once. The bias-valid detector then waits
 until vbn is within about 80 mV of its final level before it turns on the headers of the input
 cells and of the output sources and releases the clamps, so the outputs only move up from vcm.
-Most of the wake time is the 40 nA reference charging vbn. The duty-cycling row runs four cycles of 100 us off and 400 us on,
+Most of the wake time is the 40 nA reference charging vbn. After 10 ms of power-down the
+wake takes at most 108.5 us (slow_cold, `make wake-long`, `doc/results/wake_long.txt`). The duty-cycling row runs four cycles of 100 us off and 400 us on,
 with the input's sign swapped while the buffer is off.
 
 ### Matching and noise
@@ -115,9 +116,9 @@ with the input's sign swapped while the buffer is off.
 | input offset sigma, 30 samples (stretch) | at most 10 mV | 3.26 mV, tt | 3.01 mV, tt |
 | input noise at 1 kHz, source resistors excluded (stretch) | at most 2 uV/rtHz | 1.24 uV/rtHz, tt | 1.24 uV/rtHz, tt |
 
-Over 300 samples at tt on the extracted input stage (`make mismatch`), every sample ran: the
-CMRR is at least 34.2 dB (mean 48.5 dB, every sample at least 30 dB), and the offset sigma is
-2.82 mV.
+Over 300 samples at tt on the five extracted leaves (`make mismatch`), every sample ran: the
+CMRR is at least 34.4 dB (mean 48.5 dB, every sample at least 30 dB), and the offset sigma is
+3.13 mV (worst sample 10.7 mV).
 
 ### Supply rejection
 
