@@ -213,7 +213,9 @@ same run), set by the outputs dipping below their final common mode.
 vcm must be the front end's own common mode. The gain is exactly one only where the input
 common mode equals vcm, because the feedback pair then sits at the same bulk voltage as the
 input pair. `make follow-cm` records the gain at input common modes of 0.36 and 0.44 V in
-`doc/results/follow_cm.txt`.
+`doc/results/follow_cm.txt`: on the five extracted leaves the gain error there is 2.1 to
+3.8 % over the corners, above the 1 % that the specification holds at vcm, and the THD
+-55.8 dB at worst.
 
 ## Four-channel variant
 
