@@ -190,9 +190,9 @@ loop_dm, loop_cm, closed_loop, quiescent, powerdown and wake at slow_cold and 0.
 and 0.57 V, fast_hot at 0 C, slow_hot and 0.63 V, and with the passives at the opposite corner
 of the MOS (ss with bcs caps and wiring at 0.57 V and 70 C, ff with wcs at 0.63 V and 70 C,
 from `crossings/crossings.toml`). All 42 runs ran and met their rows; the worst figures are
-21.3 kHz bandwidth (slow_hot, 0.63 V), 78.5 deg and 59.7 deg of phase margin (fast_hot,
-0.57 V), 0.813 uW of quiescent power and 9.42 nA in power-down (both ff with wcs), and
-98.7 us of wake (slow_cold, 0.63 V).
+21.3 kHz bandwidth (slow_hot, 0.63 V), 78.4 deg and 59.9 deg of phase margin (fast_hot,
+0.57 V), 0.813 uW of quiescent power and 9.20 nA in power-down (both ff with wcs), and
+98.7 us of wake (slow_cold, 0.63 V), all on the five extracted leaves.
 
 The common-mode-to-differential gain at tt is at most 1.58 % on the five extracted leaves
 (delta_pct of the cmrr bench in the sign-off run, worst of 30 samples). During wake and
