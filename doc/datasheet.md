@@ -208,7 +208,7 @@ differential outputs stay within 0.61 mV.
 
 ![Closed-loop response](plots/closed_loop.png)
 
-The closed-loop response at each corner, from the sign-off run, pb_input extracted.
+The closed-loop response at each corner, from the sign-off run, the five drawn leaves extracted.
 
 ![Differential loop gain](plots/loop_dm.png)
 ![Common-mode loop gain](plots/loop_cm.png)
