@@ -342,7 +342,9 @@ plan for drawing the other leaves. Bench names follow the table above.
      - low
      - the allowance is five offset sigmas of the 300-sample run (15.7 mV), named beside its
        constant in pbmeas
-     - ``make array-samples``: x4_crosstalk and x4_neighbour with 8 samples at tt and slow_hot
+     - ``make array-samples``: x4_crosstalk and x4_neighbour with 8 samples at tt and
+       slow_hot, every sample run and within its row (crosstalk at most -154.5 dB, deviation
+       at most 0.65 mV, both slow_hot)
    * - 32
      - The CMFB's current ratios cross the leaf boundary
      - the CMFB sink and diode mirror into the input stage's sinks and steered loads, and

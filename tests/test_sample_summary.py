@@ -38,3 +38,14 @@ def test_failed_run_is_listed_and_not_within(tmp_path, capsys):
 
 def test_no_runs_fails(tmp_path):
     assert load().main([str(tmp_path / "absent"), "cmrr_db"]) == 1
+
+
+def test_figure_from_post_log(tmp_path, capsys):
+    # a figure that the bench's post script computes stands in post.log, beside the run's log
+    write_runs(tmp_path, {1: "ngspice output\n", 2: "ngspice output\n"})
+    (tmp_path / "tt_sample_1" / "post.log").write_text("xtalk_db = -150\n")
+    (tmp_path / "tt_sample_2" / "post.log").write_text("xtalk_db = -170\n")
+    assert load().main([str(tmp_path), "xtalk_db", "--max", "-60"]) == 0
+    out = capsys.readouterr().out
+    assert "2 samples, 2 with a value" in out
+    assert "least -170 (tt_sample_2), greatest -150 (tt_sample_1)" in out

@@ -10,13 +10,18 @@ import numpy as np
 
 
 def read_samples(folder, name):
-    # one run folder a sample, each with the bench's 'name = value' line in its run.log
+    # one run folder a sample, each with the bench's 'name = value' line in its run.log, or in
+    # its post.log where the bench's post script computes the figure
     pattern = re.compile(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", re.MULTILINE)
     runs = sorted(Path(folder).glob("*sample_*/run.log"),
                   key=lambda p: int(re.search(r"sample_(\d+)", p.parent.name).group(1)))
     values, missing = {}, []
     for log in runs:
-        found = pattern.findall(log.read_text(errors="replace"))
+        post = log.with_name("post.log")
+        text = log.read_text(errors="replace")
+        if post.exists():
+            text += "\n" + post.read_text(errors="replace")
+        found = pattern.findall(text)
         try:
             value = float(found[-1]) if found else math.nan
         except ValueError:

@@ -279,7 +279,10 @@ shared bias and its reference. While channel 0 wakes and returns to standby twic
 by at most 19.1 mV (slow_cold) and the running channels' differential outputs by at most
 0.61 mV. The crosstalk figure is a nominal run: the channels are symmetric, so a
 differential tone on channel 0 reaches the shared rails only at its even harmonics, and what
-remains at 1 kHz is the simulator's rounding. A planted fault, a clamp of the shared vrc left
+remains at 1 kHz is the simulator's rounding. Over 8 mismatch samples at tt and slow_hot
+(`make array-samples`, `doc/results/array_samples.txt`) every sample ran and met both own
+rows: crosstalk at most -154.5 dB and the running channels' deviation at most 0.65 mV (both
+slow_hot). A planted fault, a clamp of the shared vrc left
 in the channel's power block, takes the common-mode margin to 42.0 deg at fast_hot (47.4 deg at tt) and is
 caught by that row.
 

@@ -200,7 +200,9 @@ that loads it most, and vcm is driven through 100 kOhm.
 
 The last three rows are the project's own. The crosstalk row is a nominal run, in which the
 symmetric channels couple only at even harmonics of the tone, so its figure is the
-simulator's rounding and not a measure of mismatch. While channel 0 wakes and returns to
+simulator's rounding and not a measure of mismatch. Over 8 mismatch samples at tt and
+slow_hot (`make array-samples`) every sample met both rows: crosstalk at most -154.5 dB and
+the deviation at most 0.65 mV (slow_hot). While channel 0 wakes and returns to
 standby, vcm through 100 kOhm moves by at most 19.1 mV (slow_cold), and the running channels'
 differential outputs stay within 0.61 mV.
 
