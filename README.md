@@ -106,8 +106,8 @@ cascodes' into `build/pb_cmfb_wells.sp`.
 The level above places this stage twice. Cc is one 47 x 47 um cap_cmim on the left, its bottom
 plate on out and its top plate on the quiet node cm. The ten-finger source, the driver and the
 three Rc devices stand in a column on its right, each in its own guard ring, with the routing
-on Metal3 and Metal4. The stage's transconductance is 4.05 uS at tt, 4.40 uS at slow_cold and
-3.52 uS at slow_hot.
+on Metal3 and Metal4. The stage's transconductance on its extraction is 4.05 uS at tt,
+4.40 uS at slow_cold and 3.52 uS at slow_hot (`signoff run signoff/pb_output.toml`).
 
 ### pb_bias and pb_reference
 
