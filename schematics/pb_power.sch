@@ -276,6 +276,10 @@ C {iopin.sym} 30 -120 0 0 {name=p14 lab=outn}
 C {iopin.sym} 30 -80 0 0 {name=p15 lab=vcm}
 C {iopin.sym} 150 -700 0 1 {name=p16 lab=vdd}
 C {iopin.sym} 150 720 0 1 {name=p17 lab=vss}
+C {iopin.sym} 30 -40 0 0 {name=p19 lab=early}
+C {iopin.sym} 30 0 0 0 {name=p20 lab=enable}
+C {iopin.sym} 30 40 0 0 {name=p21 lab=enable_b}
+C {iopin.sym} 30 80 0 0 {name=p22 lab=release}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 -460 0 0 {name=MEA1
 model=sg13_lv_nmos
 spiceprefix=X

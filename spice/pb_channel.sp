@@ -8,7 +8,7 @@
 .subckt pb_channel in1p in1n in2p in2n sensep sensen outp outn vcm en en_bias valid vbn vbp vbpc vrc vdd vss
 
 * channel switches and clamps
-xpower en en_bias valid vbp vsrc vso vssf gca gcb gcc x y vcmfb outp outn vcm vdd vss pb_power
+xpower en en_bias valid vbp vsrc vso vssf gca gcb gcc x y vcmfb outp outn vcm vdd vss early enable enable_b release pb_power
 
 * first stage and common-mode feedback
 xinput in1p in1n in2p in2n x y gca gcb gcc vcmfb vbn vbpc vsrc vssf vss pb_input
