@@ -36,7 +36,7 @@ vy y 0 0.22
 * the CMFB replicas' sink held at the same level; vcmfb on vbn sets the vcmfb diode's bias too
 vgcc gcc 0 0.22
 
-xdut in1p fb fb in2n x y gca gcb gcc vbn vbn vbpc vdd 0 0 pb_input
+xdut in1p fb fb in2n x y gca gcb gcc vbn vbn vbpc vdd 0 0 da1 pb_input
 
 .control
 set num_threads=1

@@ -55,9 +55,9 @@ let gcb = v(xdut.xfdda.xchannel.gcb)[last]
 let gcc = v(xdut.xfdda.xchannel.gcc)[last]
 let vcmfb = v(xdut.xfdda.xchannel.vcmfb)[last]
 let vbpc = v(xdut.xfdda.vbpc)[last]
-let main_vsd = vsrc - v(xdut.xfdda.xchannel.xinput.da1)[last]
+let main_vsd = vsrc - v(xdut.xfdda.xchannel.da1)[last]
 let replica_vsd = vsrc - gca
-let cascode_vsd = v(xdut.xfdda.xchannel.xinput.da1)[last] - x
+let cascode_vsd = v(xdut.xfdda.xchannel.da1)[last] - x
 let sink_vds = gca - vssf
 let load_vds = x - vssf
 let driver_vds = v(outp)[last] - vssf

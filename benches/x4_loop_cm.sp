@@ -41,8 +41,8 @@ xdut ip0 fbp fbn in0 fbp fbn outp0 outn0 ip1 in1 outp1 outn1 ip2 in2 outp2 outn2
 .control
 set num_threads=1
 save outp0 outn0 fbp fbn vmvcm#branch vdd vcm en_bias en0 xdut.valid xdut.xbiasctl.early
-+ xdut.xchannel0.xpower.early xdut.xchannel0.xpower.enable xdut.xchannel0.xpower.enable_b
-+ xdut.xchannel0.xpower.release xdut.xchannel0.vsrc xdut.xchannel0.vso xdut.xchannel0.vssf
++ xdut.xchannel0.early xdut.xchannel0.enable xdut.xchannel0.enable_b
++ xdut.xchannel0.release xdut.xchannel0.vsrc xdut.xchannel0.vso xdut.xchannel0.vssf
 + xdut.xchannel0.x xdut.xchannel0.y
 
 * Fall back on a 1 ms pseudo-transient for the operating point. With three channels in
@@ -63,10 +63,10 @@ let en_bias_v = v(en_bias)
 let en_v = v(en0)
 let valid_v = v(xdut.valid)
 let bias_early_v = v(xdut.xbiasctl.early)
-let early_v = v(xdut.xchannel0.xpower.early)
-let enable_v = v(xdut.xchannel0.xpower.enable)
-let enable_b_v = v(xdut.xchannel0.xpower.enable_b)
-let release_v = v(xdut.xchannel0.xpower.release)
+let early_v = v(xdut.xchannel0.early)
+let enable_v = v(xdut.xchannel0.enable)
+let enable_b_v = v(xdut.xchannel0.enable_b)
+let release_v = v(xdut.xchannel0.release)
 let vsrc_v = v(xdut.xchannel0.vsrc)
 let vso_v = v(xdut.xchannel0.vso)
 let vssf_v = v(xdut.xchannel0.vssf)

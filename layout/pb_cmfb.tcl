@@ -183,5 +183,5 @@ foreach {name net bbox} [list SP sensep $well_sensep SN sensen $well_sensen CMP 
                              CASC vsrc $well_cascode] {
     lappend wells [list $name $net {*}$bbox]
 }
-draw::write_wells pb_cmfb build/pb_cmfb_wells.sp xwell_cmfb_ $wells
+draw::write_wells pb_cmfb build/pb_cmfb_wells.sp {vss sensep sensen vcm vsrc} $wells
 quit -noprompt

@@ -381,6 +381,14 @@ proc pb_pmos::draw_ports {taps first} {
     set xm [expr {[dict get $p right_edge] / 2.0}]
     lappend stubs [pin vsrc $index m2 [expr {$xm - 0.3}] [expr {$rail - 0.3}] \
                        [expr {$xm + 0.3}] [expr {$rail + 0.3}]]
+    incr index
+
+    # da1 on its bus, midway between its outermost drops
+    set drops [lsort -real [dict get $taps da1]]
+    set xd [expr {([lindex $drops 0] + [lindex $drops end]) / 2.0}]
+    set yd [dict get $p bus_da1]
+    lappend stubs [pin da1 $index m2 [expr {$xd - 0.16}] [expr {$yd - 0.16}] \
+                       [expr {$xd + 0.16}] [expr {$yd + 0.16}]]
     return $stubs
 }
 
@@ -766,5 +774,5 @@ foreach net {x gca gcb y} side {L L R R} track {61.7 63.2 63.2 61.7} {
 select top cell
 puts "pb_input: bounding box [box values] um"
 gds write build/pb_input.gds
-draw::write_wells pb_input build/pb_input_wells.sp xwell_ $pb_pmos::wells
+draw::write_wells pb_input build/pb_input_wells.sp {vss in1p in1n in2p in2n vsrc} $pb_pmos::wells
 quit -noprompt

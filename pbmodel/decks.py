@@ -15,6 +15,11 @@ def head(title, setup, with_model=False):
              f".include {setup.root}/benches/fixture.sp"]
     if with_model:
         lines.append(f".include {setup.root}/spice/pocketbuffer_model.sp")
+
+    # Repeat the run's parameters after the levels, whose own defaults (schematic_wires=0)
+    # would otherwise stand, since ngspice takes the last value of a parameter.
+    lines.append("* parameters of the run")
+    lines += [line for line in setup.header.read_text().splitlines() if line.lower().startswith(".param")]
     return "\n".join(lines) + "\n"
 
 
@@ -77,7 +82,7 @@ v2n in2n 0 {VCM}
 vx x 0 {vx0:.9g}
 vy y 0 {vx0:.9g}
 vfb vcmfb 0 {vfb:.9g}
-xinput in1p in1n in2p in2n x y gca gcb gcc vcmfb vbn vbpc vsrc 0 0 pb_input
+xinput in1p in1n in2p in2n x y gca gcb gcc vcmfb vbn vbpc vsrc 0 0 da1 pb_input
 
 * CMFB cell: both sense inputs on one source, its replicas on the CMFB sink and its output
 * on the vcmfb diode, both in pb_input; vfb holds vcmfb, so i(vfb) is the sense current less
@@ -119,20 +124,28 @@ write {setup.dir}/law_b.raw v(in2p) v(gca) v(gcb) i(vx) i(vy) i(v2p)
 """)
 
 
+WELL_CELLS = ("pb_input_wells", "pb_cmfb_wells")
+LOAD_CELLS = ("pb_nwell", "cparasitic") + WELL_CELLS
+CONDITIONS = (".if", ".elseif", ".else", ".endif")
+
+
 def level_loads(root):
-    """Well junction includes and wire and well lines of pb_channel and pb_fdda, as written."""
+    """Well junction and wire lines of pb_fdda, with their conditions, on the channel's own nets.
+
+    pb_fdda reaches the channel's inner nets as xchannel.NET, which the block decks hold at
+    top level as NET.
+    """
     lines = []
-    for cell in ("pb_channel", "pb_fdda"):
-        inside = False
-        for line in (root / "spice" / f"{cell}.sp").read_text().splitlines():
-            words = line.split()
-            if words[:2] == [".subckt", cell]:
-                inside = True
-            elif inside and words[:1] == [".ends"]:
-                break
-            elif inside and words and (words[0].lower() == ".include"
-                                       or words[0][0] in "xX" and any(w in ("pb_nwell", "cparasitic") for w in words)):
-                lines.append(line)
+    inside = False
+    for line in (root / "spice" / "pb_fdda.sp").read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", "pb_fdda"]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            break
+        elif inside and words and (words[0].lower() in CONDITIONS
+                                   or words[0][0] in "xX" and any(w in LOAD_CELLS for w in words)):
+            lines.append(" ".join(w.removeprefix("xchannel.") for w in words))
     return lines
 
 
@@ -141,12 +154,17 @@ def on_output(line):
     return any(node in ("outp", "outn") or node.startswith(("xoutp.", "xoutn.")) for node in line.split()[1:3])
 
 
+def is_condition(line):
+    return line.split()[0].lower() in CONDITIONS
+
+
 def fdda_loads(root):
-    """Well junctions and wires that the channel and pb_fdda add around the first stage, at top level."""
-    lines = [line for line in level_loads(root) if not on_output(line)]
-    if not any(line.lower().startswith(".include") for line in lines):
-        raise ValueError("pb_channel holds no well file include")
-    return "\n".join(["* wells and wires of pb_channel and pb_fdda", "vvss vss 0 0", "vvssf vssf 0 0",
+    """Well junctions and wires that pb_fdda adds around the first stage, at top level."""
+    lines = [line for line in level_loads(root) if is_condition(line) or not on_output(line)]
+    for cell in WELL_CELLS:
+        if not any(line.split()[-1] == cell for line in lines):
+            raise ValueError(f"pb_fdda places no {cell}")
+    return "\n".join(["* wells and wires of pb_fdda", "vvss vss 0 0", "vvssf vssf 0 0",
                       "vvssb vssb 0 0", "vvso vso 0 0"] + lines) + "\n"
 
 
@@ -155,10 +173,12 @@ def output_loads(root):
     lines = []
     for line in level_loads(root):
         words = line.split()
-        if on_output(line) and not any(n == "outn" or n.startswith("xoutn.") for n in words[1:3]):
+        if is_condition(line):
+            lines.append(line)
+        elif on_output(line) and not any(n == "outn" or n.startswith("xoutn.") for n in words[1:3]):
             words[1:3] = ["out" if n == "outp" else n.replace("xoutp.", "xstage.") for n in words[1:3]]
             lines.append(" ".join(words))
-    return "\n".join(["* wires of pb_channel on outp and inside its output stage", "vvss vss 0 0"] + lines) + "\n"
+    return "\n".join(["* wires of the channel on outp and inside its output stage", "vvss vss 0 0"] + lines) + "\n"
 
 
 def input_sinks_loads(vx0, vfb0, gate):
@@ -174,7 +194,7 @@ vyo yo 0 {vx0:.9g}
 vfbo fbo 0 {vfb0:.9g}
 vgco gcco 0 {gate:.9g}
 vbno vbno 0 {{vbn_level}}
-xoff ino ino ino ino xo yo gcao gcbo gcco fbo vbno vbpc vsrco 0 0 pb_input
+xoff ino ino ino ino xo yo gcao gcbo gcco fbo vbno vbpc vsrco 0 0 da1o pb_input
 """
 
 

@@ -281,6 +281,7 @@ C {iopin.sym} 30 100 0 0 {name=p11 lab=vbpc}
 C {iopin.sym} 150 -420 0 1 {name=p12 lab=vsrc}
 C {iopin.sym} 150 340 0 1 {name=p13 lab=vssf}
 C {iopin.sym} 150 400 0 1 {name=p14 lab=vss}
+C {iopin.sym} 30 180 0 0 {name=p16 lab=da1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -310 0 1 {name=MA1
 model=sg13_lv_pmos
 spiceprefix=X

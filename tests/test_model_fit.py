@@ -198,8 +198,9 @@ def test_wrapper_passes_every_parameter():
 # decks
 def test_fdda_loads_carry_wells_and_wires():
     loads = decks.fdda_loads(ROOT)
-    assert ".include build/pb_input_wells.sp" in loads
-    assert ".include build/pb_cmfb_wells.sp" in loads
+    assert "xinputwells vss in1p in1n in2p in2n vsrc pb_input_wells" in loads
+    assert "xcmfbwells vss sensep sensen vcm vsrc pb_cmfb_wells" in loads
+    assert "xchannel." not in loads
     assert "xwirex x vss cparasitic" in loads
     assert "pb_input" not in loads.replace("pb_input_wells", "")
     assert "outp" not in loads and "outn" not in loads
