@@ -8,13 +8,17 @@ PYTHON ?= python3
 SIM := signoff sim $(CONFIG)
 CORNERS := tt slow_cold slow_hot fast_hot
 
-# every leaf with a layout script; primitives.tcl holds the shapes that they share
-LAYOUTS := $(filter-out primitives,$(basename $(notdir $(wildcard layout/*.tcl))))
+# every leaf with a layout script, then the channel macro that places them; primitives.tcl
+# holds the shapes that they share
+MACROS := pb_channel
+LEAF_LAYOUTS := $(filter-out primitives $(MACROS),$(basename $(notdir $(wildcard layout/*.tcl))))
+LAYOUTS := $(LEAF_LAYOUTS) $(MACROS)
+CHANNEL_LEAVES := pb_power pb_input pb_cmfb pb_output
 
 NETLISTS := $(CELLS:%=build/%.spice)
 SCHEMATIC_PNGS := $(CELLS:%=doc/plots/%_schematic.png)
 
-.PHONY: all netlists layout model rules layout-png schematic-png example test check signoff typical gmb op wake-long \
+.PHONY: all netlists layout model rules layout-png schematic-png example test check signoff typical gmb op wake-long abut \
 	follow-cm schematic-figures crossings mismatch array-samples supply-rejection model-follow model-records datasheet-plots clean
 
 all: netlists layout model
@@ -35,11 +39,16 @@ build/%.gds: layout/%.tcl layout/primitives.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $<
 	@test -s $@ || { echo "magic wrote no GDS for $*"; exit 1; }
 
+# the channel reads its leaves' GDS, so it is redrawn whenever one of them is
+build/pb_channel.gds: layout/pb_channel.tcl layout/primitives.tcl $(CHANNEL_LEAVES:%=build/%.gds)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $<
+	@test -s $@ || { echo "magic wrote no GDS for pb_channel"; exit 1; }
+
 build/pb_input_wells.sp: build/pb_input.gds
-	@test -s $@ || { echo "magic wrote no well diodes for pb_input"; exit 1; }
+	@grep -q '^\.subckt pb_input_wells ' $@ 2>/dev/null || { echo "magic wrote no subcircuit pb_input_wells of well junctions"; exit 1; }
 
 build/pb_cmfb_wells.sp: build/pb_cmfb.gds
-	@test -s $@ || { echo "magic wrote no well diodes for pb_cmfb"; exit 1; }
+	@grep -q '^\.subckt pb_cmfb_wells ' $@ 2>/dev/null || { echo "magic wrote no subcircuit pb_cmfb_wells of well junctions"; exit 1; }
 
 # compile the Verilog-A model of the buffer
 model: build/pocketbuffer.osdi
@@ -58,6 +67,15 @@ rules: layout
 	  $(PYTHON) tools/rule_lu_b.py build/$$cell.gds $$cell $$lu_flags || exit 1; \
 	  $(PYTHON) tools/rule_wide_space.py build/$$cell.gds $$cell || exit 1; \
 	done
+
+# two channels side by side, their shared tracks joined at the abutment, through the kit's DRC deck
+abut: build/pb_channel.gds
+	@mkdir -p doc/results
+	magic -dnull -noconsole -rcfile $(MAGICRC) tools/abut_channels.tcl
+	@test -s build/pb_channel_pair.gds || { echo "magic wrote no GDS for the channel pair"; exit 1; }
+	{ echo "# written by make abut"; $(PYTHON) tools/kit_drc.py build/pb_channel_pair.gds pb_channel_pair 2>&1; \
+	  echo "kit_drc ended with status $$?"; } | tee doc/results/abut.txt
+	@grep -q "^kit_drc: 0 violations" doc/results/abut.txt
 
 # pictures of the drawn leaves
 layout-png: layout
@@ -81,13 +99,21 @@ test:
 signoff: netlists layout model
 	signoff run $(CONFIG)
 
-# the project's test command: measurement tests, rule scripts, then every configuration
+# the project's test command: measurement tests and rule scripts, then every configuration side
+# by side, since none reads another's results, then the well junction count on the decks that
+# the buffer's and the array's runs simulated
+CONFIGS := $(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml))))
 check: netlists layout model rules
 	$(PYTHON) -m pytest -q
-	for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue ;; esac; \
-	  signoff run $$config || exit 1; \
-	done
+	$(MAKE) --no-print-directory -j $(words $(CONFIGS)) $(CONFIGS:%=signoff-run/%)
+	$(PYTHON) -m pytest -q tests/decks
+
+# one configuration's sign-off, its log printed whole when it ends
+signoff-run/%: netlists layout model
+	@mkdir -p build/logs
+	@echo "check: signoff run signoff/$*.toml"
+	@signoff run signoff/$*.toml > build/logs/$*.log 2>&1; status=$$?; \
+	  cat build/logs/$*.log; echo "check: signoff/$*.toml ended with status $$status"; exit $$status
 
 # whole buffer at typical: bandwidth, common-mode-to-differential gain, wake time
 typical: netlists layout
