@@ -31,7 +31,8 @@ build/%.spice: schematics/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) -o $(CURDIR)/build --tcl 'set undo_type memory' $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
-# draw the leaves; the scripts of pb_input and pb_cmfb also write the drawn wells' diode lines that pb_channel includes
+# draw the leaves and the channel; the scripts of pb_input and pb_cmfb also write the drawn wells'
+# junctions as subcircuits, which pb_fdda and pb_array4 place on each channel
 layout: $(LAYOUTS:%=build/%.gds)
 
 build/%.gds: layout/%.tcl layout/primitives.tcl

@@ -101,16 +101,22 @@ value="* the buffer and its leaves
 .subckt pb_bias ibias_int vbn vbp vbpc vrc vdd vssf vss
 .include build/pb_bias.spice
 .ends
-.subckt pb_input in1p in1n in2p in2n x y gca gcb vcmfb vbn vbpc vsrc vssf vss
+.subckt pb_reference ibias_int vssf vss
+.include build/pb_reference.spice
+.ends
+.subckt pb_biasctl en_bias ibias ibias_int vbn vbp vrc valid vssb vdd vss
+.include build/pb_biasctl.spice
+.ends
+.subckt pb_input in1p in1n in2p in2n x y gca gcb gcc vcmfb vbn vbpc vsrc vssf vss da1
 .include build/pb_input.spice
 .ends
-.subckt pb_cmfb sensep sensen vcm vcmfb gcc vbn vbpc vsrc vssf vss
+.subckt pb_cmfb sensep sensen vcm vcmfb gcc vbpc vsrc
 .include build/pb_cmfb.spice
 .ends
-.subckt pb_output in out vbp vrc vdd vssf vss
+.subckt pb_output in out vbp vrc vso vdd vssf vss
 .include build/pb_output.spice
 .ends
-.subckt pb_power en ibias ibias_int vbn vbp vrc vsrc vssf gca gcb gcc x y vcmfb outp outn vcm vdd vss
+.subckt pb_power en en_bias valid vbp vsrc vso vssf gca gcb gcc x y vcmfb outp outn vcm vdd vss early enable enable_b release
 .include build/pb_power.spice
 .ends
 "}
