@@ -109,12 +109,13 @@ check: netlists layout model rules
 	$(MAKE) --no-print-directory -j $(words $(CONFIGS)) $(CONFIGS:%=signoff-run/%)
 	$(PYTHON) -m pytest -q tests/decks
 
-# one configuration's sign-off, its log printed whole when it ends
+# one configuration's sign-off, its log printed whole when it ends, with its wall and CPU time
 signoff-run/%: netlists layout model
 	@mkdir -p build/logs
 	@echo "check: signoff run signoff/$*.toml"
-	@signoff run signoff/$*.toml > build/logs/$*.log 2>&1; status=$$?; \
-	  cat build/logs/$*.log; echo "check: signoff/$*.toml ended with status $$status"; exit $$status
+	@bash -c 'TIMEFORMAT="check: signoff/$*.toml took %R s wall, %U s user, %S s system"; \
+	  time signoff run signoff/$*.toml > build/logs/$*.log 2>&1' 2> build/logs/$*.time; status=$$?; \
+	  cat build/logs/$*.log build/logs/$*.time; echo "check: signoff/$*.toml ended with status $$status"; exit $$status
 
 # whole buffer at typical: bandwidth, common-mode-to-differential gain, wake time
 typical: netlists layout

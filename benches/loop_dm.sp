@@ -35,7 +35,36 @@ xloadn outn pb_load
 
 .control
 set num_threads=1
-save outp outn fbp fbn
+save outp outn fbp fbn vdd vcm en xdut.valid xdut.xbiasctl.early xdut.xchannel.early xdut.xchannel.enable
++ xdut.xchannel.enable_b xdut.xchannel.release xdut.xchannel.vsrc xdut.xchannel.vso xdut.xchannel.vssf
++ xdut.xchannel.x xdut.xchannel.y
+
+* Fall back on a 1 ms pseudo-transient for the operating point. On the drawn channel gmin and
+* source stepping fail at slow_cold, and ngspice's own fallback left the loop unbiased there.
+optran 1 1 1 1e-6 1e-3 0
+op
+
+* Write the enables, the clamp gates and the channel's rails and x and y at the operating
+* point, for the post to check that the transient left the channel fully on.
+let vdd_v = v(vdd)
+let vcm_v = v(vcm)
+let outp_v = v(outp)
+let outn_v = v(outn)
+let en_bias_v = v(en)
+let en_v = v(en)
+let valid_v = v(xdut.valid)
+let bias_early_v = v(xdut.xbiasctl.early)
+let early_v = v(xdut.xchannel.early)
+let enable_v = v(xdut.xchannel.enable)
+let enable_b_v = v(xdut.xchannel.enable_b)
+let release_v = v(xdut.xchannel.release)
+let vsrc_v = v(xdut.xchannel.vsrc)
+let vso_v = v(xdut.xchannel.vso)
+let vssf_v = v(xdut.xchannel.vssf)
+let x_v = v(xdut.xchannel.x)
+let y_v = v(xdut.xchannel.y)
+write op.raw vdd_v vcm_v outp_v outn_v en_bias_v en_v valid_v bias_early_v early_v enable_v enable_b_v
++ release_v vsrc_v vso_v vssf_v x_v y_v
 ac dec 20 10 10meg
 write loop_dm.raw outp outn fbp fbn
 .endc
