@@ -19,8 +19,8 @@ venin enin 0 pwl(0 0 10u {vdd} 20u {vdd} 20.1u 0)
 xen enin en vddr pb_en_driver
 
 * both inputs from one common-mode source through 1 MOhm each
-* 0.35 V through the wake, then a 2 ms ramp to 0.45 V, slow against the 20 kHz loop
-vic c 0 pwl(0 0.35 400u 0.35 2.4m 0.45 2.5m 0.45)
+* 0.35 V through the wake, then a 1 ms ramp to 0.45 V, slow against the 20 kHz loop
+vic c 0 pwl(0 0.35 250u 0.35 1.25m 0.45 1.35m 0.45)
 rinp c ip 1meg
 rinn c in 1meg
 
@@ -33,10 +33,10 @@ xloadn outn pb_load
 .control
 set num_threads=1
 save outp outn
-tran 2u 2.5m 0 0.5u uic
+tran 5u 1.35m 0 5u uic
 let vod = v(outp) - v(outn)
-meas tran vod_max max vod from=400u to=2.5m
-meas tran vod_min min vod from=400u to=2.5m
+meas tran vod_max max vod from=250u to=1.35m
+meas tran vod_min min vod from=250u to=1.35m
 let vod_pp = vod_max - vod_min
 let delta_pct = 100 * vod_pp / 0.1
 let cmrr_db = 20 * log10(0.1 / vod_pp)

@@ -33,12 +33,12 @@ xloadn outn pb_load
 .control
 set num_threads=1
 save outp outn vcm
-tran 1u 600u 0 0.5u uic
+tran 5u 350u 0 5u uic
 let vod = v(outp) - v(outn)
 let voc = (v(outp) + v(outn)) / 2 - v(vcm)
-meas tran voc_final find voc at=600u
-meas tran vos_early find vod at=500u
-meas tran vos_final find vod at=600u
+meas tran voc_final find voc at=350u
+meas tran vos_early find vod at=250u
+meas tran vos_final find vod at=350u
 let vos_mv = vos_final * 1e3
 let drift_uv = (vos_final - vos_early) * 1e6
 echo "vos_mv = $&vos_mv"

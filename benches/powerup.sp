@@ -31,7 +31,7 @@ xloadn outn pb_load
 .control
 set num_threads=1
 save outp outn vcm ip in xdut.xfdda.xchannel.vsrc
-tran 0.5u 400u uic
+tran 0.5u 250u uic
 let vsrc = v(xdut.xfdda.xchannel.vsrc)
 write powerup.raw outp outn vcm ip in vsrc
 .endc

@@ -4,7 +4,7 @@
 .include benches/fixture.sp
 
 .param toff=100u
-.csparam tstop={toff+400u}
+.csparam tstop={toff+250u}
 
 * supplies and host reference
 vsupply vddr 0 {vdd}

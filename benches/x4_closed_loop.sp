@@ -37,10 +37,40 @@ xdut ip0 ip1 ip2 ip3 in0 in1 in2 in3 outp0 outp1 outp2 outp3 outn0 outn1 outn2 o
 
 .control
 set num_threads=1
-save outp0 outn0 vmvcm#branch
+save outp0 outn0 vmvcm#branch vdd vcm en_bias en0 xdut.xarray.valid xdut.xarray.xbiasctl.early
++ xdut.xarray.xchannel0.early xdut.xarray.xchannel0.enable xdut.xarray.xchannel0.enable_b
++ xdut.xarray.xchannel0.release xdut.xarray.xchannel0.vsrc xdut.xarray.xchannel0.vso
++ xdut.xarray.xchannel0.vssf xdut.xarray.xchannel0.x xdut.xarray.xchannel0.y
+
+* Fall back on a 1 ms pseudo-transient for the operating point, as the loop benches do. On the
+* drawn channel gmin and source stepping fail at slow_cold, and ngspice's own fallback of
+* 10 us ends with every channel still disabled.
+optran 1 1 1 1e-6 1e-3 0
 op
 let i_vcm_na = i(vmvcm) * 1e9
 echo "i_vcm_na = $&i_vcm_na"
+
+* Write the enables, the clamp gates and channel 0's rails and x and y at the operating
+* point, for the post to check that the transient left the channel fully on.
+let vdd_v = v(vdd)
+let vcm_v = v(vcm)
+let outp_v = v(outp0)
+let outn_v = v(outn0)
+let en_bias_v = v(en_bias)
+let en_v = v(en0)
+let valid_v = v(xdut.xarray.valid)
+let bias_early_v = v(xdut.xarray.xbiasctl.early)
+let early_v = v(xdut.xarray.xchannel0.early)
+let enable_v = v(xdut.xarray.xchannel0.enable)
+let enable_b_v = v(xdut.xarray.xchannel0.enable_b)
+let release_v = v(xdut.xarray.xchannel0.release)
+let vsrc_v = v(xdut.xarray.xchannel0.vsrc)
+let vso_v = v(xdut.xarray.xchannel0.vso)
+let vssf_v = v(xdut.xarray.xchannel0.vssf)
+let x_v = v(xdut.xarray.xchannel0.x)
+let y_v = v(xdut.xarray.xchannel0.y)
+write op.raw vdd_v vcm_v outp_v outn_v en_bias_v en_v valid_v bias_early_v early_v enable_v enable_b_v
++ release_v vsrc_v vso_v vssf_v x_v y_v
 ac dec 20 10 1meg
 let outp = v(outp0)
 let outn = v(outn0)

@@ -16,10 +16,10 @@ rcm vcmr vcmo 100k
 vmvcm vcmo vcm 0
 
 * bias, channels 1 and 2 from 20 us, channel 3 in standby; channel 0 wakes at 400 and
-* 1200 us and returns to standby at 800 and 1600 us, 100 ns edges
+* 800 us and returns to standby at 650 and 1050 us, 100 ns edges
 venin enin 0 pwl(0 0 10u {vdd} 20u {vdd} 20.1u 0)
 venoff enoff 0 pwl(0 0 10u {vdd})
-venin0 enin0 0 pwl(0 0 10u {vdd} 400u {vdd} 400.1u 0 800u 0 800.1u {vdd} 1200u {vdd} 1200.1u 0 1600u 0 1600.1u {vdd})
+venin0 enin0 0 pwl(0 0 10u {vdd} 400u {vdd} 400.1u 0 650u 0 650.1u {vdd} 800u {vdd} 800.1u 0 1050u 0 1050.1u {vdd})
 xenbias enin en_bias vddr pb_en_driver
 xen0 enin0 en0 vddr pb_en_driver
 xen1 enin en1 vddr pb_en_driver
@@ -41,7 +41,7 @@ xdut ip0 ip1 ip2 ip3 in0 in1 in2 in3 outp0 outp1 outp2 outp3 outn0 outn1 outn2 o
 .control
 set num_threads=1
 save outp0 outn0 outp1 outn1 outp2 outn2 sh sl vcm en0 vmvcm#branch
-tran 0.5u 2m uic
+tran 0.5u 1.3m uic
 let i_vcm = i(vmvcm)
 let sp0 = v(sh)
 let sn0 = v(sl)

@@ -4,7 +4,7 @@
 .include benches/fixture.sp
 
 .param toff=100u
-.csparam tstop={toff+400u}
+.csparam tstop={toff+250u}
 
 * supplies and host reference, ramped in 10 us from 0 V
 vsupply vddr 0 pwl(0 0 10u {vdd})

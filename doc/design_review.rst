@@ -385,3 +385,60 @@ plan for drawing the other leaves. Bench names follow the table above.
        rail and x within 10 mV of y
      - ``x4_loop_dm`` and ``x4_loop_cm``, with known-answer cases of a node half-way, a
        floating vssf and an unbalanced y
+
+Review of the four drawn leaves and of the macro plan
+-----------------------------------------------------
+
+Findings 37 to 41 come from a reading of the plan for drawing pb_power and pb_biasctl and for
+assembling the channel and the array as macros, against the Makefile, the benches, the planted
+faults and the way the sign-off simulates a drawn cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 26 7 22 17
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 37
+     - A macro's GDS is drawn from stale or missing leaves
+     - the pattern rule drew ``pb_channel`` before its leaves on a clean clone, and after a
+       fault that patches pb_input make kept the old channel, so every buffer row ran on the
+       unpatched channel and the fault was missed
+     - high
+     - ``build/pb_channel.gds`` has an explicit rule on the GDS of pb_power, pb_input,
+       pb_cmfb and pb_output, and ``layout/pb_channel.tcl`` stops when one is missing
+     - ``.ci/run`` on a clean clone; ``replica_bulk_swapped`` and ``channel_vrc_clamp``
+       caught on the drawn channel
+   * - 38
+     - Benches probe nodes below the channel by paths that the extraction renames
+     - ``xdut.xchannel0.xpower.early`` and ``xdut.xfdda.xchannel.xinput.da1`` do not exist in
+       the drawn channel's flat extraction, so both array loop rows and ``make op`` would
+       have no value
+     - medium
+     - pb_power's early, enable, enable_b and release and pb_input's da1 are ports of their
+       leaves and nets of the channel's own level, labelled in its top cell, and the benches
+       probe them there (``doc/notes/probes-below-channel.md``)
+     - ``x4_loop_dm``, ``x4_loop_cm``, ``loop_dm``, ``loop_cm`` and ``make op`` on the
+       drawn channel
+   * - 39
+     - The shared-vrc clamp fault cannot reach the drawn channel
+     - a patch of pb_power's schematic and the channel's level alone leaves the drawn
+       channel's extraction without the clamp, and the array's common-mode margin stays
+       above its limit
+     - medium
+     - the patch edits pb_power's schematic and layout script and the channel's level and
+       script, so the extraction carries the clamp
+     - the fault, caught by ``x4_loop_cm``: 41.4 deg at fast_hot against 57.5 deg without it
+   * - 40
+     - Well junctions inside a drawn level vanish
+     - the sign-off drops every line inside a drawn cell's subcircuit, so junctions attached
+       inside ``pb_channel`` would leave every extracted run without its 28 well junctions
+     - medium
+     - the layout scripts write the junctions as the subcircuits ``pb_input_wells`` and
+       ``pb_cmfb_wells``, which pb_fdda and pb_array4 place on each channel's nets by the
+       names that the extraction keeps (``doc/notes/well-junctions-drawn-level.md``)
+     - ``tests/decks``: 28 junctions in the buffer's simulated deck and 112 in the array's

@@ -42,6 +42,8 @@ def show(name, value):
 
 
 def closed_loop(args):
+    if args.operating_point:
+        check_operating_point(raw.last(run_dir() / "op.raw"))
     plot = raw.last(run_dir() / "closed_loop.raw", "ac")
     freq = plot["frequency"].real
     response = plot["outp"] - plot["outn"]

@@ -36,38 +36,84 @@ pb_bias), with en driving both the bias enable and the channel enable.
 
 ## Layout
 
-Five of the seven leaves are drawn in Magic, each by a short Tcl script in `layout/` that
-places the kit's devices with their generators and types out the wiring from the leaf's floor
-plan. The shapes that every script repeats (a rectangle, a line, a via, a device placed at its
-centre, a port label and the well junction lines) sit in `layout/primitives.tcl`. `make layout`
-draws every leaf into `build/`, `make rules` measures LU.b and the wide-line spacing rules on
-each GDS with the project's own scripts, and `make layout-png` renders the pictures below.
-pb_biasctl and pb_power are still schematics with their wire estimates in the levels, and
-the channel and the array are not drawn as macros yet; `signoff/pending` lists these three
-parts under keys of the project's own.
+Every leaf is drawn in Magic by a short Tcl script in `layout/` that places the kit's devices
+with their generators and types out the wiring from the leaf's floor plan, and the channel is
+drawn as one macro over four of them. The shapes that every script repeats (a rectangle, a
+line, a via and a via stack, a device placed at its centre, a port label and the well junction
+lines) sit in `layout/primitives.tcl`. `make layout` draws the leaves and then the channel into
+`build/`, `make rules` measures LU.b and the wide-line spacing rules on each GDS with the
+project's own scripts, `make abut` checks two channels side by side, and `make layout-png`
+renders the pictures below. The four-channel array is not drawn as a macro yet, and
+`signoff/pending` lists it under a key of the project's own.
 
-Each drawn leaf is signed off on its own by `signoff run signoff/LEAF.toml`, which runs the
-kit's DRC deck, LVS with Magic and Netgen, and the leaf's one locked row on its capacitance
+Each drawn cell is signed off on its own by `signoff run signoff/CELL.toml`, which runs the
+kit's DRC deck, LVS with Magic and Netgen, and the cell's one locked row on its capacitance
 extraction. The figures below come from those runs, each SIGNOFF PASS.
 
-| Leaf | Area | DRC | LVS | Locked row | Figure |
+| Cell | Area | DRC | LVS | Locked row | Figure |
 |---|---|---|---|---|---|
 | pb_input | 14 755 um2 | clean | matched | input current at 0.35 V, at most 1 nA | 0.616 nA, fast_hot |
 | pb_cmfb | 1 733 um2 | clean | matched | largest of the sensep, sensen and vcm currents at 0.35 V, at most 1 nA | 0.317 nA (vcm), fast_hot |
 | pb_output | 4 001 um2 | clean | matched | transconductance at the balanced point, at least 1.8 uS | 3.49 uS, fast_hot |
+| pb_power | 1 333 um2 | clean | matched | current with the channel's enable low, at most 20 nA | 6.57 nA, fast_hot |
 | pb_bias | 2 342 um2 | clean | matched | settling of vbn, vbp, vbpc and vrc to 1 mV after 160 nA switches on, at most 300 us | 262.8 us (vrc), slow_cold |
 | pb_reference | 546 um2 | clean | matched | unit voltage at 40 nA, at most 0.45 V | 0.249 V, slow_cold |
+| pb_biasctl | 973 um2 | clean | matched | current with en_bias low, at most 20 nA | 3.36 nA, fast_hot |
+| pb_channel | 60 074 um2 | clean | matched | current with en and en_bias low, at most 20 nA | 5.19 nA, fast_hot |
 
-`make rules` finds 0 violations on every leaf (`doc/results/rules.txt`). pb_cmfb holds no N+
-outside its wells, so LU.b is run on it with `--no-nplus`.
+`make rules` finds 0 violations in every cell (`doc/results/rules.txt`). pb_cmfb holds no N+
+outside its wells, so LU.b is run on it with `--no-nplus`. Two channels abutted give 0
+violations in the kit's DRC deck (`make abut`, `doc/results/abut.txt`).
 
-In `signoff/pocketbuffer.toml` and `signoff/pocketbuffer_x4.toml` all five leaves take their
-layout with capacitance extraction, so every row, mismatch sample and planted fault of both
-parts runs on the five extracted leaves. The wiring between the leaves stays estimated in the
-hand-written levels (`spice/pb_channel.sp`, `spice/pb_fdda.sp`, `spice/pb_array4.sp`). Each
-leaf's own wire estimates sit there too, behind the parameter `schematic_wires`, so the
-schematic column (`--schematic --at schematic_wires=1`) keeps them while the extracted runs
-take the drawn wiring.
+In `signoff/pocketbuffer.toml` and `signoff/pocketbuffer_x4.toml` the drawn channel and the
+drawn bias (pb_biasctl, pb_reference and pb_bias) take their layouts with capacitance
+extraction, so every row, mismatch sample and planted fault of both parts runs on the drawn
+channel's flat extraction and on the drawn bias. The channel's leaves keep their own layout
+keys for the model's block runs, which place them one at a time. The hand-written
+`spice/pb_channel.sp` holds the channel's connectivity alone, which its LVS compares. The
+wire estimates of the schematic column sit in `spice/pb_fdda.sp` and `spice/pb_array4.sp`
+behind the parameter `schematic_wires`, so `--schematic --at schematic_wires=1` keeps them
+while the extracted runs take the drawn wiring. The wiring between the bias and the channels
+stays estimated in those levels.
+
+### pb_channel
+
+![pb_channel as drawn](doc/plots/pb_channel_layout.png)
+
+pb_input stands on the vertical axis with pb_cmfb below it and pb_power above it, and one
+pb_output on each side, the right one mirrored. x and y, outp and outn, gca and gcb and the
+two sense lines run as mirror images. The shared nets cross the channel on Metal4 tracks from
+edge to edge (vss, vbn, vbpc and vrc along the bottom, valid, en_bias, vcm, vbp and vdd along
+the top), so channels abut side by side with these nets joined. The inputs and en enter on
+the top edge and the outputs and the sense lines leave on the bottom edge. The vertical runs
+are Metal5 columns in the gaps beside pb_input, and each leaf pin is reached in free space at
+the leaf's edge, never across a leaf's own metal. `layout/pb_channel.tcl` reads the leaves'
+GDS and stops when one is missing, and the Makefile redraws the channel whenever a leaf is
+redrawn. pb_power's early, enable, enable_b and release and pb_input's da1 are nets of the
+channel's own level, so a testbench reaches them by one path in the schematic and the
+extraction.
+
+The drawn wells' junctions are not inside the channel, because the sign-off simulates a drawn
+cell from its flat extraction alone. The layout scripts of pb_input and pb_cmfb write them as
+the subcircuits `pb_input_wells` and `pb_cmfb_wells`, which pb_fdda and pb_array4 place on
+each channel's inputs, sense lines, vcm and vsrc. `tests/decks` counts the junctions in the
+decks that the sign-off simulated, 28 for the buffer and 112 for the array, against the wells
+that the scripts wrote.
+
+### pb_power and pb_biasctl
+
+![pb_power as drawn](doc/plots/pb_power_layout.png)
+
+![pb_biasctl as drawn](doc/plots/pb_biasctl_layout.png)
+
+pb_power is one row of NMOS on a vss tie along its bottom edge and one row of PMOS in an n-well
+on vdd along its top edge, with the two 8 x 8 um delay capacitors between them. Its channel
+nets leave on the bottom edge, the pairs at mirrored positions about vsrc, and the shared nets
+on the top edge. pb_biasctl has its NMOS band between two substrate stripes, with the
+detector's four 2.5/10 um unit fingers in one row between dummies as pb_reference draws them,
+and every PMOS in one n-well on vdd. Its two capacitors lie on Metal5 and TopMetal1 over the
+detector and the pull-up chain. Neither holds a PMOS whose bulk is not vdd, and neither vssf
+nor vssb touches a substrate tie.
 
 ### pb_input
 
@@ -85,7 +131,7 @@ sit in the arrays whose ratios they set. The inputs, x and y run in mirrored tra
 
 Each drawn well is 149.1 um2 with 48.8 um of perimeter. Magic's extraction has no
 well-to-substrate junction, so the script writes one junction element per well into
-`build/pb_input_wells.sp`, which pb_channel includes. Magic counts poly over a well as
+`build/pb_input_wells.sp`, which the levels above the channel place. Magic counts poly over a well as
 poly-to-well capacitance, about 35 fF of each input's extracted figure, so the input pole it
 gives is somewhat pessimistic.
 

@@ -240,23 +240,40 @@ own output files.
 
 ## Layout
 
-Five of the seven leaves are drawn in Magic by the scripts in `layout/`; pb_biasctl and
-pb_power are still schematics, and the wiring between the leaves is estimated in the
-hand-written levels. Each drawn leaf is signed off on its own by `signoff run
-signoff/LEAF.toml` (DRC with the kit's deck, LVS with Magic and Netgen, and its locked row on
-its capacitance extraction), each SIGNOFF PASS. `make rules` finds no LU.b or wide-spacing
-violation in any of them (`doc/results/rules.txt`).
+Every leaf is drawn in Magic by the scripts in `layout/`, and one channel (pb_power, pb_input,
+pb_cmfb and two pb_output) is drawn as one macro over them. Each drawn cell is signed off on
+its own by `signoff run signoff/CELL.toml` (DRC with the kit's deck, LVS with Magic and
+Netgen, and its locked row on its capacitance extraction), each SIGNOFF PASS. `make rules`
+finds no LU.b or wide-spacing violation in any of them (`doc/results/rules.txt`).
 
-| Leaf | Area | DRC | LVS | Locked row | Figure |
+| Cell | Area | DRC | LVS | Locked row | Figure |
 |---|---|---|---|---|---|
 | pb_input | 14 755 um2 | clean | matched | input current at 0.35 V, at most 1 nA | 0.616 nA, fast_hot |
 | pb_cmfb | 1 733 um2 | clean | matched | largest of the sensep, sensen and vcm currents at 0.35 V, at most 1 nA | 0.317 nA (vcm), fast_hot |
 | pb_output, placed twice | 4 001 um2 | clean | matched | transconductance at the balanced point, at least 1.8 uS | 3.49 uS, fast_hot |
+| pb_power | 1 333 um2 | clean | matched | current with the channel's enable low, at most 20 nA | 6.57 nA, fast_hot |
 | pb_bias | 2 342 um2 | clean | matched | settling of vbn, vbp, vbpc and vrc to 1 mV after 160 nA switches on, at most 300 us | 262.8 us (vrc), slow_cold |
 | pb_reference, one unit a channel | 546 um2 | clean | matched | unit voltage at 40 nA, at most 0.45 V | 0.249 V, slow_cold |
+| pb_biasctl | 973 um2 | clean | matched | current with en_bias low, at most 20 nA | 3.36 nA, fast_hot |
+| pb_channel | 60 074 um2 | clean | matched | current with en and en_bias low, at most 20 nA | 5.19 nA, fast_hot |
 
-The drawn leaves of one buffer (pb_input, pb_cmfb, two pb_output, pb_bias and one
-pb_reference) cover about 27 400 um2 before pb_biasctl, pb_power and the wiring between them.
+One buffer is the drawn channel (339.4 x 177 um) beside pb_biasctl, pb_bias and one
+pb_reference, about 64 000 um2 before the wiring between the bias and the channel. Two
+channels abut side by side with their shared tracks joined and pass the kit's DRC deck with no
+violation (`make abut`).
+
+![pb_channel layout](plots/pb_channel_layout.png)
+
+pb_channel: pb_input on the vertical axis with pb_cmfb below and pb_power above it, one
+pb_output on each side, the right one mirrored, the shared nets on Metal4 tracks along the
+bottom and top edges, and the vertical runs on Metal5 in the gaps beside pb_input.
+
+![pb_power layout](plots/pb_power_layout.png)
+![pb_biasctl layout](plots/pb_biasctl_layout.png)
+
+pb_power and pb_biasctl: an NMOS row on a substrate tie and a PMOS row in one n-well on vdd,
+with their delay capacitors, and in pb_biasctl the detector's four unit fingers in one row
+between dummies.
 
 ![pb_input layout](plots/pb_input_layout.png)
 
@@ -298,8 +315,9 @@ The seven leaves as drawn in xschem, exported by `make schematic-png`.
 
 The buffer is the SPICE subcircuit `pocketbuffer` in `spice/pocketbuffer.sp`, with the pins
 in the order inp, inn, outp, outn, vcm, en, ibias, vdd, vss. It needs `spice/pb_fdda.sp`
-(which includes `spice/pb_channel.sp` and `spice/pb_nwell.sp`), the leaf netlists that `make` writes into `build/` and the drawn wells' junctions in
-`build/pb_input_wells.sp` and `build/pb_cmfb_wells.sp`, which `make layout` writes. The Verilog-A model has the same pins as `pocketbuffer_model` in
+(which includes `spice/pb_channel.sp` and `spice/pb_nwell.sp`), the leaf netlists that `make`
+writes into `build/` and the drawn wells' junctions in `build/pb_input_wells.sp` and
+`build/pb_cmfb_wells.sp`, which `make layout` writes. The Verilog-A model has the same pins as `pocketbuffer_model` in
 `spice/pocketbuffer_model.sp`, after `make model` has compiled `build/pocketbuffer.osdi`.
 Its equations and fitted parameters are described in `doc/model.md`.
 
@@ -314,7 +332,6 @@ example`).
 
 ## Open items
 
-Every row of the specification is met. `signoff/pending` lists three parts of the plan not
-built yet, each under a key of the project's own: pb_biasctl and pb_power are not drawn, and
-the channel and the array are not drawn as macros, so the wiring between the leaves is still
-an estimate.
+Every row of the specification is met. `signoff/pending` lists one part of the plan not
+built yet, under a key of the project's own: the four-channel array is not drawn as a macro,
+so the wiring between its four drawn channels and the drawn bias is still an estimate.
