@@ -442,3 +442,16 @@ faults and the way the sign-off simulates a drawn cell.
        ``pb_cmfb_wells``, which pb_fdda and pb_array4 place on each channel's nets by the
        names that the extraction keeps (``doc/notes/well-junctions-drawn-level.md``)
      - ``tests/decks``: 28 junctions in the buffer's simulated deck and 112 in the array's
+   * - 41
+     - The macros' own rows repeat long benches and lengthen CI
+     - ``make check`` ran the configurations one after another, the replica fault reran 30
+       cmrr samples and the vrc fault four corners of x4_loop_cm, and on the drawn channel a
+       run of the buffer took 107 and one of the array 78 CPU-minutes
+     - medium
+     - the channel's own row is its power-down current at fast_hot alone; the configurations
+       run side by side and print their times; each fault aims at a one-run row (nominal CMRR
+       at tt, the array's common-mode margin at fast_hot); the cmrr, offset, wake, power-up,
+       standby and neighbour transients end as soon as their measurements allow
+       (``doc/notes/ci-time.md``). The whole ``.ci/run`` takes 20.5 min on eight cores but
+       143 CPU-minutes, so the aim of 100 CPU-minutes is not met
+     - the configurations' times in ``doc/results/ci_run.txt``, recorded in the README

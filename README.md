@@ -302,35 +302,39 @@ channel in standby pushes no current into vcm.
 
 `signoff run signoff/pocketbuffer_x4.toml` gives SIGNOFF PASS. The six rows of the
 specification apply to channel 0 with its neighbours in the state that loads it most, and
-three rows are the project's own. Every array testbench drives vcm from a 0.40 V source
+four rows are the project's own. Every array testbench drives vcm from a 0.40 V source
 through 100 kOhm, the output impedance of a low-power reference, and prints the vcm pin
-current. The figures below are the worst over the corners that each row names, from that
-run, with the five drawn leaves from their extraction and pb_biasctl and pb_power from their
-schematics.
+current. The figures below are the worst over the corners that each row names, from the
+sign-off run of the last `.ci/run` (`doc/results/ci_run.txt`), with four drawn channels and
+the drawn bias from their extraction.
 
 | Row | Limit | Figure |
 |---|---|---|
 | closed-loop bandwidth, channel 0, the others enabled | at least 10 kHz | 20.0 kHz, slow_cold |
 | phase margin, differential loop, the others in standby | at least 50 deg | 78.0 deg, fast_hot |
-| phase margin, common-mode loop, the others in standby | at least 50 deg | 58.2 deg, fast_hot |
-| wake from full power-down, all four channels, worst channel | at most 300 us | 109.6 us, slow_cold |
-| power-down current per channel, 0.63 V, every channel enable high | at most 20 nA | 6.76 nA, fast_hot |
+| phase margin, common-mode loop, the others in standby | at least 50 deg | 57.5 deg, fast_hot |
+| wake from full power-down, all four channels, worst channel | at most 300 us | 119.7 us, slow_cold |
+| power-down current per channel, 0.63 V, every channel enable high | at most 20 nA | 6.74 nA, fast_hot |
 | quiescent power per channel, bias included | at most 1.2 uW | 0.696 uW, tt |
-| wake from bias standby (own row) | at most 300 us | 68.5 us, slow_cold |
-| crosstalk at 1 kHz, full-scale tone on channel 0 (own row) | at most -60 dB | below -169 dB, tt and slow_hot |
-| running channels' deviation while a neighbour switches (own row) | at most 1 mV | 0.61 mV, slow_cold |
+| wake from bias standby (own row) | at most 300 us | 71.1 us, slow_cold |
+| crosstalk at 1 kHz, full-scale tone on channel 0 (own row) | at most -60 dB | below -170 dB, tt and slow_hot |
+| running channels' deviation while a neighbour switches (own row) | at most 1 mV | 0.62 mV, slow_cold |
+| common-mode phase margin at fast_hot alone (own row) | at least 50 deg | 57.5 deg, fast_hot |
 
 In bias standby the array draws 70.3 nA per channel at fast_hot (61.1 nA at tt), all of it the
 shared bias and its reference. While channel 0 wakes and returns to standby twice, vcm moves
-by at most 19.1 mV (slow_cold) and the running channels' differential outputs by at most
-0.61 mV. The crosstalk figure is a nominal run: the channels are symmetric, so a
+by at most 18.2 mV (slow_cold) and the running channels' differential outputs by at most
+0.62 mV. The array's wake from full power-down is 10 us longer than on the five extracted
+leaves (109.6 us), because the drawn channel adds the wiring between its leaves. The crosstalk figure is a nominal run: the channels are symmetric, so a
 differential tone on channel 0 reaches the shared rails only at its even harmonics, and what
 remains at 1 kHz is the simulator's rounding. Over 8 mismatch samples at tt and slow_hot
 (`make array-samples`, `doc/results/array_samples.txt`) every sample ran and met both own
 rows: crosstalk at most -154.5 dB and the running channels' deviation at most 0.65 mV (both
-slow_hot). A planted fault, a clamp of the shared vrc left
-in the channel's power block, takes the common-mode margin to 42.0 deg at fast_hot (47.4 deg at tt) and is
-caught by that row.
+slow_hot). That run was made on the five extracted leaves and is not repeated until the array
+is drawn. A planted fault, a clamp of the shared vrc left in the channel's power block, drawn
+in pb_power and wired in the channel's script, takes the common-mode margin of the drawn
+channel to 41.4 deg at fast_hot (46.9 deg at tt), and the own row at fast_hot catches it in one
+run.
 
 ## Running it
 
@@ -349,29 +353,39 @@ time:
     make typical
 
 The tests are the known-answer tests of the measurement package, the model fit, the rule
-scripts and the GDS comparison, the rule scripts on every drawn leaf, then `signoff run` on
-every configuration in `signoff/`:
+scripts and the GDS comparison, the rule scripts on every drawn cell, then `signoff run` on
+every configuration in `signoff/`, side by side because none reads another's results, and
+last the count of well junctions in the decks that the buffer's and the array's runs
+simulated:
 
     make check
 
-The last `.ci/run`, on a clean clone of 17f86a1 with PATH reduced to the system's own
-directories and an empty HOME, passed in 86.0 min (`doc/results/ci_run.txt`): 2.8 min to make
-the virtual environment, build, run the rule scripts and the tests and sign off the five
-leaves, 49.1 min for `signoff/pocketbuffer.toml` (rows 37.0 min, faults 12.1 min) and 34.1 min
-for `signoff/pocketbuffer_x4.toml` (rows 25.9 min, fault 8.1 min). That run shared the eight
-cores with the recorded runs of `make mismatch`, at equal priority for the buffer's first
-30 min and at the lowest priority after, so it is longer than CI alone would be and does not
-show the 60 min aim met. Run alone on eight cores on the same circuit, the buffer's rows took
-18.2 min (1094 s) and the array's rows and fault 21.9 min (958 s and 358 s), which with the
-buffer's faults and the rest comes to about 55 min; a whole `.ci/run` alone was not timed.
+The last `.ci/run`, run alone on eight cores on a clean clone of 9957e65 with PATH reduced to
+the system's own directories and an empty HOME, passed in 20.5 min and 143.2 CPU-minutes of
+user time (`doc/results/ci_run.txt`). Each configuration prints its own times:
+
+| Configuration | Wall | CPU (user) |
+|---|---|---|
+| `signoff/pocketbuffer.toml` | 17.9 min | 69.2 min |
+| `signoff/pocketbuffer_x4.toml` | 19.9 min | 70.4 min |
+| the eight cells' own configurations together | 0.8 min | 2.9 min |
+| virtual environment, build, rule scripts and tests | about 0.5 min | about 0.7 min |
+
+The aim of 100 CPU-minutes for the whole run is not met. Most of the time sits in the 90
+mismatch wakes of the offset and cmrr rows, in x4_neighbour, and in the wake-type benches of
+the array and duty, whose steps cluster around the supply ramp and the enable edges on the
+drawn channel's extraction. `doc/notes/ci-time.md` records what was tried. A machine with two
+cores would take about 75 min, inside CI's 120 min.
 
 The last line of `signoff run` is its verdict, and only SIGNOFF PASS means signed off.
 SIGNOFF OPEN means that every check that failed stands in `signoff/pending`, with its reason.
 The sign-off also runs the four planted faults and requires each to be caught: a replica bulk
-on the wrong input (cmrr), a layout with the bottom wells untapped (LVS), the reference diode
-at the sinks' finger count in its schematic and its layout script alike (the model's own
-bandwidth), and in the array a clamp of the shared
-vrc left in the channel's power block (the common-mode phase margin).
+on the wrong input (the nominal CMRR row at tt, 12.8 dB against 30), a layout with the bottom
+wells untapped (LVS of pb_input), the reference diode at the sinks' finger count in its
+schematic and its layout script alike (the model's own bandwidth), and in the array a clamp of
+the shared vrc left in the channel's power block (the common-mode phase margin at fast_hot).
+The faults that patch a leaf of the channel redraw the channel too, because its GDS depends on
+its leaves'.
 
 Both configurations simulate with backward Euler (`maxord=1`) and a truncation tolerance of 1
 (`trtol=1`), and the well junctions start their operating point off. On the rails that float
@@ -389,8 +403,10 @@ and common-mode supply rejection at 50 Hz and 1 kHz over 30 mismatch samples at 
 `make model-follow` (the model against the transistors' follow record at 0.36 and 0.44 V) and
 `make model-records` (gain against input common mode, distortion against amplitude and the
 harmonics of a long full-scale run, from the model).
-`make layout` draws every leaf that has a script in `layout/` into `build/`, `make rules` runs the
-LU.b and wide-spacing scripts on each of them, and `make layout-png` renders their pictures.
+`make layout` draws every leaf that has a script in `layout/` and then the channel into
+`build/`, `make rules` runs the LU.b and wide-spacing scripts on each of them, `make abut`
+draws two channels side by side (`tools/abut_channels.tcl`) and runs the kit's DRC deck on them
+(`tools/kit_drc.py`), and `make layout-png` renders the pictures.
 
 `make datasheet-plots` draws the datasheet's plots into `doc/plots/` from runs that are
 already made: the closed-loop response, both loop gains, wake and power-up from the sign-off
