@@ -127,6 +127,14 @@ def test_one_pole_bandwidth_marked(cases, tmp_path, monkeypatch, capsys):
     assert plots.netlist_label(tmp_path, "closed_loop", ["tt"]) == "pb_input extracted"
 
 
+def test_drawn_channel_named_before_its_leaves(tmp_path):
+    folder = tmp_path / "closed_loop" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "cells.spice").write_text("* The cells of bench closed_loop\n* pb_bias, extracted by Magic\n"
+                                        + "x\n" * 50 + "* pb_channel, extracted by Magic\n")
+    assert plots.netlist_label(tmp_path, "closed_loop", ["tt"]) == "drawn channel extracted"
+
+
 @pytest.mark.parametrize("bench, row", [("loop_dm", "phase_margin_dm"), ("loop_cm", "phase_margin_cm")])
 def test_two_pole_margin_marked(cases, tmp_path, monkeypatch, capsys, bench, row):
     f_unity, margin = loop_answer()

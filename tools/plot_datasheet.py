@@ -124,13 +124,19 @@ def vectors(plot, path, *names):
 
 
 def netlist_label(run, bench, corners):
-    """How pb_input was simulated, read from the cells each run was given."""
+    """How the channel was simulated, read from the cells each run was given: the drawn channel
+    hides its leaves, so its heading is looked for first."""
     labels = set()
     for corner in corners:
         cells = Path(run) / bench / corner / "cells.spice"
         if not cells.is_file():
             raise InputError(f"{shown(cells)}: no such cells file, so the simulated netlist is unknown")
-        head = [line for line in cells.read_text().splitlines()[:40] if line.startswith("* pb_input")]
+        headings = [line for line in cells.read_text().splitlines() if line.startswith("* pb_")]
+        channel = [line for line in headings if line.startswith("* pb_channel,")]
+        if channel:
+            labels.add("drawn channel extracted" if "extracted" in channel[0] else "channel schematic")
+            continue
+        head = [line for line in headings if line.startswith("* pb_input")]
         labels.add("pb_input extracted" if any("extracted" in line for line in head) else "pb_input schematic")
     if len(labels) != 1:
         raise InputError(f"{shown(run)}/{bench}: corners were run on different netlists ({', '.join(sorted(labels))})")
