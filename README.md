@@ -174,76 +174,80 @@ vssf and vss run from edge to edge, so the array can abut four units in a row.
 The limits are those of the specification. Each figure is the worst over the four corners, or
 over the corners that its row names where it names fewer, with the corner where it falls.
 The schematic column is `make schematic-figures` (`signoff sim signoff/pocketbuffer.toml BENCH
---schematic --at schematic_wires=1`, every leaf from its schematic with the drawn leaves' wire
-estimates in the levels), recorded in `doc/results/schematic.txt`. The extracted column is
-`signoff run signoff/pocketbuffer.toml`, with pb_input, pb_cmfb, both pb_output, pb_bias and
-pb_reference from their capacitance extraction and the drawn wells' junctions; pb_biasctl and
-pb_power are schematics in both columns, which is why the sign-off reports each row as met on
-the schematic. The model column is the Verilog-A model, with its parameters measured on the
-blocks at the same corner: the bandwidth comes from the `model` bench of the sign-off run, and
-the gain error and THD at 0.40 V from `make model-records`. [The datasheet](doc/datasheet.md)
-gives the same table with the curves.
+--schematic --at schematic_wires=1`, every leaf from its schematic with the wire estimates in
+the levels), recorded in `doc/results/schematic.txt`. The extracted column is the sign-off
+run of the last `.ci/run` (`signoff run signoff/pocketbuffer.toml`, `doc/results/ci_run.txt`),
+with the drawn channel and the drawn bias from their capacitance extraction and the drawn
+wells' junctions. The model column is the Verilog-A model, with its parameters measured on the
+blocks at the same corner: the bandwidth comes from the `model` bench of that sign-off run, and
+the gain error and THD at 0.40 V from `make model-records`, which was last run on the five
+extracted leaves before the channel was drawn. [The datasheet](doc/datasheet.md) gives the
+same table with the curves.
 
 | Row | Limit | Schematic | Extracted | Model |
 |---|---|---|---|---|
 | closed-loop bandwidth | at least 10 kHz | 19.4 kHz, slow_cold | 19.6 kHz, slow_cold | 20.3 kHz, slow_hot |
 | phase margin, differential loop | at least 50 deg | 78.8 deg, fast_hot | 78.1 deg, fast_hot | not run |
-| phase margin, common-mode loop | at least 50 deg | 61.6 deg, fast_hot | 58.3 deg, fast_hot | not run |
-| DC CMRR, worst of 30 samples | at least 30 dB | 38.1 dB, tt | 36.0 dB, tt | not run |
-| wake time to 1 mV | at most 300 us | 96.9 us, slow_cold | 102.7 us, slow_cold | not run |
-| wake time in duty cycling, every edge | at most 300 us | 96.8 us, slow_cold | 106.2 us, slow_cold | not run |
+| phase margin, common-mode loop | at least 50 deg | 61.6 deg, fast_hot | 57.6 deg, fast_hot | not run |
+| DC CMRR, worst of 30 samples | at least 30 dB | 38.1 dB, tt | 36.5 dB, tt | not run |
+| wake time to 1 mV | at most 300 us | 94.2 us, slow_cold | 102.3 us, slow_cold | not run |
+| wake time in duty cycling, every edge | at most 300 us | 96.0 us, slow_cold | 105.1 us, slow_cold | not run |
 | input current at 0.35 V | at most 1 nA | 0.600 nA, fast_hot | 0.600 nA, fast_hot | not run |
-| power-down current | at most 20 nA | 9.23 nA, fast_hot | 9.20 nA, fast_hot | not run |
+| power-down current | at most 20 nA | 9.23 nA, fast_hot | 9.19 nA, fast_hot | not run |
 | quiescent power | at most 1.2 uW | 0.732 uW, tt | 0.732 uW, tt | not run |
 | gain error, 1 kHz full scale | at most 1 % | 0.58 %, fast_hot | 0.58 %, fast_hot | 0.60 %, fast_hot |
 | THD, 1 kHz full scale | at most -50 dB | -57.1 dB, tt | -57.1 dB, tt | -57.2 dB, tt |
-| power-up time to 1 mV | at most 300 us | 99.9 us, slow_cold | 106.4 us, slow_cold | not run |
-| model against transistors, bandwidth | at most 15 % | 4.18 %, slow_cold | 3.85 %, slow_cold | |
-| output common mode against vcm, 30 samples (own row) | at most 20 mV | 8.23 mV, fast_hot | 8.45 mV, fast_hot | not run |
+| power-up time to 1 mV | at most 300 us | 99.9 us, slow_cold | 106.1 us, slow_cold | not run |
+| model against transistors, bandwidth | at most 15 % | 4.19 %, slow_cold | 3.65 %, slow_cold | |
+| output common mode against vcm, 30 samples (own row) | at most 20 mV | 8.23 mV, fast_hot | 6.50 mV, fast_hot | not run |
+| nominal DC CMRR (own row) | at least 30 dB | 133.8 dB, tt | 101.5 dB, tt | not run |
 | input noise at 1 kHz (stretch) | at most 2 uV/rtHz | 1.24 uV/rtHz, tt | 1.24 uV/rtHz, tt | not run |
-| offset sigma, 30 samples (stretch) | at most 10 mV | 3.26 mV, tt | 3.01 mV, tt | not run |
+| offset sigma, 30 samples (stretch) | at most 10 mV | 3.26 mV, tt | 3.40 mV, tt | not run |
 
 The agreement row compares the model with the transistor buffer in one closed-loop deck at
-each corner, so its schematic and extracted figures differ only in the input stage under the
-transistors. Three rows are the project's own. The model's own bandwidth must be at least
-10 kHz at every corner, like the transistors' (20.2 kHz at slow_hot with the schematic leaves
-under the block runs, 20.3 kHz at slow_hot with the extracted ones). The output common mode row
-holds the buffer's output common mode, with the inputs and vcm at 0.40 V, to within 20 mV of
-vcm over 30 mismatch samples at fast_hot, the common-mode allowance of the functional checks
-(bench `offset`, figure `ocm_dev_mv`). The duty-cycle row runs four
-cycles of 100 us off and 400 us on in the bench `duty`, with the input's sign swapped while
-the buffer is off, and takes the longest settling to 1 mV after any enable edge.
+each corner. Four rows are the project's own. The model's own bandwidth must be at least
+10 kHz at every corner, like the transistors' (20.2 kHz at slow_hot in the schematic column,
+20.3 kHz in the extracted one). The output common mode row holds the buffer's output common
+mode, with the inputs and vcm at 0.40 V, to within 20 mV of vcm over 30 mismatch samples at
+fast_hot, the common-mode allowance of the functional checks (bench `offset`, figure
+`ocm_dev_mv`). The duty-cycle row runs four cycles of 100 us off and 400 us on in the bench
+`duty`, with the input's sign swapped while the buffer is off, and takes the longest settling
+to 1 mV after any enable edge. The nominal CMRR row is the cmrr bench at tt without mismatch,
+one run that the replica-bulk fault is aimed at. On the drawn channel the wake and power-up
+take 6 to 10 us longer than on the five extracted leaves and the common-mode margin is 0.7 deg
+lower, because the channel's extraction adds the wiring between its leaves.
 
-Mismatch beyond the sign-off's 30 samples, `make mismatch` (300 samples at tt on the five
-extracted leaves, `doc/results/mismatch.txt`): every sample ran. CMRR worst 34.4 dB (sample
-150), mean 48.5 dB, sigma 8.1 dB, 300 of 300 samples at least 30 dB; offset sigma 3.13 mV over
-300 samples, worst 10.7 mV (sample 263); output common mode within 8.98 mV of vcm in every
-sample. The functional checks of the benches' posts allow five of these offset sigmas on top
-of the gain error.
+Mismatch beyond the sign-off's 30 samples, `make mismatch` (300 samples at tt, last run on the
+five extracted leaves, `doc/results/mismatch.txt`; it is to be repeated on the drawn array):
+every sample ran. CMRR worst 34.4 dB (sample 150), mean 48.5 dB, sigma 8.1 dB, 300 of 300
+samples at least 30 dB; offset sigma 3.13 mV over 300 samples, worst 10.7 mV (sample 263);
+output common mode within 8.98 mV of vcm in every sample. The functional checks of the benches'
+posts allow five of these offset sigmas on top of the gain error.
 
-Wake after 10 ms of power-down, `make wake-long` (`doc/results/wake_long.txt`): at most
-108.5 us (slow_cold), against 102.7 us after the sign-off's shorter power-down.
+Wake after 10 ms of power-down on the drawn channel, `make wake-long`
+(`doc/results/wake_long.txt`): at most 107.5 us (slow_cold), against 102.3 us after the
+sign-off's shorter power-down.
 
-Supply rejection, `make supply-rejection` (bench `supply_rejection`, 30 mismatch samples at
-each corner on the five extracted leaves, `doc/results/supply_rejection.txt`): from vdd, with
-the host's bias mirror on the same rail, to the differential output at least 29.9 dB at 50 Hz
-and 1 kHz (slow_cold, sample 26; 45.4 to 46.6 dB at the other corners), and to the output
-common mode at least 22.0 dB (slow_cold). The specification holds no row on it; the
-datasheet gives each corner.
+Supply rejection on the drawn channel, `make supply-rejection` (bench `supply_rejection`, 30
+mismatch samples at each corner, `doc/results/supply_rejection.txt`): from vdd, with the
+host's bias mirror on the same rail, to the differential output at least 40.7 dB at 50 Hz and
+1 kHz (slow_cold, sample 28; 45.4 to 46.8 dB at the other corners), and to the output common
+mode at least 24.5 dB (slow_cold). The specification holds no row on it; the datasheet gives
+each corner.
 
-Crossings of the ranges, `make crossings` (`doc/results/crossings.txt`): input_current,
-loop_dm, loop_cm, closed_loop, quiescent, powerdown and wake at slow_cold and 0.63 V, fast_hot
-and 0.57 V, fast_hot at 0 C, slow_hot and 0.63 V, and with the passives at the opposite corner
-of the MOS (ss with bcs caps and wiring at 0.57 V and 70 C, ff with wcs at 0.63 V and 70 C,
-from `crossings/crossings.toml`). All 42 runs ran and met their rows; the worst figures are
-21.3 kHz bandwidth (slow_hot, 0.63 V), 78.4 deg and 59.9 deg of phase margin (fast_hot,
-0.57 V), 0.813 uW of quiescent power and 9.20 nA in power-down (both ff with wcs), and
-98.7 us of wake (slow_cold, 0.63 V), all on the five extracted leaves.
+Crossings of the ranges on the drawn channel, `make crossings` (`doc/results/crossings.txt`):
+input_current, loop_dm, loop_cm, closed_loop, quiescent, powerdown and wake at slow_cold and
+0.63 V, fast_hot and 0.57 V, fast_hot at 0 C, slow_hot and 0.63 V, and with the passives at the
+opposite corner of the MOS (ss with bcs caps and wiring at 0.57 V and 70 C, ff with wcs at
+0.63 V and 70 C, from `crossings/crossings.toml`). All 42 runs ran and met their rows; the
+worst figures are 21.3 kHz bandwidth (slow_hot, 0.63 V), 78.4 deg and 59.3 deg of phase margin
+(fast_hot, 0.57 V), 0.813 uW of quiescent power and 9.19 nA in power-down (both ff with wcs),
+and 99.0 us of wake (slow_cold, 0.63 V).
 
-The common-mode-to-differential gain at tt is at most 1.58 % on the five extracted leaves
-(delta_pct of the cmrr bench in the sign-off run, worst of 30 samples). During wake and
-power-up the largest forward bias of a bulk-driven well is 0.31 V (309 mV, wake at fast_hot,
-same run), set by the outputs dipping below their final common mode.
+The common-mode-to-differential gain at tt is at most 1.49 % on the drawn channel (delta_pct
+of the cmrr bench in the sign-off run, worst of 30 samples). During wake and power-up the
+largest forward bias of a bulk-driven well is 0.31 V (309 mV, wake at fast_hot, same run), set
+by the outputs dipping below their final common mode.
 
 ## Pins
 
@@ -423,9 +427,9 @@ display, so it runs under `xvfb-run` (Debian package xvfb) and also needs Pillow
 bulk-driven cell and of the CMFB sense pair, and `spice/pocketbuffer_model.sp` wraps it with
 the pins of `pocketbuffer`. `make model` compiles it with OpenVAF into
 `build/pocketbuffer.osdi`. The bench `model` measures its parameters on the blocks at each
-corner and compares it with the transistors on closed-loop bandwidth. Checked once against
-the transistors' follow record at input common modes of 0.36 and 0.44 V at every corner
-(`make model-follow`, `doc/results/model_follow.txt`), its gain error is within 0.28 points
+corner and compares it with the transistors on closed-loop bandwidth. Checked against the
+transistors' follow record on the drawn channel at input common modes of 0.36 and 0.44 V at
+every corner (`make model-follow`, `doc/results/model_follow.txt`), its gain error is within 0.28 points
 and its THD within 0.91 dB. `doc/model.md` describes the equations, the fit and the records.
 
 ## Using the buffer in a schematic
@@ -440,14 +444,14 @@ runs it with ngspice from the project's root.
 | Path | Contents |
 |---|---|
 | `schematics/` | the leaf cells drawn in xschem (the sources of `build/*.spice`), the buffer's symbol and an example testbench |
-| `layout/` | the shared layout primitives and the Magic scripts that draw the leaves (pb_input and pb_cmfb also write their well junctions) |
-| `spice/` | the levels above the leaves (pb_channel, pb_fdda and pocketbuffer, pb_array4 and pocketbuffer_x4), the well junction element and the model's wrapper |
+| `layout/` | the shared layout primitives, the Magic scripts that draw the leaves (pb_input and pb_cmfb also write their well junctions) and the channel's script |
+| `spice/` | the levels above the leaves (pb_channel's connectivity, pb_fdda and pocketbuffer, pb_array4 and pocketbuffer_x4, the last two holding the wire estimates and the wells), the well junction element and the model's wrapper |
 | `benches/` | ngspice testbenches, one a row, and the bench fixtures |
 | `model/` | the Verilog-A model of the FD-DDA |
 | `pbmeas/` | measurements that need more than `.meas`, run as each bench's post script |
 | `pbmodel/` | the model's fitting bench, its follow check and records |
-| `tools/` | the rule scripts, a layer-by-layer GDS comparison, the layout and schematic pictures, the datasheet plots, the mismatch summary and a Newton-iteration probe for ngspice |
-| `tests/` | known-answer tests, their cases and the planted faults |
+| `tools/` | the rule scripts, a layer-by-layer GDS comparison, the abutment of two channels and the kit's DRC deck on it, the layout and schematic pictures, the datasheet plots, the mismatch summary and a Newton-iteration probe for ngspice |
+| `tests/` | known-answer tests, their cases, the well junction count on the sign-off's decks (`tests/decks`) and the planted faults |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
 | `crossings/` | the configuration of the two passive-against-MOS corners that only `make crossings` uses |
 | `doc/` | the datasheet, the model's description, design review, notes on each design failure, recorded results, and the plots and pictures |

@@ -61,14 +61,14 @@ Each figure is the worst over the corners that its row names, with the corner wh
 The columns come from three runs:
 
 - Schematic: `make schematic-figures`, every row's bench with every leaf from its schematic
-  and the drawn leaves' wire estimates in the levels (`doc/results/schematic.txt`).
-- Extracted: `signoff run signoff/pocketbuffer.toml`, with pb_input, pb_cmfb, both pb_output,
-  pb_bias and pb_reference from their capacitance extraction and the drawn wells' junctions.
-  pb_biasctl and pb_power are schematics with their wire estimates in both columns, which is
-  why the sign-off reports each row as met on the schematic.
+  and the wire estimates in the levels (`doc/results/schematic.txt`).
+- Extracted: the sign-off run of the last `.ci/run` (`signoff run signoff/pocketbuffer.toml`),
+  with the drawn channel, pb_biasctl, pb_bias and pb_reference from their capacitance
+  extraction and the drawn wells' junctions.
 - Model: the Verilog-A model with its parameters from the same corner's block runs, in the
   `model` bench of the sign-off run (bandwidth) and in `make model-records` (gain error and
-  THD at 0.40 V and 100 mV amplitude, `doc/results/model/distortion_CORNER.csv`). The model
+  THD at 0.40 V and 100 mV amplitude, `doc/results/model/distortion_CORNER.csv`, last run on
+  the five extracted leaves before the channel was drawn). The model
   has no mismatch, no noise and no power-down leakage, so those rows are not run on it.
 
 ### Normal operation
@@ -77,13 +77,13 @@ The columns come from three runs:
 |---|---|---|---|---|
 | closed-loop bandwidth, 10 pF | at least 10 kHz | 19.4 kHz, slow_cold | 19.6 kHz, slow_cold | 20.3 kHz, slow_hot |
 | phase margin, differential loop | at least 50 deg | 78.8 deg, fast_hot | 78.1 deg, fast_hot | not run |
-| phase margin, common-mode loop | at least 50 deg | 61.6 deg, fast_hot | 58.3 deg, fast_hot | not run |
+| phase margin, common-mode loop | at least 50 deg | 61.6 deg, fast_hot | 57.6 deg, fast_hot | not run |
 | gain error, 1 kHz, 100 mV differential | at most 1 % | 0.58 %, fast_hot | 0.58 %, fast_hot | 0.60 %, fast_hot |
 | THD, 1 kHz, 100 mV differential | at most -50 dB | -57.1 dB, tt | -57.1 dB, tt | -57.2 dB, tt |
 | input current at 0.35 V | at most 1 nA | 0.600 nA, fast_hot | 0.600 nA, fast_hot | not run |
 | quiescent power, bias included | at most 1.2 uW | 0.732 uW, tt | 0.732 uW, tt | not run |
-| model bandwidth against transistors | at most 15 % | 4.18 %, slow_cold | 3.85 %, slow_cold | |
-| output common mode against vcm, inputs at vcm, 30 samples | at most 20 mV | 8.23 mV, fast_hot | 8.45 mV, fast_hot | not run |
+| model bandwidth against transistors | at most 15 % | 4.19 %, slow_cold | 3.65 %, slow_cold | |
+| output common mode against vcm, inputs at vcm, 30 samples | at most 20 mV | 8.23 mV, fast_hot | 6.50 mV, fast_hot | not run |
 
 The model's bandwidth row compares the model with the transistor buffer in one closed-loop
 deck at each corner; its schematic figure is the same bench run with `--schematic --at
@@ -96,27 +96,29 @@ the common-mode allowance of the functional checks.
 
 | Row | Limit | Schematic | Extracted |
 |---|---|---|---|
-| power-down current, vdd, ibias and vcm, 0.63 V | at most 20 nA | 9.23 nA, fast_hot | 9.20 nA, fast_hot |
-| wake time to 1 mV after enable | at most 300 us | 96.9 us, slow_cold | 102.7 us, slow_cold |
-| wake time in duty cycling, every edge | at most 300 us | 96.8 us, slow_cold | 106.2 us, slow_cold |
-| power-up time to 1 mV, 10 us supply ramp | at most 300 us | 99.9 us, slow_cold | 106.4 us, slow_cold |
+| power-down current, vdd, ibias and vcm, 0.63 V | at most 20 nA | 9.23 nA, fast_hot | 9.19 nA, fast_hot |
+| wake time to 1 mV after enable | at most 300 us | 94.2 us, slow_cold | 102.3 us, slow_cold |
+| wake time in duty cycling, every edge | at most 300 us | 96.0 us, slow_cold | 105.1 us, slow_cold |
+| power-up time to 1 mV, 10 us supply ramp | at most 300 us | 99.9 us, slow_cold | 106.1 us, slow_cold |
 
 en closes the bias switch and the foot switches at once. The bias-valid detector then waits
 until vbn is within about 80 mV of its final level before it turns on the headers of the input
 cells and of the output sources and releases the clamps, so the outputs only move up from vcm.
 Most of the wake time is the 40 nA reference charging vbn. After 10 ms of power-down the
-wake takes at most 108.5 us (slow_cold, `make wake-long`, `doc/results/wake_long.txt`). The duty-cycling row runs four cycles of 100 us off and 400 us on,
+wake takes at most 107.5 us (slow_cold, `make wake-long` on the drawn channel,
+`doc/results/wake_long.txt`). The duty-cycling row runs four cycles of 100 us off and 400 us on,
 with the input's sign swapped while the buffer is off.
 
 ### Matching and noise
 
 | Row | Limit | Schematic | Extracted |
 |---|---|---|---|
-| DC CMRR, 0.35 to 0.45 V, worst of 30 samples | at least 30 dB | 38.1 dB, tt | 36.0 dB, tt |
-| input offset sigma, 30 samples (stretch) | at most 10 mV | 3.26 mV, tt | 3.01 mV, tt |
+| DC CMRR, 0.35 to 0.45 V, worst of 30 samples | at least 30 dB | 38.1 dB, tt | 36.5 dB, tt |
+| input offset sigma, 30 samples (stretch) | at most 10 mV | 3.26 mV, tt | 3.40 mV, tt |
 | input noise at 1 kHz, source resistors excluded (stretch) | at most 2 uV/rtHz | 1.24 uV/rtHz, tt | 1.24 uV/rtHz, tt |
 
-Over 300 samples at tt on the five extracted leaves (`make mismatch`), every sample ran: the
+Over 300 samples at tt on the five extracted leaves (`make mismatch`, not yet repeated on the
+drawn channel), every sample ran: the
 CMRR is at least 34.4 dB (mean 48.5 dB, every sample at least 30 dB), and the offset sigma is
 3.13 mV (worst sample 10.7 mV).
 
@@ -126,21 +128,21 @@ A ripple on vdd, with the host's bias mirror on the same rail, reaches the outpu
 (`make supply-rejection`, `doc/results/supply_rejection.txt`): the bench `supply_rejection`
 drives vdd and the host mirror's supply with 1 V of AC, holds both inputs at 0.40 V through
 1 MOhm and vcm at 0.40 V, loads each output with 10 pF, and takes the differential and the
-common-mode output over 30 mismatch samples at each corner, on the five extracted leaves. The
+common-mode output over 30 mismatch samples at each corner, on the drawn channel. The
 differential figure rests on mismatch alone, since the two halves are symmetric; the
 common-mode figure is set by the common-mode loop's gain.
 
 | Corner | Differential, 50 Hz, worst (mean) | Differential, 1 kHz, worst (mean) | Common mode, 50 Hz, worst to best | Common mode, 1 kHz, worst to best |
 |---|---|---|---|---|
-| tt | 46.6 dB (59.6 dB) | 46.6 dB (58.6 dB) | 28.9 to 32.5 dB | 28.9 to 32.5 dB |
-| slow_cold | 29.9 dB (55.9 dB) | 29.9 dB (54.9 dB) | 22.0 to 27.4 dB | 22.0 to 27.4 dB |
-| slow_hot | 46.3 dB (59.4 dB) | 46.3 dB (58.5 dB) | 26.1 to 28.6 dB | 26.1 to 28.6 dB |
-| fast_hot | 45.4 dB (57.5 dB) | 45.4 dB (57.1 dB) | 31.9 to 38.7 dB | 31.9 to 38.7 dB |
+| tt | 46.8 dB (58.6 dB) | 46.8 dB (57.4 dB) | 29.7 to 32.0 dB | 29.7 to 32.0 dB |
+| slow_cold | 40.7 dB (58.0 dB) | 40.7 dB (57.5 dB) | 24.5 to 27.3 dB | 24.5 to 27.3 dB |
+| slow_hot | 46.4 dB (57.8 dB) | 46.4 dB (57.5 dB) | 26.7 to 28.4 dB | 26.7 to 28.4 dB |
+| fast_hot | 45.4 dB (55.9 dB) | 45.4 dB (55.7 dB) | 32.6 to 37.2 dB | 32.6 to 37.2 dB |
 
 The specification holds no row on supply rejection. A user on a shared 0.6 V rail should
-expect at least about 30 dB differential and 22 dB common mode: 1 mV of ripple on vdd moves
-the differential output by up to 32 uV (slow_cold, the worst sample) and the output common
-mode by up to 80 uV, which a differential ADC sees only through its own common-mode rejection.
+expect at least about 40 dB differential and 24 dB common mode: 1 mV of ripple on vdd moves
+the differential output by up to 9 uV (slow_cold, the worst sample) and the output common
+mode by up to 60 uV, which a differential ADC sees only through its own common-mode rejection.
 
 ## Four-channel variant
 
@@ -171,8 +173,8 @@ one pb_reference unit per channel) is built once.
 | Mode | en_bias | Channel enable | Channel | Figure |
 |---|---|---|---|---|
 | running | high | high | amplifies | 0.696 uW per channel, tt |
-| bias standby | high | low | off, clamped, bias valid | 70.3 nA per channel at fast_hot, wakes in 68.5 us (slow_cold) |
-| full power-down | low | any | off, bias off | 6.76 nA per channel at fast_hot, wakes in 109.6 us (slow_cold) |
+| bias standby | high | low | off, clamped, bias valid | 70.3 nA per channel at fast_hot, wakes in 71.1 us (slow_cold) |
+| full power-down | low | any | off, bias off | 6.74 nA per channel at fast_hot, wakes in 119.7 us (slow_cold) |
 
 A channel in bias standby has its header, its output-source header and its foot switch open,
 and its nodes clamped to its own rails, so it draws nothing from the shared bias rails. The
@@ -181,36 +183,38 @@ en_bias is low stays off, because its internal enable is the AND of its enable a
 and its early enable, which closes its foot switch, the AND of its enable and en_bias. The
 power-down figure is taken with every channel enable high, the state that draws most.
 
-The figures are from `signoff run signoff/pocketbuffer_x4.toml`, with pb_input, pb_cmfb,
-pb_output, pb_bias and pb_reference from their capacitance extraction, and pb_biasctl and
-pb_power from their schematics. Channel 0 is measured with its neighbours in the state
+The figures are from the sign-off run of the last `.ci/run` (`signoff run
+signoff/pocketbuffer_x4.toml`), with four drawn channels and the drawn bias from their
+capacitance extraction. Channel 0 is measured with its neighbours in the state
 that loads it most, and vcm is driven through 100 kOhm.
 
 | Row | Limit | Figure |
 |---|---|---|
 | closed-loop bandwidth, the others enabled | at least 10 kHz | 20.0 kHz, slow_cold |
 | phase margin, differential loop, the others in standby | at least 50 deg | 78.0 deg, fast_hot |
-| phase margin, common-mode loop, the others in standby | at least 50 deg | 58.2 deg, fast_hot |
-| wake from full power-down, four channels together | at most 300 us | 109.6 us, slow_cold |
-| power-down current per channel, 0.63 V, every channel enable high | at most 20 nA | 6.76 nA, fast_hot |
+| phase margin, common-mode loop, the others in standby | at least 50 deg | 57.5 deg, fast_hot |
+| wake from full power-down, four channels together | at most 300 us | 119.7 us, slow_cold |
+| power-down current per channel, 0.63 V, every channel enable high | at most 20 nA | 6.74 nA, fast_hot |
 | quiescent power per channel, bias included | at most 1.2 uW | 0.696 uW, tt |
-| wake from bias standby | at most 300 us | 68.5 us, slow_cold |
-| crosstalk at 1 kHz from a full-scale tone on channel 0 | at most -60 dB | below -169 dB, tt and slow_hot |
-| running channels' deviation while channel 0 switches twice | at most 1 mV | 0.61 mV, slow_cold |
+| wake from bias standby | at most 300 us | 71.1 us, slow_cold |
+| crosstalk at 1 kHz from a full-scale tone on channel 0 | at most -60 dB | below -170 dB, tt and slow_hot |
+| running channels' deviation while channel 0 switches twice | at most 1 mV | 0.62 mV, slow_cold |
 
-The last three rows are the project's own. The crosstalk row is a nominal run, in which the
+The last three rows are the project's own, and so is a fourth that holds the common-mode
+margin at fast_hot alone, the row that the vrc clamp fault is aimed at. The crosstalk row is a nominal run, in which the
 symmetric channels couple only at even harmonics of the tone, so its figure is the
 simulator's rounding and not a measure of mismatch. Over 8 mismatch samples at tt and
-slow_hot (`make array-samples`) every sample met both rows: crosstalk at most -154.5 dB and
-the deviation at most 0.65 mV (slow_hot). While channel 0 wakes and returns to
-standby, vcm through 100 kOhm moves by at most 19.1 mV (slow_cold), and the running channels'
-differential outputs stay within 0.61 mV.
+slow_hot (`make array-samples`, last run on the five extracted leaves) every sample met both
+rows: crosstalk at most -154.5 dB and the deviation at most 0.65 mV (slow_hot). While channel
+0 wakes and returns to standby, vcm through 100 kOhm moves by at most 18.2 mV (slow_cold), and
+the running channels' differential outputs stay within 0.62 mV.
 
 ## Curves
 
 ![Closed-loop response](plots/closed_loop.png)
 
-The closed-loop response at each corner, from the sign-off run, the five drawn leaves extracted.
+The closed-loop response at each corner, from the sign-off run of the last `.ci/run`, on the
+drawn channel.
 
 ![Differential loop gain](plots/loop_dm.png)
 ![Common-mode loop gain](plots/loop_cm.png)

@@ -38,7 +38,7 @@ the on-conductance of the power-down clamps, is the only parameter that is not m
 ## Fitting bench
 
 The command bench `model` (`python3 -m pbmodel`) runs through the corner's sign-off header and
-netlist, with the five drawn leaves from their capacitance extraction, and simulates the
+netlist, with each drawn leaf from its own capacitance extraction, and simulates the
 blocks alone:
 
 1. pb_bias with one pb_reference unit on the bench's host reference gives vbn, vbp, vbpc and
@@ -63,15 +63,19 @@ reference diode moves vbn and every current.
 
 ## Results
 
-The `model` bench of `signoff run signoff/pocketbuffer.toml`, with the five drawn leaves
-extracted:
+The `model` bench of the sign-off run of the last `.ci/run`, with the drawn channel under the
+transistor buffer and each drawn leaf extracted under the block runs:
 
 | Corner | Transistors | Model | Error |
 |---|---|---|---|
-| tt | 24.33 kHz | 24.74 kHz | 1.68 % |
-| slow_cold | 19.59 kHz | 20.34 kHz | 3.85 % |
-| slow_hot | 19.94 kHz | 20.33 kHz | 1.99 % |
-| fast_hot | 27.20 kHz | 27.97 kHz | 2.83 % |
+| tt | 24.31 kHz | 24.66 kHz | 1.46 % |
+| slow_cold | 19.57 kHz | 20.28 kHz | 3.65 % |
+| slow_hot | 19.92 kHz | 20.28 kHz | 1.82 % |
+| fast_hot | 27.18 kHz | 27.89 kHz | 2.59 % |
+
+The block runs place each leaf alone, so the wiring between the leaves, which the drawn
+channel holds, is not in the model's node capacitances. The bandwidth error stays within
+3.7 % all the same.
 
 Fitted at tt:
 
@@ -85,7 +89,7 @@ Fitted at tt:
 | Cc, Rc | 3.33 pF, 623 kOhm (2.60 over gm2) |
 | capacitance at x, at each input | 355 fF, 1228 fF |
 
-`make model-follow` runs the transistors' follow record and the model at input common
+`make model-follow` runs the transistors' follow record on the drawn channel and the model at input common
 modes of 0.36 and 0.44 V at each corner, into `doc/results/model_follow.txt`. Over the four
 corners and both common modes the model's gain error is within 0.28 points of the
 transistors' (2.11 to 3.81 %) and its THD within 0.91 dB (-55.8 to -59.2 dB). At tt the
