@@ -42,8 +42,6 @@ def show(name, value):
 
 
 def closed_loop(args):
-    if args.operating_point:
-        check_operating_point(raw.last(run_dir() / "op.raw"))
     plot = raw.last(run_dir() / "closed_loop.raw", "ac")
     freq = plot["frequency"].real
     response = plot["outp"] - plot["outn"]
@@ -83,8 +81,6 @@ def check_operating_point(plot):
 
 
 def loop(args):
-    if args.operating_point:
-        check_operating_point(raw.last(run_dir() / "op.raw"))
     plot = raw.last(run_dir() / f"{args.bench}.raw", "ac")
     f_unity, margin = measure.phase_margin(*loop_gain(plot, args.bench))
     show("ugf_khz", f_unity / 1e3)
@@ -334,6 +330,8 @@ def main(argv=None):
     if "SIGNOFF_TOFF" in os.environ:
         args.start = float(os.environ["SIGNOFF_TOFF"])
     try:
+        if args.operating_point:
+            check_operating_point(raw.last(run_dir() / "op.raw"))
         BENCHES[args.bench](args)
     except (raw.RawError, measure.MeasureError) as error:
         print(f"pbmeas {args.bench}: {error}", file=sys.stderr)

@@ -1,7 +1,5 @@
 # Two channels abutted
 
-source [file join [file dirname [info script]] .. layout primitives.tcl]
-
 if {![file exists build/pb_channel.gds]} {
     puts stderr "abut_channels: build/pb_channel.gds is missing; draw the channel first"
     exit 1
