@@ -364,26 +364,26 @@ simulated:
 
     make check
 
-The last `.ci/run`, run alone on eight cores on a clean clone of 57fbc65 with PATH reduced to
-the system's own directories and an empty HOME, passed in 22.6 min and 162.7 CPU-minutes of
+The last `.ci/run`, run alone on eight cores on a clean clone of 5278b76 with PATH reduced to
+the system's own directories and an empty HOME, passed in 25.7 min and 182.7 CPU-minutes of
 user time (`doc/results/ci_run.txt`). Each configuration prints its own times:
 
 | Configuration | Wall | CPU (user) |
 |---|---|---|
-| `signoff/pocketbuffer.toml` | 19.9 min | 78.0 min |
-| `signoff/pocketbuffer_x4.toml` | 22.1 min | 81.2 min |
-| the eight cells' own configurations together | 0.9 min | 3.0 min |
-| virtual environment, build, rule scripts and tests | about 0.5 min | about 0.5 min |
+| `signoff/pocketbuffer.toml` | 22.6 min | 88.9 min |
+| `signoff/pocketbuffer_x4.toml` | 24.8 min | 89.3 min |
+| the eight cells' own configurations together | 1.1 min | 3.7 min |
+| virtual environment, build, rule scripts and tests | about 0.8 min | about 0.7 min |
 
-The run before it, on 9957e65 with the same circuit, benches and configurations, took 20.5 min
-and 143.2 CPU-minutes (69.2 for the buffer, 70.4 for the array), so the user time of a whole run
-varies by about 13 % between runs on this machine.
+The two runs before it, on 9957e65 and 57fbc65 with the same circuit, testbenches and
+configurations, took 20.5 and 22.6 min and 143.2 and 162.7 CPU-minutes, so the user time of
+a whole run varies by more than 20 % between runs on this machine.
 
 The aim of 100 CPU-minutes for the whole run is not met. Most of the time sits in the 90
 mismatch wakes of the offset and cmrr rows, in x4_neighbour, and in the wake-type benches of
 the array and duty, whose steps cluster around the supply ramp and the enable edges on the
 drawn channel's extraction. `doc/notes/ci-time.md` records what was tried. A machine with two
-cores would take about 80 min, inside CI's 120 min.
+cores would take 70 to 95 min, inside CI's 120 min.
 
 The last line of `signoff run` is its verdict, and only SIGNOFF PASS means signed off.
 SIGNOFF OPEN means that every check that failed stands in `signoff/pending`, with its reason.
