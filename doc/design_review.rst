@@ -455,3 +455,10 @@ faults and the way the sign-off simulates a drawn cell.
        (``doc/notes/ci-time.md``). The whole ``.ci/run`` takes 20.5 to 25.7 min on eight cores
        but 143 to 183 CPU-minutes, so the aim of 100 CPU-minutes is not met
      - the configurations' times in ``doc/results/ci_run.txt``, recorded in the README
+   * - 42
+     - Document figures read as worst cases that they are not
+     - THD given at tt alone, 1.4 dB below fast_hot; neighbour figures without the
+       neighbours' state
+     - low
+     - four-corner THD; configuration named
+     - the ``follow`` runs at every corner, ``x4_neighbour``

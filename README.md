@@ -196,7 +196,7 @@ same table with the curves.
 | power-down current | at most 20 nA | 9.23 nA, fast_hot | 9.19 nA, fast_hot | not run |
 | quiescent power | at most 1.2 uW | 0.732 uW, tt | 0.732 uW, tt | not run |
 | gain error, 1 kHz full scale | at most 1 % | 0.58 %, fast_hot | 0.58 %, fast_hot | 0.60 %, fast_hot |
-| THD, 1 kHz full scale | at most -50 dB | -57.1 dB, tt | -57.1 dB, tt | -57.2 dB, tt |
+| THD, 1 kHz full scale, four corners (limit at tt) | at most -50 dB | -55.7 dB, fast_hot | -55.7 dB, fast_hot | -55.7 dB, fast_hot |
 | power-up time to 1 mV | at most 300 us | 99.9 us, slow_cold | 106.1 us, slow_cold | not run |
 | model against transistors, bandwidth | at most 15 % | 4.19 %, slow_cold | 3.65 %, slow_cold | |
 | output common mode against vcm, 30 samples (own row) | at most 20 mV | 8.23 mV, fast_hot | 6.50 mV, fast_hot | not run |
@@ -322,11 +322,12 @@ the drawn bias from their extraction.
 | quiescent power per channel, bias included | at most 1.2 uW | 0.696 uW, tt |
 | wake from bias standby (own row) | at most 300 us | 71.1 us, slow_cold |
 | crosstalk at 1 kHz, full-scale tone on channel 0 (own row) | at most -60 dB | below -170 dB, tt and slow_hot |
-| running channels' deviation while a neighbour switches (own row) | at most 1 mV | 0.62 mV, slow_cold |
+| running channels' deviation while a neighbour switches, channels 1 and 2 at +100 and -100 mV, channel 3 in standby (own row) | at most 1 mV | 0.62 mV, slow_cold |
 | common-mode phase margin at fast_hot alone (own row) | at least 50 deg | 57.5 deg, fast_hot |
 
 In bias standby the array draws 70.3 nA per channel at fast_hot (61.1 nA at tt), all of it the
-shared bias and its reference. While channel 0 wakes and returns to standby twice, vcm moves
+shared bias and its reference. While channel 0 wakes and returns to standby twice, with
+channels 1 and 2 running at +100 and -100 mV and channel 3 in standby, vcm moves
 by at most 18.2 mV (slow_cold) and the running channels' differential outputs by at most
 0.62 mV. The array's wake from full power-down is 10 us longer than on the five extracted
 leaves (109.6 us), because the drawn channel adds the wiring between its leaves. The crosstalk figure is a nominal run: the channels are symmetric, so a

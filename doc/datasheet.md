@@ -79,7 +79,7 @@ The columns come from three runs:
 | phase margin, differential loop | at least 50 deg | 78.8 deg, fast_hot | 78.1 deg, fast_hot | not run |
 | phase margin, common-mode loop | at least 50 deg | 61.6 deg, fast_hot | 57.6 deg, fast_hot | not run |
 | gain error, 1 kHz, 100 mV differential | at most 1 % | 0.58 %, fast_hot | 0.58 %, fast_hot | 0.60 %, fast_hot |
-| THD, 1 kHz, 100 mV differential | at most -50 dB | -57.1 dB, tt | -57.1 dB, tt | -57.2 dB, tt |
+| THD, 1 kHz, 100 mV differential, four corners (limit at tt) | at most -50 dB | -55.7 dB, fast_hot | -55.7 dB, fast_hot | -55.7 dB, fast_hot |
 | input current at 0.35 V | at most 1 nA | 0.600 nA, fast_hot | 0.600 nA, fast_hot | not run |
 | quiescent power, bias included | at most 1.2 uW | 0.732 uW, tt | 0.732 uW, tt | not run |
 | model bandwidth against transistors | at most 15 % | 4.19 %, slow_cold | 3.65 %, slow_cold | |
@@ -198,7 +198,7 @@ that loads it most, and vcm is driven through 100 kOhm.
 | quiescent power per channel, bias included | at most 1.2 uW | 0.696 uW, tt |
 | wake from bias standby | at most 300 us | 71.1 us, slow_cold |
 | crosstalk at 1 kHz from a full-scale tone on channel 0 | at most -60 dB | below -170 dB, tt and slow_hot |
-| running channels' deviation while channel 0 switches twice | at most 1 mV | 0.62 mV, slow_cold |
+| running channels' deviation while channel 0 switches twice, channels 1 and 2 at +100 and -100 mV, channel 3 in standby | at most 1 mV | 0.62 mV, slow_cold |
 
 The last three rows are the project's own, and so is a fourth that holds the common-mode
 margin at fast_hot alone, the row that the vrc clamp fault is aimed at. The crosstalk row is a nominal run, in which the
@@ -206,7 +206,8 @@ symmetric channels couple only at even harmonics of the tone, so its figure is t
 simulator's rounding and not a measure of mismatch. Over 8 mismatch samples at tt and
 slow_hot (`make array-samples`, last run on the five extracted leaves) every sample met both
 rows: crosstalk at most -154.5 dB and the deviation at most 0.65 mV (slow_hot). While channel
-0 wakes and returns to standby, vcm through 100 kOhm moves by at most 18.2 mV (slow_cold), and
+0 wakes and returns to standby, with channels 1 and 2 running at +100 and -100 mV and channel 3
+in standby, vcm through 100 kOhm moves by at most 18.2 mV (slow_cold), and
 the running channels' differential outputs stay within 0.62 mV.
 
 ## Curves
