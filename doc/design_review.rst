@@ -452,8 +452,8 @@ faults and the way the sign-off simulates a drawn cell.
        run side by side and print their times; each fault aims at a one-run row (nominal CMRR
        at tt, the array's common-mode margin at fast_hot); the cmrr, offset, wake, power-up,
        standby and neighbour transients end as soon as their measurements allow
-       (``doc/notes/ci-time.md``). The whole ``.ci/run`` takes 20.5 to 25.7 min on eight cores
-       but 143 to 183 CPU-minutes, so the aim of 100 CPU-minutes is not met
+       (``doc/notes/ci-time.md``). The whole ``.ci/run`` takes 20.5 to 26.7 min on eight cores
+       but 143 to 191 CPU-minutes, so the aim of 100 CPU-minutes is not met
      - the configurations' times in ``doc/results/ci_run.txt``, recorded in the README
    * - 42
      - Document figures read as worst cases that they are not

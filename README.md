@@ -365,20 +365,20 @@ simulated:
 
     make check
 
-The last `.ci/run`, run alone on eight cores on a clean clone of 5278b76 with PATH reduced to
-the system's own directories and an empty HOME, passed in 25.7 min and 182.7 CPU-minutes of
+The last `.ci/run`, run alone on eight cores on a clean clone of f44e99c with PATH reduced to
+the system's own directories and an empty HOME, passed in 26.7 min and 191.1 CPU-minutes of
 user time (`doc/results/ci_run.txt`). Each configuration prints its own times:
 
 | Configuration | Wall | CPU (user) |
 |---|---|---|
-| `signoff/pocketbuffer.toml` | 22.6 min | 88.9 min |
-| `signoff/pocketbuffer_x4.toml` | 24.8 min | 89.3 min |
-| the eight cells' own configurations together | 1.1 min | 3.7 min |
-| virtual environment, build, rule scripts and tests | about 0.8 min | about 0.7 min |
+| `signoff/pocketbuffer.toml` | 23.6 min | 93.2 min |
+| `signoff/pocketbuffer_x4.toml` | 25.8 min | 93.6 min |
+| the eight cells' own configurations together | 1.0 min | 3.5 min |
+| virtual environment, build, rule scripts and tests | about 1.0 min | about 0.9 min |
 
-The two runs before it, on 9957e65 and 57fbc65 with the same circuit, testbenches and
-configurations, took 20.5 and 22.6 min and 143.2 and 162.7 CPU-minutes, so the user time of
-a whole run varies by more than 20 % between runs on this machine.
+The three runs before it, on 9957e65, 57fbc65 and 5278b76 with the same circuit, testbenches
+and configurations, took 20.5, 22.6 and 25.7 min and 143.2, 162.7 and 182.7 CPU-minutes, so
+the user time of a whole run varies by more than 20 % between runs on this machine.
 
 The aim of 100 CPU-minutes for the whole run is not met. Most of the time sits in the 90
 mismatch wakes of the offset and cmrr rows, in x4_neighbour, and in the wake-type benches of
